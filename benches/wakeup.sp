@@ -1,0 +1,32 @@
+wakeup: output-stage current after EN rises, no RF
+.include cells/elmpa47.sp
+.include benches/harness.sp
+.include benches/code_pins.sp
+
+* EN is held high for the bias set at DC, then the transient starts low and rises at 50 ns
+.param en_dc=1
+Ven en_set 0 pwl(0 {en_dc*vdd} 50n {en_dc*vdd} 50.1n {vdd})
+Xen EN en_set VDD 0 sg13g2_buf_1
+Xtrim TRIM 0 VDD 0 sg13g2_buf_1
+Xclk CMP_CLK 0 VDD 0 sg13g2_buf_1
+Ccmp CMP_OUT 0 5f
+Cref IREF 0 1p
+Rin RFIN 0 50
+Rout RFOUT 0 50
+
+Xdut RFIN RFOUT VCC VCCO VDD 0 EN TRIM CODE4 CODE3 CODE2 CODE1 CODE0 IREF IBIAS CMP_CLK CMP_OUT elmpa47
+
+.include benches/optrim.sp
+
+.control
+alterparam en_dc = 0
+reset
+tran 0.05n 400n
+let iout = -vvcco#branch
+wrdata wake.txt v(EN) iout
+meas tran iq_settled avg iout from=350n to=400n
+let iq_ma = 1000*iq_settled
+echo "iq_settled_ma = $&iq_ma"
+.endc
+.include build/lvmos_stress.sp
+.end

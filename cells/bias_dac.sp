@@ -1,0 +1,149 @@
+* elmpa47 bias current DAC with VCC turn-around
+
+.subckt bias_dac ibias code4 code3 code2 code1 code0 en iref_out iref_pre iref_drv ihalf vcc vdd gnd
+
+* enable buffers
+XNE1 enb en gnd gnd sg13_lv_nmos w=0.74u l=0.13u ng=1 m=2 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+XPE1 enb en vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 m=2 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+XNE2 enl enb gnd gnd sg13_lv_nmos w=0.74u l=0.13u ng=1 m=4 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+XPE2 enl enb vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 m=4 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+
+* kick drivers
+* The bus kick falls slowly, so the falling en edge cannot pull the gate bus below ground.
+XNE3 kick enb gnd gnd sg13_lv_nmos w=0.15u l=4u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPE3 kick enb vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+XNE5 kicky enl gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPE5 kicky enl vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=2 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+
+* late pull-down enable
+* On the falling edge the output-stage mirror drags each pin down within about 1 ns, so the
+* pull-downs wait a few ns and never conduct with the pin still high.
+XNE4 enbd en gnd gnd sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+XPE4 enbd en vdd vdd sg13_lv_pmos w=0.15u l=1.5u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* code inverters
+XNC4 cb4 code4 gnd gnd sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+XPC4 cb4 code4 vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+XNC3 cb3 code3 gnd gnd sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+XPC3 cb3 code3 vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+XNC2 cb2 code2 gnd gnd sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+XPC2 cb2 code2 vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+XNC1 cb1 code1 gnd gnd sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+XPC1 cb1 code1 vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+XNC0 cb0 code0 gnd gnd sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+XPC0 cb0 code0 vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+
+* IBIAS diode
+* 20 units trimmed to 0.189u so one 0.2u unit carries 0.977 uA, 1/20 of the 19.53 uA output LSB
+XMN1 ibias ibias sn1 gnd sg13_lv_nmos w=0.189u l=2u ng=1 m=20 as=0.06426p ad=0.06426p ps=1.058u pd=1.058u
+Cwib ibias gnd 15f
+* estimated wire capacitance of the gate bus
+
+* bus wake-up kicks
+* IBIAS alone needs about 20 ns to lift the 0.5 pF gate bus, and the 78 uA reference about 15 ns to pull the
+* 2.5 pF mirror gate down. Each MIM moves its line most of the way on the en edge, sized so that it stops
+* short of the settled value at every corner.
+XCK kick ibias cap_cmim w=12u l=12u
+XCKY kicky yout cap_cmim w=26u l=26u
+XCKP kicky ypre cap_cmim w=7u l=7u
+XCKD kicky ydrv cap_cmim w=9.5u l=9.5u
+
+* power-down clamp
+XMZ1 ibias enb gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* bit gate switches
+XMS4 ibias code4 g4 gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMR4 g4 cb4 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMS3 ibias code3 g3 gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMR3 g3 cb3 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMS2 ibias code2 g2 gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMR2 g2 cb2 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMS1 ibias code1 g1 gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMR1 g1 cb1 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMS0 ibias code0 g0 gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMR0 g0 cb0 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* output DAC, 66 fixed units and 5 binary bits
+* The units run in weak inversion so that they stay saturated on the 0.13 V left at slow_cold below VDD - VBE.
+* 66 rather than 64 fixed units make up the current taken by the mirror gate bleed.
+XMU dout ibias su gnd sg13_lv_nmos w=0.2u l=2u ng=1 m=66 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+XMB4 dout g4 s4 gnd sg13_lv_nmos w=0.2u l=2u ng=1 m=16 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+XMB3 dout g3 s3 gnd sg13_lv_nmos w=0.2u l=2u ng=1 m=8 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+XMB2 dout g2 s2 gnd sg13_lv_nmos w=0.2u l=2u ng=1 m=4 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+XMB1 dout g1 s1 gnd sg13_lv_nmos w=0.2u l=2u ng=1 m=2 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+XMB0 dout g0 s0 gnd sg13_lv_nmos w=0.2u l=2u ng=1 m=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+
+* fixed copies, pre 10 uA, drv 20 uA, ihalf 20 uA
+XMFP dpre ibias spre gnd sg13_lv_nmos w=0.196u l=2u ng=1 m=11 as=0.06664p ad=0.06664p ps=1.072u pd=1.072u
+XMFD ddrv ibias sdrv gnd sg13_lv_nmos w=0.1953u l=2u ng=1 m=21 as=0.0664p ad=0.0664p ps=1.071u pd=1.071u
+XMFH dhalf ibias shalf gnd sg13_lv_nmos w=0.1961u l=2u ng=1 m=20 as=0.06667p ad=0.06667p ps=1.072u pd=1.072u
+
+* source degeneration, 0.1 V on every unit
+* The diode and the units sit at different drain voltages (0.23 V against 0.5 V at slow_cold), and in weak
+* inversion the DIBL shift alone moved the copies by 10 % between corners. A 100 kohm unit resistor cuts that
+* about four times.
+XRN1 sn1 gnd gnd rppd w=0.5u l=192u b=0 m=20
+XRU su gnd gnd rppd w=0.5u l=192u b=0 m=66
+XRB4 s4 gnd gnd rppd w=0.5u l=192u b=0 m=16
+XRB3 s3 gnd gnd rppd w=0.5u l=192u b=0 m=8
+XRB2 s2 gnd gnd rppd w=0.5u l=192u b=0 m=4
+XRB1 s1 gnd gnd rppd w=0.5u l=192u b=0 m=2
+XRB0 s0 gnd gnd rppd w=0.5u l=192u b=0 m=1
+XRFP spre gnd gnd rppd w=0.5u l=192u b=0 m=11
+XRFD sdrv gnd gnd rppd w=0.5u l=192u b=0 m=21
+XRFH shalf gnd gnd rppd w=0.5u l=192u b=0 m=20
+
+* npn cascodes on the enable buffer
+* Each holds its NMOS drains at VDD - VBE and stands the VCC-side swing as a CB device. With the base at
+* ground in power-down, no VCC current can reach the DAC.
+XQCO yout enl dout gnd npn13G2 Nx=1
+XQCP ypre enl dpre gnd npn13G2 Nx=1
+XQCD ydrv enl ddrv gnd npn13G2 Nx=1
+XQCH ihalf enl dhalf gnd npn13G2 Nx=1
+
+* turn-around mirrors, 1:20
+* about 3 uA/um, Vdsat near 0.2 V, so the outputs hold up to about VCC - 0.35 V
+XMDO yout yout vcc vcc sg13_lv_pmos w=8.33u l=0.5u ng=1 m=3 as=2.832p ad=2.832p ps=17.34u pd=17.34u
+XM1O xout yout vcc vcc sg13_lv_pmos w=8.33u l=0.5u ng=1 m=60 as=2.832p ad=2.832p ps=17.34u pd=17.34u
+XMDP ypre ypre vcc vcc sg13_lv_pmos w=1u l=0.3u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM1P xpre ypre vcc vcc sg13_lv_pmos w=1u l=0.3u ng=1 m=40 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMDD ydrv ydrv vcc vcc sg13_lv_pmos w=2u l=0.3u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM1D xdrv ydrv vcc vcc sg13_lv_pmos w=2u l=0.3u ng=1 m=40 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Cwyo yout gnd 10f
+* estimated wire capacitance
+Cwyp ypre gnd 10f
+* estimated wire capacitance
+Cwyd ydrv gnd 10f
+* estimated wire capacitance
+
+* mirror gate bleeds
+* They hold each gate line at VCC in power-down with no current left in them, and shut the mirror off within
+* tens of ns after en falls. A diode-connected gate left floating takes microseconds and leaked 3.8 uA at 200 ns.
+XRYO vcc yout gnd rppd w=0.5u l=192u b=0
+XRYP vcc ypre gnd rppd w=0.5u l=962u b=0
+XRYD vcc ydrv gnd rppd w=0.5u l=962u b=0
+
+* output cascodes, gate on VDD
+* They split VCC - pin between two oxides and go into triode when the pin sits high.
+XMCO iref_out vdd xout xout sg13_lv_pmos w=5u l=0.13u ng=1 m=40 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMCP iref_pre vdd xpre xpre sg13_lv_pmos w=2u l=0.13u ng=1 m=11 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMCD iref_drv vdd xdrv xdrv sg13_lv_pmos w=2u l=0.13u ng=1 m=22 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* output pull-downs, stacked for pins up to 2 V
+XMKO1 iref_out vdd kout gnd sg13_lv_nmos w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMKO2 kout enbd gnd gnd sg13_lv_nmos w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMKP1 iref_pre vdd kpre gnd sg13_lv_nmos w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMKP2 kpre enbd gnd gnd sg13_lv_nmos w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMKD1 iref_drv vdd kdrv gnd sg13_lv_nmos w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMKD2 kdrv enbd gnd gnd sg13_lv_nmos w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+Cwo iref_out gnd 40f
+* estimated wire capacitance
+Cwp iref_pre gnd 40f
+* estimated wire capacitance
+Cwd iref_drv gnd 40f
+* estimated wire capacitance
+Cwh ihalf gnd 30f
+* estimated wire capacitance
+
+.ends bias_dac

@@ -1,0 +1,19 @@
+* elmpa47 top level
+.subckt elmpa47 RFIN RFOUT VCC VCCO VDD GND EN TRIM CODE4 CODE3 CODE2 CODE1 CODE0 IREF IBIAS CMP_CLK CMP_OUT
+
+* rf chain
+Xmin RFIN b1 GND match_in
+Xpre b1 c1 vcas1 iref1 VCC GND stage_pre
+Xm12 c1 b2 VCC GND match_12
+Xdrv b2 c2 vcas2 iref2 VCC GND stage_drv
+Xm23 c2 b3 VCC GND match_23
+Xpa b3 c3 rep vcas3 iref3 VCC VDD EN GND pa_out_core
+Xmout c3 RFOUT VCCO GND match_out
+
+* bias
+Xcas vcas1 vcas2 vcas3 VCC VDD EN GND cas_bias
+Xdac IBIAS CODE4 CODE3 CODE2 CODE1 CODE0 EN iref3 iref1 iref2 ihalf VCC VDD GND bias_dac
+
+* trim
+Xcmp rep IREF ihalf TRIM CMP_CLK CMP_OUT VCC VDD EN GND trim_cmp
+.ends elmpa47

@@ -1,0 +1,38 @@
+* stage_drv: driver cascode, 8 mA
+
+.subckt stage_drv in out vcas iref vcc gnd
+
+* cascode
+* Nx=4 at 2.0 mA/emitter (31.7 mA/um2), hbt_tables CE Nx=4 J=30: fmax 439 GHz tt, 290 GHz slow_hot (peak there)
+xce ce_c in ce_e gnd npn13G2 Nx=4
+* Nx=4 as the CE, same density, hbt_tables CB Nx=4 J=30: fmax 429 GHz tt, 301 GHz slow_hot
+xcb out cb_b ce_c gnd npn13G2 Nx=4
+
+* emitter degeneration
+* 18.75 ohm (0.15 V at 8 mA) sets the mirror ratio against the reduced-density reference. It is left
+* unbypassed, as in the pre-driver, to take gain out where the output power does not need it.
+xre ce_e gnd gnd rppd w=16u l=0.9u
+
+* CB base
+xrcb vcas cb_b gnd rppd w=2u l=0.5u
+xccb cb_b gnd cap_cmim w=20u l=20u
+
+* mirror reference, 0.4 mA
+* Nx=1 at 6.3 mA/um2, a fifth of the CE density to save current
+xref iref ref_b ref_e gnd npn13G2 Nx=1
+xrref ref_e gnd gnd rppd w=1u l=2.24u
+* beta helper, Nx=1, carries only base currents and the pull-down
+xhelp vcc iref bias gnd npn13G2 Nx=1
+xrpd bias gnd gnd rppd w=0.5u l=40u
+* holds iref at the bias level when the reference current is zero, so leakage into iref cannot turn the helper on
+xrshunt iref bias gnd rppd w=0.5u l=100u
+xcbias bias gnd cap_cmim w=20u l=20u
+
+* base ballast, scaled 20:1 like the currents so both base drops match
+xrbb_ref bias ref_b gnd rppd w=0.5u l=21.3u
+xrbb bias in gnd rppd w=0.5u l=0.82u
+
+* estimated wire capacitance
+cw_bias bias gnd 10f
+cw_iref iref gnd 10f
+.ends stage_drv

@@ -1,0 +1,39 @@
+* stage_pre: pre-driver cascode, 4 mA
+
+.subckt stage_pre in out vcas iref vcc gnd
+
+* cascode
+* Nx=2 at 2.0 mA/emitter (31.7 mA/um2), hbt_tables CE Nx=2 J=30: fmax 440 GHz tt, 291 GHz slow_hot (peak there)
+xce ce_c in ce_e gnd npn13G2 Nx=2
+* Nx=2 as the CE, same density, hbt_tables CB Nx=2 J=30: fmax 431 GHz tt, 302 GHz slow_hot
+xcb out cb_b ce_c gnd npn13G2 Nx=2
+
+* emitter degeneration
+* 37.5 ohm (0.15 V at 4 mA) sets the mirror ratio against the reduced-density reference. It is left
+* unbypassed on purpose: the pre-driver then compresses well after the later stages, its gain moves
+* less over the corners, and no emitter capacitor can turn the base resistance negative.
+xre ce_e gnd gnd rppd w=8u l=0.9u
+
+* CB base
+xrcb vcas cb_b gnd rppd w=2u l=0.5u
+xccb cb_b gnd cap_cmim w=20u l=20u
+
+* mirror reference, 0.2 mA
+* Nx=1 at 3.2 mA/um2, a tenth of the CE density to save current
+xref iref ref_b ref_e gnd npn13G2 Nx=1
+xrref ref_e gnd gnd rppd w=0.5u l=2.65u
+* beta helper, Nx=1, carries only base currents and the pull-down
+xhelp vcc iref bias gnd npn13G2 Nx=1
+xrpd bias gnd gnd rppd w=0.5u l=40u
+* holds iref at the bias level when the reference current is zero, so leakage into iref cannot turn the helper on
+xrshunt iref bias gnd rppd w=0.5u l=100u
+xcbias bias gnd cap_cmim w=20u l=20u
+
+* base ballast, scaled 20:1 like the currents so both base drops match
+xrbb_ref bias ref_b gnd rppd w=0.5u l=42.9u
+xrbb bias in gnd rppd w=0.5u l=1.9u
+
+* estimated wire capacitance
+cw_bias bias gnd 10f
+cw_iref iref gnd 10f
+.ends stage_pre

@@ -1,0 +1,120 @@
+* trim_cmp: replica steering, IREF interface and StrongARM comparator
+
+.subckt trim_cmp rep iref ihalf trim cmp_clk cmp_out vcc vdd en gnd
+
+* control logic
+xinv_en1 enb en vdd gnd trim_cmp_inv
+xinv_en2 enp enb vdd gnd trim_cmp_inv
+xinv_trim trimb trim vdd gnd trim_cmp_inv
+xnand_a drvan en trim vdd gnd trim_cmp_nand
+xinv_a drva drvan vdd gnd trim_cmp_inv
+xnand_b drvbn en trimb vdd gnd trim_cmp_nand
+xinv_b drvb drvbn vdd gnd trim_cmp_inv
+* Strobe gated by en, so no kickback reaches the inputs while they are held at VDD.
+xnand_clk clkb cmp_clk enp vdd gnd trim_cmp_nand
+xinv_clk clkp clkb vdd gnd trim_cmp_inv
+
+* interface supply switch
+* The PMOS gate is pulled down by one VBE only, so its oxide sees 0.9 V at most.
+* In power-down vsw floats between the switch leakage and the followers, which clamp it one VBE
+* above the held comparator inputs. 40 um of width keeps vsw at 1.0 V or more at slow_cold, so the
+* gate-drain voltage stays below 1.32 V, at a cost of 0.4 uA of VCC leakage at fast_hot.
+xp_sw vsw gsw vcc vcc sg13_lv_pmos w=40u l=0.13u ng=8 ad=6.8e-12 as=7.65e-12 pd=48u ps=54u
+* 50 kohm pull-up, 30 to 90 uA pull-down
+xr_gsw vcc gsw gnd rppd w=0.5u l=96u
+xq_gclamp vcc vcc gsw gnd npn13G2 Nx=1
+xq_gsw gsw enp egsw gnd npn13G2 Nx=1
+xr_egsw egsw gnd gnd rppd w=0.5u l=14.5u
+
+* replica steering pair
+* Two Nx=10 devices a side (0.19 mA/emitter) keep the VBE low, so rep stays at 1.32 V or more at
+* slow_cold and 1.42 V at slow_hot.
+xq_vcc1 vcc bsa rep gnd npn13G2 Nx=10
+xq_vcc2 vcc bsa rep gnd npn13G2 Nx=10
+xq_cmp1 iref bsb rep gnd npn13G2 Nx=10
+xq_cmp2 iref bsb rep gnd npn13G2 Nx=10
+xr_bsa vcc bsa gnd rppd w=0.5u l=6.3u
+* The compare-side base is fed from the summing node, so its base current returns through the
+* load and the comparison sees the full emitter current at every beta.
+xr_bsb iref bsb gnd rppd w=0.5u l=6.3u
+
+* base pull-downs
+* 90 to 280 uA into 3.3 kohm turns the unused side off by 0.3 to 0.9 V
+xq_pda bsa drva epda gnd npn13G2 Nx=1
+xr_epda epda gnd gnd rppd w=1u l=9.5u
+xq_pdb bsb drvb epdb gnd npn13G2 Nx=1
+xr_epdb epdb gnd gnd rppd w=1u l=9.5u
+
+* summing node and half-LSB reference
+* IREF enters the summing node directly, so the load carries only the difference current
+* (16 mV for 0.5% of 3.125 mA, 1.3 ns with 1 pF on the pin). The 20 uA ihalf sink on the equal
+* reference load moves the threshold to replica minus half an LSB. The diodes clamp the summing
+* node within one VBE of vsw during the first, coarse bits.
+xr_load vsw iref gnd rppd w=1u l=3.7u
+xr_ref vsw ihalf gnd rppd w=1u l=3.7u
+xq_clup iref iref vsw gnd npn13G2 Nx=1
+xq_cldn vsw vsw iref gnd npn13G2 Nx=1
+xq_crup ihalf ihalf vsw gnd npn13G2 Nx=1
+xq_crdn vsw vsw ihalf gnd npn13G2 Nx=1
+* estimated wire capacitance
+c_wsum iref gnd 20f
+c_wrep rep gnd 30f
+c_wsref ihalf gnd 10f
+
+* level shift to the comparator
+* Followers at 40 uA, then a 0.42 divider: 0.59 V (slow_cold) to 0.88 V (fast_hot) common mode,
+* and below VDD with the summing node clamped high.
+xq_fsum vsw iref esum gnd npn13G2 Nx=1
+xq_fref vsw ihalf eref gnd npn13G2 Nx=1
+xr_tsum esum inp gnd rppd w=0.5u l=44.5u
+xr_bsum inp dsum gnd rppd w=0.5u l=32.2u
+xr_tref eref inn gnd rppd w=0.5u l=44.5u
+xr_bref inn dref gnd rppd w=0.5u l=32.2u
+xn_dsum dsum enp gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
+xn_dref dref enp gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
+* Comparator inputs are held at VDD in power-down, which also bounds the floating interface.
+xp_hsum inp enp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68e-12 as=1.36e-12 pd=4.68u ps=9.36u
+xp_href inn enp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68e-12 as=1.36e-12 pd=4.68u ps=9.36u
+* kickback filter, 3 ns with the divider
+xc_finp inp gnd cap_cmim w=14u l=14u
+xc_finn inn gnd cap_cmim w=14u l=14u
+
+* StrongARM latch
+* 8u/0.5u input pair for offset (about 2 mV sigma, 5 uA at the summing node)
+xn_tail tail clkp gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68e-12 as=1.36e-12 pd=4.68u ps=9.36u
+xn_inp pa inp tail gnd sg13_lv_nmos w=8u l=0.5u ng=4 ad=1.36e-12 as=2.04e-12 pd=9.36u ps=14.04u
+xn_inn pb inn tail gnd sg13_lv_nmos w=8u l=0.5u ng=4 ad=1.36e-12 as=2.04e-12 pd=9.36u ps=14.04u
+xn_xa outa outb pa gnd sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2.68u
+xn_xb outb outa pb gnd sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2.68u
+xp_xa outa outb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2.68u
+xp_xb outb outa vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2.68u
+xp_rsa outa clkp vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17e-12 as=0.17e-12 pd=1.68u ps=1.68u
+xp_rsb outb clkp vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17e-12 as=0.17e-12 pd=1.68u ps=1.68u
+xp_rpa pa clkp vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17e-12 as=0.17e-12 pd=1.68u ps=1.68u
+xp_rpb pb clkp vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17e-12 as=0.17e-12 pd=1.68u ps=1.68u
+
+* output latch
+* Equal inverter loads on outa and outb, because a latch gate loaded directly gives a
+* state-dependent capacitance and about 10 mV of hysteresis.
+xinv_sa seta outa vdd gnd trim_cmp_inv
+xinv_sb setb outb vdd gnd trim_cmp_inv
+xinv_sa2 setan seta vdd gnd trim_cmp_inv
+xinv_sb2 setbn setb vdd gnd trim_cmp_inv
+* outa falls when inp is above inn, which sets the latch: replica below IREF.
+xnand_s q setan qb vdd gnd trim_cmp_nand
+xnand_r qb setbn q vdd gnd trim_cmp_nand
+xinv_q1 qn q vdd gnd trim_cmp_inv
+xinv_q2 cmp_out qn vdd gnd trim_cmp_inv
+.ends trim_cmp
+
+.subckt trim_cmp_inv y a vdd gnd
+xn y a gnd gnd sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.2516e-12 as=0.2516e-12 pd=2.16u ps=2.16u
+xp y a vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.3808e-12 as=0.3808e-12 pd=2.92u ps=2.92u
+.ends trim_cmp_inv
+
+.subckt trim_cmp_nand y a b vdd gnd
+xpa y a vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.3808e-12 as=0.3808e-12 pd=2.92u ps=2.92u
+xpb y b vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.3808e-12 as=0.3808e-12 pd=2.92u ps=2.92u
+xna y a mid gnd sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.2516e-12 as=0.2516e-12 pd=2.16u ps=2.16u
+xnb mid b gnd gnd sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.2516e-12 as=0.2516e-12 pd=2.16u ps=2.16u
+.ends trim_cmp_nand

@@ -1,0 +1,300 @@
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import rfmeas  # noqa: E402
+from rfmeas import MeasureError  # noqa: E402
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+CASES = os.path.join(HERE, "cases")
+SCRIPT = os.path.join(HERE, "..", "scripts", "rfmeas.py")
+
+
+def run_script(*args, folder=CASES):
+    environment = dict(os.environ, SIGNOFF_DIR=folder)
+    return subprocess.run([sys.executable, SCRIPT, *args], env=environment, capture_output=True, text=True)
+
+
+def figure(output, name):
+    for line in output.splitlines():
+        if line.startswith(name + " = "):
+            return float(line.split("=")[1])
+    raise AssertionError(f"{name} not printed in {output!r}")
+
+
+# Rollett K and delta
+
+def test_rollett_matched_attenuator():
+    # 6 dB matched pad: K = (1 + 0.0625) / 0.5, abs(delta) = 0.25
+    half = np.array([0.5 + 0j])
+    zero = np.array([0j])
+    k, delta = rfmeas.rollett(zero, half, half, zero)
+    assert k[0] == pytest.approx(2.125, rel=1e-9)
+    assert delta[0] == pytest.approx(0.25, rel=1e-9)
+
+
+def test_rollett_potentially_unstable():
+    # S11 = S22 = 0.9, S21 = 2, S12 = 0.1: delta = 0.61, K = (1 - 1.62 + 0.3721) / 0.4
+    k, delta = rfmeas.rollett(np.array([0.9]), np.array([2.0]), np.array([0.1]), np.array([0.9]))
+    assert delta[0] == pytest.approx(0.61, rel=1e-9)
+    assert k[0] == pytest.approx(-0.6198, rel=1e-4)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_stability_picks_worst_in_either_order(order):
+    freq = np.array([1e9, 50e9, 100e9])
+    s21 = np.array([0.5, 0.5, 0.5], dtype=complex)
+    s12 = np.array([0.5, 0.5, 0.5], dtype=complex)
+    s11 = np.array([0.0, 0.3, 0.6], dtype=complex)[::order]
+    s22 = np.zeros(3, dtype=complex)
+    k_min, delta_max = rfmeas.stability_figures(freq, s11, s21, s12, s22)
+    k_all, delta_all = rfmeas.rollett(s11, s21, s12, s22)
+    assert k_min == pytest.approx(k_all.min())
+    assert k_min == pytest.approx((1 - 0.36 + 0.0625) / 0.5)
+    assert delta_max == pytest.approx(delta_all.max())
+
+
+def test_stability_ignores_points_outside_band():
+    freq = np.array([0.5e9, 1e9, 100e9, 120e9])
+    s = np.array([0.5, 0.5, 0.5, 0.5], dtype=complex)
+    s11 = np.array([0.99, 0, 0, 0.99], dtype=complex)
+    k_min, _ = rfmeas.stability_figures(freq, s11, s, s, np.zeros(4, dtype=complex))
+    assert k_min == pytest.approx(2.125)
+
+
+def test_stability_refuses_short_sweep():
+    freq = np.array([1e9, 40e9])
+    s = np.full(2, 0.5 + 0j)
+    with pytest.raises(MeasureError):
+        rfmeas.stability_figures(freq, s, s, s, s)
+
+
+def test_stability_script_reads_case_file():
+    result = run_script("stability", "sparams_pad.txt")
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "k_min") == pytest.approx(2.125, rel=1e-3)
+    assert figure(result.stdout, "delta_max") == pytest.approx(0.25, rel=1e-3)
+
+
+@pytest.mark.parametrize("case", ["sparams_garbled.txt", "sparams_short_row.txt", "no_such_file.txt"])
+def test_stability_script_fails_on_bad_input(case):
+    result = run_script("stability", case)
+    assert result.returncode != 0
+    assert "k_min" not in result.stdout
+
+
+# resonance check
+
+def parallel_rlc(freq, resistance, inductance, capacitance):
+    w = 2 * math.pi * freq
+    return 1 / (1 / resistance + 1 / (1j * w * inductance) + 1j * w * capacitance)
+
+
+def test_resonance_margin_reads_resistance_at_resonance():
+    freq = np.linspace(10e9, 90e9, 801)
+    z = parallel_rlc(freq, 200.0, 0.2e-9, 0.1e-12)
+    assert rfmeas.resonance_margin(freq, z) == pytest.approx(200.0, rel=0.01)
+
+
+def test_resonance_margin_negative_conductance_is_negative():
+    freq = np.linspace(10e9, 90e9, 801)
+    z = parallel_rlc(freq, -150.0, 0.2e-9, 0.1e-12)
+    assert rfmeas.resonance_margin(freq, z) == pytest.approx(-150.0, rel=0.01)
+
+
+def test_resonance_margin_capacitive_only_has_no_resonance():
+    freq = np.linspace(1e9, 100e9, 100)
+    z = 30.0 + 1 / (1j * 2 * math.pi * freq * 1e-12)
+    assert rfmeas.resonance_margin(freq, z) is None
+
+
+def test_probe_margin_fails_when_no_node_resonates(tmp_path):
+    freq = np.linspace(1e9, 100e9, 100)
+    z = 30.0 + 1 / (1j * 2 * math.pi * freq * 1e-12)
+    np.savetxt(tmp_path / "zprobe.txt", np.column_stack([freq, z.real, z.imag]))
+    (tmp_path / "stability.txt").write_text(open(os.path.join(CASES, "sparams_pad.txt")).read())
+    result = run_script("stability", "stability.txt", "zprobe.txt", "only", folder=str(tmp_path))
+    assert result.returncode != 0
+    assert "node_margin_ohm" not in result.stdout
+
+
+def test_resonance_margin_refuses_nan():
+    with pytest.raises(MeasureError):
+        rfmeas.resonance_margin(np.array([1e9, 2e9]), np.array([1 + 1j, np.nan]))
+
+
+# compression
+
+def test_tone_amplitude_on_uneven_steps():
+    rng = np.random.default_rng(7)
+    time = np.cumsum(rng.uniform(0.3e-12, 0.7e-12, 60000))
+    wave = 0.3 * np.sin(2 * math.pi * 46.8e9 * time + 0.4) + 0.1 * np.sin(2 * math.pi * 93.6e9 * time) + 1.2
+    amplitude = rfmeas.tone_amplitude(time, wave, 46.8e9, 2e-9, 20e-9)
+    assert amplitude == pytest.approx(0.3, rel=0.01)
+
+
+def test_tone_amplitude_refuses_window_outside_record():
+    time = np.linspace(0, 10e-9, 10000)
+    with pytest.raises(MeasureError):
+        rfmeas.tone_amplitude(time, np.sin(time), 46.8e9, 5e-9, 20e-9)
+
+
+def test_dbm_of_one_volt_peak_in_fifty_ohm():
+    assert rfmeas.dbm(1.0) == pytest.approx(10.0, abs=1e-9)
+
+
+def test_p1db_interpolates_between_levels():
+    pin = [-25, -15, -14, -13, -12, -11]
+    gain = [20.0, 19.9, 19.6, 19.2, 18.6, 18.0]
+    pout = [p + g for p, g in zip(pin, gain)]
+    # gain reaches 19.0 a third of the way from -13 to -12 dBm of input
+    assert rfmeas.p1db_out(pin, pout) == pytest.approx(-13 + 1 / 3 + 19.0, abs=1e-9)
+
+
+def test_p1db_uses_first_crossing_not_a_later_one():
+    pin = [-20, -10, -9, -8, -7]
+    gain = [15.0, 13.5, 14.5, 13.0, 12.0]
+    pout = [p + g for p, g in zip(pin, gain)]
+    # 14.0 is crossed between -20 and -10 dBm: -20 + 10 * (1.0 / 1.5)
+    assert rfmeas.p1db_out(pin, pout) == pytest.approx(-20 + 10 / 1.5 + 14.0, abs=1e-9)
+
+
+def test_p1db_refuses_no_compression():
+    with pytest.raises(MeasureError):
+        rfmeas.p1db_out([-20, -10, -5], [0, 10, 15])
+
+
+def test_p1db_refuses_falling_levels():
+    with pytest.raises(MeasureError):
+        rfmeas.p1db_out([-10, -20, -5], [10, 0, 12])
+
+
+def test_compression_script_on_synthetic_record(tmp_path):
+    freq, step = 46.8e9, 5e-9
+    levels = [-25.0, -15.0, -14.0, -13.0, -12.0, -11.0]
+    gains = [20.0, 19.9, 19.6, 19.2, 18.6, 18.0]
+    time = np.arange(0, step * len(levels), 0.5e-12)
+    amplitude = np.zeros_like(time)
+    for index, (level, gain) in enumerate(zip(levels, gains)):
+        watts = 1e-3 * 10 ** ((level + gain) / 10)
+        amplitude[(time >= index * step)] = math.sqrt(2 * 50 * watts)
+    wave = amplitude * np.sin(2 * math.pi * freq * time)
+    np.savetxt(tmp_path / "out.txt", np.column_stack([time, wave]))
+    result = run_script("compression", "out.txt", str(freq), str(step), ",".join(str(x) for x in levels), "1e-9",
+                        folder=str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "p1db_out_dbm") == pytest.approx(6.333, abs=0.05)
+
+
+# wake-up settling
+
+def test_settle_time_of_first_order_step():
+    tau, edge = 5e-9, 10e-9
+    time = np.linspace(0, 200e-9, 20001)
+    current = np.where(time > edge, 25e-3 * (1 - np.exp(-(time - edge) / tau)), 0.0)
+    # within 10 % once exp(-t/tau) < 0.1
+    assert rfmeas.settle_time(time, current, edge) == pytest.approx(tau * math.log(10), rel=0.01)
+
+
+def test_settle_time_takes_last_exit_of_a_ringing_step():
+    edge = 0.0
+    time = np.linspace(0, 400e-9, 40001)
+    current = 1e-3 * (1 - np.exp(-time / 40e-9) * np.cos(2 * math.pi * time / 50e-9))
+    expected = 40e-9 * math.log(10)
+    assert rfmeas.settle_time(time, current, edge) == pytest.approx(expected, abs=13e-9)
+    assert rfmeas.settle_time(time, current, edge) > 60e-9
+
+
+def test_settle_time_refuses_edge_after_record():
+    time = np.linspace(0, 10e-9, 11)
+    with pytest.raises(MeasureError):
+        rfmeas.settle_time(time, np.ones(11), 20e-9)
+
+
+def test_crossing_time_finds_rising_edge_only():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    wave = np.array([1.2, 0.0, 0.0, 1.2, 1.2])
+    assert rfmeas.crossing_time(time, wave, 0.6) == pytest.approx(2.5)
+    with pytest.raises(MeasureError):
+        rfmeas.crossing_time(time, wave[::-1] * 0, 0.6)
+
+
+def test_wakeup_script_fails_on_missing_column(tmp_path):
+    np.savetxt(tmp_path / "wake.txt", np.column_stack([np.arange(5.0), np.arange(5.0)]))
+    result = run_script("wakeup", "wake.txt", folder=str(tmp_path))
+    assert result.returncode != 0
+    assert "t_settle_ns" not in result.stdout
+
+
+# quiescent current error
+
+@pytest.mark.parametrize("current, expected", [(26.5e-3, 6.0), (23.5e-3, 6.0), (25e-3, 0.0), (12.5e-3, 50.0)])
+def test_iq_error_pct_is_symmetric_and_scaled(current, expected):
+    assert rfmeas.iq_error_pct(current, 25e-3) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("current, target", [(float("nan"), 25e-3), (25e-3, 0.0), (25e-3, -1.0)])
+def test_iq_error_pct_refuses_bad_input(current, target):
+    with pytest.raises(MeasureError):
+        rfmeas.iq_error_pct(current, target)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_probe_margin_reports_worst_node_in_either_order(tmp_path, order):
+    freq = np.linspace(10e9, 90e9, 801)
+    nodes = [parallel_rlc(freq, 300.0, 0.2e-9, 0.1e-12), parallel_rlc(freq, -80.0, 0.3e-9, 0.05e-12)][::order]
+    columns = []
+    for z in nodes:
+        columns += [freq, z.real, z.imag]
+    np.savetxt(tmp_path / "zprobe.txt", np.column_stack(columns))
+    (tmp_path / "stability.txt").write_text(open(os.path.join(CASES, "sparams_pad.txt")).read())
+    result = run_script("stability", "stability.txt", "zprobe.txt", "first", "second", folder=str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "node_margin_ohm") == pytest.approx(-80.0, rel=0.02)
+
+
+def test_probe_margin_fails_on_missing_node_columns(tmp_path):
+    freq = np.linspace(10e9, 90e9, 11)
+    np.savetxt(tmp_path / "zprobe.txt", np.column_stack([freq, freq * 0 + 1, freq * 0]))
+    (tmp_path / "stability.txt").write_text(open(os.path.join(CASES, "sparams_pad.txt")).read())
+    result = run_script("stability", "stability.txt", "zprobe.txt", "first", "second", folder=str(tmp_path))
+    assert result.returncode != 0
+    assert "node_margin_ohm" not in result.stdout
+
+
+# transient gain and trim current
+
+def test_transducer_gain_of_matched_through_is_zero_db():
+    # a matched through line halves the source's open-circuit voltage
+    assert rfmeas.transducer_gain_db(0.5, 1.0) == pytest.approx(0.0, abs=1e-9)
+    assert rfmeas.transducer_gain_db(5.0, 1.0) == pytest.approx(20.0, abs=1e-9)
+    assert rfmeas.transducer_gain_db(0.05, 1.0) == pytest.approx(-20.0, abs=1e-9)
+
+
+def test_gain_script_on_synthetic_tone(tmp_path):
+    time = np.arange(0, 10e-9, 0.4e-12)
+    wave = 0.2 * np.sin(2 * math.pi * 46.8e9 * time) + 2.4
+    np.savetxt(tmp_path / "out.txt", np.column_stack([time, wave]))
+    result = run_script("gain", "out.txt", "46.8e9", "2e-9", "10e-9", "0.01", folder=str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "gain_db") == pytest.approx(20 * math.log10(2 * 0.2 / 0.01), abs=0.05)
+
+
+def test_iq_script_reads_untrimmed_then_trimmed(tmp_path):
+    (tmp_path / "iq.txt").write_text("0 0.0285 0 0.0251\n")
+    result = run_script("iq", "iq.txt", "25e-3", folder=str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "iq_error_untrimmed_pct") == pytest.approx(14.0, abs=1e-3)
+    assert figure(result.stdout, "iq_error_pct") == pytest.approx(0.4, abs=1e-3)
+
+
+def test_iq_script_fails_on_garbled_file(tmp_path):
+    (tmp_path / "iq.txt").write_text("0 0.0285 0\n1 0.0285 1 x\n")
+    result = run_script("iq", "iq.txt", "25e-3", folder=str(tmp_path))
+    assert result.returncode != 0
+    assert "iq_error_pct" not in result.stdout
