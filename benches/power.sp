@@ -18,6 +18,14 @@ Xdut RFIN RFOUT VCC VCCO VDD 0 EN TRIM CODE4 CODE3 CODE2 CODE1 CODE0 IREF IBIAS 
 .include benches/optrim.sp
 
 .control
+* VCC current a branch at the bias point
+op
+let i_pre = 1000*abs(i(l.xdut.xm12.xl1.lcoil))
+let i_drv = 1000*abs(i(l.xdut.xm23.xl1.lcoil))
+let i_rep = 1000*(@q.xdut.xcmp.xq_vcc1.qnpn13g2[ic] + @q.xdut.xcmp.xq_vcc2.qnpn13g2[ic])
+let i_vcc = -1000*i(vvcc)
+let i_rest = i_vcc - i_pre - i_drv - i_rep
+echo "note: VCC branches at the bias point, mA: pre-driver $&i_pre, driver $&i_drv, replica $&i_rep, bias and control $&i_rest, total $&i_vcc"
 tran 0.1n 1.2u
 meas tran icc_on avg vvcc#branch from=150n to=195n
 meas tran icco_on avg vvcco#branch from=150n to=195n

@@ -30,5 +30,13 @@ let s21_min = vecmin(s21)
 let s11_max = vecmax(s11)
 echo "s21_min_db = $&s21_min"
 echo "s11_max_db = $&s11_max"
+
+* voltage gain a stage at 46.8 GHz, each with the network after it
+ac lin 1 46.8G 46.8G
+let g_in = db(v(xdut.b1)/v(RFIN))
+let g_pre = db(v(xdut.b2)/v(xdut.b1))
+let g_drv = db(v(xdut.b3)/v(xdut.b2))
+let g_out = db(v(RFOUT)/v(xdut.b3))
+echo "note: voltage gain a stage at 46.8 GHz, dB: input network $&g_in, pre-driver $&g_pre, driver $&g_drv, output $&g_out"
 .endc
 .end

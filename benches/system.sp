@@ -5,7 +5,7 @@ system: gain at 46.8 GHz after the controller's own trim, from a transient
 
 * -30 dBm available from a 50 ohm source, on once the search has ended
 .param tone_amp=20m
-Vsrc src 0 dc 0 sin(0 {tone_amp} 46.8G 1800n)
+Vsrc src 0 dc 0 sin(0 {tone_amp} 46.8G 1640n)
 Rsrc src RFIN 50
 Rload RFOUT 0 50
 
@@ -13,8 +13,10 @@ Xdut RFIN RFOUT VCC VCCO VDD 0 EN TRIM CODE4 CODE3 CODE2 CODE1 CODE0 IREF IBIAS 
 
 .control
 set num_threads=1
+* XSPICE devices pull trtol down to 1, which stalls the HBT self-heating nodes at EN edges
+set xtrtol=7
 save RFOUT done code4 code3 code2 code1 code0 vdd vvcco#branch
-tran 0.2n 1815n
+tran 0.2n 1655n
 meas tran t_done when v(done)={vdd/2} rise=1
 let t_done_ns = t_done*1e9
 echo "t_done_ns = $&t_done_ns"

@@ -9,11 +9,13 @@ Xdut RFIN RFOUT VCC VCCO VDD 0 EN TRIM CODE4 CODE3 CODE2 CODE1 CODE0 IREF IBIAS 
 
 .control
 set num_threads=1
-tran 0.2n 2000n
+* XSPICE devices pull trtol down to 1, which stalls the HBT self-heating nodes at EN edges
+set xtrtol=7
+tran 0.2n 1760n
 let iout = -vvcco#branch
 meas tran t_done when v(done)={vdd/2} rise=1
-meas tran iq_untrimmed avg iout from=450n to=550n
-meas tran iq_trimmed avg iout from=1900n to=2000n
+meas tran iq_untrimmed avg iout from=300n to=400n
+meas tran iq_trimmed avg iout from=1660n to=1760n
 let code = (16*v(code4) + 8*v(code3) + 4*v(code2) + 2*v(code1) + v(code0))/v(vdd)
 let code_final = code[length(code)-1]
 echo "code_final = $&code_final"

@@ -1,17 +1,18 @@
 * Production-test sequence run by elmpa47_ctrl in d_cosim. The code is loaded to 10000 and the
-* PA turned on at 60 ns (the untrimmed figure is read at 500 ns), the search starts at 600 ns with
-* IREF sourced into its pin, and the trimmed figure is read once done has risen.
+* PA turned on at 60 ns (the untrimmed figure is read from 300 to 400 ns), the search starts at
+* 420 ns with IREF sourced into its pin, and the trimmed figure is read once done has risen.
+* PA_ON stays high until IREF is gone, because the interface has no path for IREF while off.
 .param iref_ma=3.125
 Vclk clk_a 0 pulse(0 {vdd} 10n 0.2n 0.2n 9.8n 20n)
 Vrst rstn_a 0 pwl(0 0 40n 0 40.2n {vdd})
 Vpaon paon_a 0 pwl(0 0 60n 0 60.2n {vdd})
 Vload load_a 0 pwl(0 0 60n 0 60.2n {vdd} 100n {vdd} 100.2n 0)
-Vstart start_a 0 pwl(0 0 600n 0 600.2n {vdd} 640n {vdd} 640.2n 0)
+Vstart start_a 0 pwl(0 0 420n 0 420.2n {vdd} 460n {vdd} 460.2n 0)
 Vone one_a 0 {vdd}
 Vzero zero_a 0 0
 
 * tester reference current, 1 pF on the pin
-Iref 0 IREF pwl(0 0 560n 0 580n {iref_ma*1m} 1800n {iref_ma*1m} 1810n 0)
+Iref 0 IREF pwl(0 0 380n 0 400n {iref_ma*1m} 1620n {iref_ma*1m} 1630n 0)
 Cref IREF 0 1p
 
 * comparator output through a kit cell into the controller

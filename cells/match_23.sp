@@ -1,7 +1,10 @@
-* match_23: interstage match, driver collector to output-stage bases
+* match_23: driver collector to the output-stage bases
 
 .subckt match_23 in out vcc gnd
-xl1 in vcc coil_q15 l=111p
-xc2 in out cap_cmim w=12.87u l=12.87u
-xl3 out gnd coil_q15 l=639p
+* collector feed and tank coil, resonates the driver output at the band
+xl1 in vcc coil_q15 l=105p
+* DC block, 270 fF
+xc2 in out cap_cmim w=13.36u l=13.36u
+* shunt coil at the core input, the DC path of that node, since the core couples each base through its own MIM
+xl3 out gnd coil_q15 l=970p
 .ends match_23

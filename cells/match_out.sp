@@ -1,7 +1,11 @@
-* match_out: output match, output collectors to RFOUT 50 ohm
+* match_out: output collectors to RFOUT 50 ohm
 
 .subckt match_out in out vcco gnd
-xl1 in vcco coil_q15 l=61p
-xc2 in out cap_cmim w=7.55u l=7.55u
-xl3 out gnd coil_q15 l=88p
+* collector feed and tank coil. With xc2 and xl3 it sets a load of about 26 + j19 ohm at the
+* collectors, 40 ohm in parallel once the collector capacitance is resonated
+xl1 in vcco coil_q15 l=66p
+* DC block, 81 fF
+xc2 in out cap_cmim w=7.31u l=7.31u
+* shunt coil at the pad, also the DC path of RFOUT
+xl3 out gnd coil_q15 l=101p
 .ends match_out

@@ -29,9 +29,12 @@ xrpd bias gnd gnd rppd w=0.5u l=40u
 xrshunt iref bias gnd rppd w=0.5u l=100u
 xcbias bias gnd cap_cmim w=20u l=20u
 
-* base ballast, scaled 20:1 like the currents so both base drops match
-xrbb_ref bias ref_b gnd rppd w=0.5u l=42.9u
-xrbb bias in gnd rppd w=0.5u l=1.9u
+* base feed
+* 150 ohm at the base is also the input termination: it takes about 8 dB of gain out ahead of the
+* pre-driver, so the later stages set the compression point and the input match stays low-Q.
+* The reference side is scaled 20:1 like the currents so both base drops match.
+xrbb_ref bias ref_b gnd rppd w=0.5u l=5.5u
+xrbb bias in gnd rppd w=1u l=0.32u
 
 * estimated wire capacitance
 cw_bias bias gnd 10f

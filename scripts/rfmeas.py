@@ -217,16 +217,15 @@ def main(argv):
         if len(argv) > 2:
             probe_margins(os.path.join(os.environ.get("SIGNOFF_DIR", "."), argv[2]), argv[3:])
     elif kind == "compression":
-        freq, step, levels = float(argv[2]), float(argv[3]), [float(x) for x in argv[4].split(",")]
+        levels = read_columns(os.path.join(os.path.dirname(path), argv[2]), 2, least=3)[:, 1]
+        freq, step = float(argv[3]), float(argv[4])
         settle = float(argv[5]) if len(argv) > 5 else 4e-9
         time, (vout,) = read_waves(path, 1)
-        pin, pout = [], []
+        pout = []
         for index, level in enumerate(levels):
-            start = index * step + settle
-            pout.append(dbm(tone_amplitude(time, vout, freq, start, (index + 1) * step)))
-            pin.append(level)
-            print(f"note: pin {level:.1f} dBm pout {pout[-1]:.2f} dBm gain {pout[-1] - level:.2f} dB")
-        print(f"p1db_out_dbm = {p1db_out(pin, pout):.3f}")
+            pout.append(dbm(tone_amplitude(time, vout, freq, index * step + settle, (index + 1) * step)))
+            print(f"note: pin {level:.2f} dBm pout {pout[-1]:.2f} dBm gain {pout[-1] - level:.2f} dB")
+        print(f"p1db_out_dbm = {p1db_out(levels, pout):.3f}")
     elif kind == "gain":
         freq, start, stop, source = (float(x) for x in argv[2:6])
         time, (vout,) = read_waves(path, 1)

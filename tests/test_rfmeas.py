@@ -185,8 +185,8 @@ def test_compression_script_on_synthetic_record(tmp_path):
         amplitude[(time >= index * step)] = math.sqrt(2 * 50 * watts)
     wave = amplitude * np.sin(2 * math.pi * freq * time)
     np.savetxt(tmp_path / "out.txt", np.column_stack([time, wave]))
-    result = run_script("compression", "out.txt", str(freq), str(step), ",".join(str(x) for x in levels), "1e-9",
-                        folder=str(tmp_path))
+    np.savetxt(tmp_path / "levels.txt", np.column_stack([np.arange(len(levels)), levels]))
+    result = run_script("compression", "out.txt", "levels.txt", str(freq), str(step), "1e-9", folder=str(tmp_path))
     assert result.returncode == 0, result.stderr
     assert figure(result.stdout, "p1db_out_dbm") == pytest.approx(6.333, abs=0.05)
 
