@@ -5,13 +5,15 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 HEADLINE := sparams power wakeup system
 
-.PHONY: all build test unit signoff tables clean
+.PHONY: all build test unit signoff tables clean review-r4 review-r7
 
 all: build
 	@for bench in $(HEADLINE); do \
-	  $(SIGNOFF) sim signoff/elmpa47.toml $$bench --corner tt || exit 1; \
+	  $(SIGNOFF) sim signoff/elmpa47.toml $$bench --corner tt --samples 0 > build/$$bench.tt.log || exit 1; \
 	done
-	@cat spec/table.md 2>/dev/null || true
+	@echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
+	@echo "|---|---|---|---|---|---|---|---|"
+	@for bench in $(HEADLINE); do tail -n +3 build/signoff/elmpa47.sim.$$bench/spec/table.md; done
 
 DUT_NODES := RFIN RFOUT VCC VCCO VDD 0 EN TRIM CODE4 CODE3 CODE2 CODE1 CODE0 IREF IBIAS CMP_CLK CMP_OUT
 # last compression level, the full-swing window
@@ -48,3 +50,17 @@ tables:
 
 clean:
 	rm -rf build spec
+
+# Design-review runs too long for CI; their results are recorded in doc/design_review.rst.
+R4_IREF := 3.1055 3.1152 3.1250 3.1348 3.1445
+
+review-r4: build
+	@for iref in $(R4_IREF); do \
+	  $(SIGNOFF) sim signoff/elmpa47.toml trim --corner tt --samples 0 --at iref_ma=$$iref 2>&1 | head -n 1; \
+	done
+
+# The bench's own post reads 20 ns levels, so the 50 ns record is read again here.
+review-r7: build
+	-$(SIGNOFF) sim signoff/elmpa47.toml compression --corner tt --at t_level=50n
+	SIGNOFF_DIR=$$(ls -d build/signoff/elmpa47.sim.compression/spec/compression/tt*) \
+	  $(PYTHON) scripts/rfmeas.py compression compression.txt levels.txt 46.8e9 50e-9

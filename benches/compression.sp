@@ -48,6 +48,9 @@ while k < 7
 end
 let pins[7] = 13 - gss_now
 wrdata levels.txt pins
+* The tone record runs at reltol 1e-3, which cuts its CPU time by half; the gain of the first
+* level is printed beside gss_db to show the two agree.
+option reltol=1e-3
 run
 wrdata compression.txt v(RFOUT)
 

@@ -64,33 +64,35 @@ XMS0 ibias code0 g0 gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p p
 XMR0 g0 cb0 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * output DAC, 66 fixed units and 5 binary bits
+* Units and resistors are scaled 5% above the diode, so the untrimmed output at code 16 is centred in the
+* trim range (-18% at slow_cold, +3% at fast_hot without it).
 * The units run in weak inversion so that they stay saturated on the 0.13 V left at slow_cold below VDD - VBE.
 * 66 rather than 64 fixed units make up the current taken by the mirror gate bleed.
-XMU dout ibias su gnd sg13_lv_nmos w=0.2u l=2u ng=1 m=66 as=0.068p ad=0.068p ps=1.08u pd=1.08u
-XMB4 dout g4 s4 gnd sg13_lv_nmos w=0.2u l=2u ng=1 m=16 as=0.068p ad=0.068p ps=1.08u pd=1.08u
-XMB3 dout g3 s3 gnd sg13_lv_nmos w=0.2u l=2u ng=1 m=8 as=0.068p ad=0.068p ps=1.08u pd=1.08u
-XMB2 dout g2 s2 gnd sg13_lv_nmos w=0.2u l=2u ng=1 m=4 as=0.068p ad=0.068p ps=1.08u pd=1.08u
-XMB1 dout g1 s1 gnd sg13_lv_nmos w=0.2u l=2u ng=1 m=2 as=0.068p ad=0.068p ps=1.08u pd=1.08u
-XMB0 dout g0 s0 gnd sg13_lv_nmos w=0.2u l=2u ng=1 m=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+XMU dout ibias su gnd sg13_lv_nmos w=0.21u l=2u ng=1 m=66 as=0.0714p ad=0.0714p ps=1.1u pd=1.1u
+XMB4 dout g4 s4 gnd sg13_lv_nmos w=0.21u l=2u ng=1 m=16 as=0.0714p ad=0.0714p ps=1.1u pd=1.1u
+XMB3 dout g3 s3 gnd sg13_lv_nmos w=0.21u l=2u ng=1 m=8 as=0.0714p ad=0.0714p ps=1.1u pd=1.1u
+XMB2 dout g2 s2 gnd sg13_lv_nmos w=0.21u l=2u ng=1 m=4 as=0.0714p ad=0.0714p ps=1.1u pd=1.1u
+XMB1 dout g1 s1 gnd sg13_lv_nmos w=0.21u l=2u ng=1 m=2 as=0.0714p ad=0.0714p ps=1.1u pd=1.1u
+XMB0 dout g0 s0 gnd sg13_lv_nmos w=0.21u l=2u ng=1 m=1 as=0.0714p ad=0.0714p ps=1.1u pd=1.1u
 
 * fixed copies, pre 10 uA, drv 20 uA, ihalf 20 uA
-XMFP dpre ibias spre gnd sg13_lv_nmos w=0.196u l=2u ng=1 m=11 as=0.06664p ad=0.06664p ps=1.072u pd=1.072u
-XMFD ddrv ibias sdrv gnd sg13_lv_nmos w=0.1953u l=2u ng=1 m=21 as=0.0664p ad=0.0664p ps=1.071u pd=1.071u
+XMFP dpre ibias spre gnd sg13_lv_nmos w=0.206u l=2u ng=1 m=11 as=0.07004p ad=0.07004p ps=1.092u pd=1.092u
+XMFD ddrv ibias sdrv gnd sg13_lv_nmos w=0.205u l=2u ng=1 m=21 as=0.0697p ad=0.0697p ps=1.09u pd=1.09u
 XMFH dhalf ibias shalf gnd sg13_lv_nmos w=0.1961u l=2u ng=1 m=20 as=0.06667p ad=0.06667p ps=1.072u pd=1.072u
 
 * source degeneration, 0.1 V on every unit
 * The diode and the units sit at different drain voltages (0.23 V against 0.5 V at slow_cold), and in weak
 * inversion the DIBL shift alone moved the copies by 10 % between corners. A 100 kohm unit resistor cuts that
-* about four times.
+* about four times. The output and stage copies use 95 kohm against 100 kohm on the diode.
 XRN1 sn1 gnd gnd rppd w=0.5u l=192u b=0 m=20
-XRU su gnd gnd rppd w=0.5u l=192u b=0 m=66
-XRB4 s4 gnd gnd rppd w=0.5u l=192u b=0 m=16
-XRB3 s3 gnd gnd rppd w=0.5u l=192u b=0 m=8
-XRB2 s2 gnd gnd rppd w=0.5u l=192u b=0 m=4
-XRB1 s1 gnd gnd rppd w=0.5u l=192u b=0 m=2
-XRB0 s0 gnd gnd rppd w=0.5u l=192u b=0 m=1
-XRFP spre gnd gnd rppd w=0.5u l=192u b=0 m=11
-XRFD sdrv gnd gnd rppd w=0.5u l=192u b=0 m=21
+XRU su gnd gnd rppd w=0.5u l=182u b=0 m=66
+XRB4 s4 gnd gnd rppd w=0.5u l=182u b=0 m=16
+XRB3 s3 gnd gnd rppd w=0.5u l=182u b=0 m=8
+XRB2 s2 gnd gnd rppd w=0.5u l=182u b=0 m=4
+XRB1 s1 gnd gnd rppd w=0.5u l=182u b=0 m=2
+XRB0 s0 gnd gnd rppd w=0.5u l=182u b=0 m=1
+XRFP spre gnd gnd rppd w=0.5u l=182u b=0 m=11
+XRFD sdrv gnd gnd rppd w=0.5u l=182u b=0 m=21
 XRFH shalf gnd gnd rppd w=0.5u l=192u b=0 m=20
 
 * npn cascodes on the enable buffer
@@ -104,11 +106,39 @@ XQCH ihalf enl dhalf gnd npn13G2 Nx=1
 * turn-around mirrors, 1:20
 * about 3 uA/um, Vdsat near 0.2 V, so the outputs hold up to about VCC - 0.35 V
 XMDO yout yout vcc vcc sg13_lv_pmos w=8.33u l=0.5u ng=1 m=3 as=2.832p ad=2.832p ps=17.34u pd=17.34u
-XM1O xout yout vcc vcc sg13_lv_pmos w=8.33u l=0.5u ng=1 m=60 as=2.832p ad=2.832p ps=17.34u pd=17.34u
+XM1O aout yout vcc vcc sg13_lv_pmos w=8.33u l=0.5u ng=1 m=60 as=2.832p ad=2.832p ps=17.34u pd=17.34u
 XMDP ypre ypre vcc vcc sg13_lv_pmos w=1u l=0.3u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM1P xpre ypre vcc vcc sg13_lv_pmos w=1u l=0.3u ng=1 m=40 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM1P apre ypre vcc vcc sg13_lv_pmos w=1u l=0.3u ng=1 m=40 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMDD ydrv ydrv vcc vcc sg13_lv_pmos w=2u l=0.3u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM1D xdrv ydrv vcc vcc sg13_lv_pmos w=2u l=0.3u ng=1 m=40 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM1D adrv ydrv vcc vcc sg13_lv_pmos w=2u l=0.3u ng=1 m=40 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* middle devices on the hold line
+* In power-down the top device is off with its gate at VCC. In a two-device stack its drain fell to about VDD,
+* 1.5 V below the gate at fast_hot. The hold line floats a few tenths below VCC, so the node under the top
+* device stays near VCC. They are wide, so they drop little in triode.
+XMMO xout vhold aout aout sg13_lv_pmos w=5u l=0.13u ng=1 m=60 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMMP xpre vhold apre apre sg13_lv_pmos w=2u l=0.13u ng=1 m=16 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMMD xdrv vhold adrv adrv sg13_lv_pmos w=2u l=0.13u ng=1 m=32 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* hold line, about VCC - VBE - 0.2 V while on
+* The resistor pulls the line below the diode, so the top devices keep about 0.5 V at fast_hot, where VBE is
+* only 0.6 V. The sink is a saturated npn with its base shorted in power-down, so the diode carries no current
+* then, and the collector leakage of that switch keeps the line about 0.3 V below VCC at fast_hot.
+XQHD vcc vcc hdiode gnd npn13G2 Nx=1
+XRHD hdiode vhold gnd rppd w=0.5u l=28.9u b=0
+XRHS vhold hsw gnd rppd w=0.5u l=192u b=0
+XQHS hsw qhb gnd gnd npn13G2 Nx=1
+XRHB enl qhb gnd rppd w=0.5u l=38.5u b=0
+XMZH qhb enb gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* hold line capacitors
+* The MIM to ground keeps the middle gates from coupling the hold line up toward VCC when the stack
+* drains charge after en falls, and the kick moves the line most of the way on the rising edge.
+XCHV vhold gnd cap_cmim w=26u l=26u
+XCKV kicky vhold cap_cmim w=20u l=20u
+Cwvh vhold gnd 20f
+* estimated wire capacitance
+
 Cwyo yout gnd 10f
 * estimated wire capacitance
 Cwyp ypre gnd 10f

@@ -2,6 +2,26 @@
 
 Failures met while building the first cut, each with its cause and the fix. Figures come from block decks or from `signoff sim` runs on the schematic, as named.
 
+## RF chain
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The HBT table's operating point failed at slow_hot, 1.6 V and high density | thermal runaway with self-heating under a voltage- or current-driven base | the table deck feeds the emitter with a DC current, grounds it at AC, and sets VCE with a controlled source |
+| The tt peak fmax sat at the top of the first density grid | grid too short | the grid runs to 47 mA/um2 (3 mA an emitter) |
+| The output came out 6% low (23.5 mA) | the mirror reference ran at VCE 1.7 V against 0.85 V on the units | the reference unit has its own CB |
+| The pre-driver and driver mirrors moved -43% at 125 C and +93% at -40 C | the reduced-density references need a delta-VBE term, which a reference-side resistor alone gave wrongly over temperature | 0.15 V of unbypassed emitter degeneration on each CE, with a scaled reference resistor |
+| P1dB was 3.1 dBm at tt | the first match_12 reached its gain by loading the pre-driver collector with about 1 ohm | collector load-line limits in the match design; match_12 now drops the surplus tt gain in coil loss |
+| The output CB base showed -0.03 ohm near 45 GHz | a bare 2.4 pF bypass resonating with the base lead | 0.6 ohm of damping in series with the bypass (3 ohm cost 3.4 dB of MSG and pushed abs(S22) above 1) |
+| P1dB was 1.7 dBm at slow_hot | the pre-driver CB saturated with vcas at 1.9 V from VCC 2.25 V | unbypassed degeneration in the pre-driver and driver and a 150 ohm pre-driver base feed; the cascode bias must track VCC |
+| The compression deck stopped at its first time point ("initial timepoint" trouble in cas_bias) | a 0.1 ps first step against a saturated npn switch with self-heating | the compression transient starts with a 5 ps step |
+| A compression record took about 12 ms of CPU a time point, so 160 ns needed about 50 minutes | every lv MOS of the bias blocks is evaluated at RF time steps | the tone record runs at reltol 1e-3 |
+
+## Benches
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The trim bench took over 10 CPU minutes and stopped with timestep too small at the EN edge | ngspice cuts trtol to 1 whenever XSPICE devices are present | `set xtrtol=7` in the d_cosim benches |
+
 ## bias_dac
 
 | Failure | Cause | Fix |
@@ -10,7 +30,10 @@ Failures met while building the first cut, each with its cause and the fix. Figu
 | Wake-up to 10% took 24 ns | 20 uA charging a 3 pF bias bus | shorter units and small MIM kicks driven from the EN edge |
 | A 1.2 pF kick overshot the output by 18% and pulled the bus to -0.12 V on the falling edge | kick too large, driven by a minimum inverter | 0.2 pF kick with its own slow-fall driver |
 | VCC current was still 3.8 uA 200 ns after EN fell | a floating diode-connected PMOS gate decays only as 1/t | rppd gate bleeds to VCC and falling-edge kicks |
-| Top PMOS of each VCC stack sees 1.34 V (tt) to 1.53 V (fast_hot) gate to drain in power-down | the middle node of a two-device stack floats to about VDD, and two oxides cannot hold 2.75 V | open, see the pending list and R2 in the design review |
+| Top PMOS of each VCC stack sees 1.34 V (tt) to 1.53 V (fast_hot) gate to drain in power-down | the middle node of a two-device stack floats to about VDD, and two oxides cannot hold 2.75 V | a third PMOS in each stack, its gate held one npn diode below VCC by a line whose sink is off in power-down |
+| The middle device squeezed the mirrors (iref_out 10% low at fast_hot) | hold line at exactly VCC - VBE | 15 kohm below the diode |
+| The hold line floated 0.14 V below VCC in power-down | its sink leaked too little with the emitter open | a saturated npn switch with its emitter on ground, a 1 pF MIM and a kick from the enable edge |
+| The untrimmed output at code 16 sat at -18% at slow_cold, near the edge of the trim range | turn-around headroom at VCC 2.25 V | units scaled 5% above the diode |
 
 ## cas_bias
 
@@ -20,6 +43,7 @@ Failures met while building the first cut, each with its cause and the fix. Figu
 | vcas shifted 16 to 47 mV under load | the base current of an npn cascode loaded a high-impedance gate node | lv NMOS cascode |
 | That NMOS cascode saw 1.32 to 1.49 V gate to bulk at slow_cold | gate on the 0.7 divider tap | gate moved to the 0.6 tap |
 | Start-up stalled near 1.3 V for over 100 ns | the Miller MIM pulled the gate up while the pair was still off | gate MIM and a diode clamp to the 0.6 tap (a clamp to the 0.51 tap conducted in regulation) |
+| The same three-device stack in cas_bias stopped the power-down operating point at fast_hot | the floating hold line of the pull-up | not taken: cas_bias keeps its two-device stacks, whose top PMOS still sees up to 1.53 V in power-down (pending) |
 | In a block deck, a CB device with a floating base and a resistive emitter latched in avalanche (vcas 1.4 V, 22 mA) with EN low | open-base avalanche | bench only; the stages' CB bases are never left floating in the macro |
 
 ## trim_cmp and controller
