@@ -17,7 +17,7 @@ all: build
 
 DUT_NODES := RFIN RFOUT VCC VCCO VDD 0 EN TRIM CODE4 CODE3 CODE2 CODE1 CODE0 IREF IBIAS CMP_CLK CMP_OUT
 # last compression level, the full-swing window
-FULL_SWING := 144n 160n
+FULL_SWING := 74n 80n
 
 build: build/elmpa47_ctrl.vvp build/lvmos_stress.sp build/vce_stress.sp
 
@@ -59,8 +59,8 @@ review-r4: build
 	  $(SIGNOFF) sim signoff/elmpa47.toml trim --corner tt --samples 0 --at iref_ma=$$iref 2>&1 | head -n 1; \
 	done
 
-# The bench's own post reads 20 ns levels, so the 50 ns record is read again here.
+# The bench's own post reads 10 ns levels, so the 20 ns record is read again here.
 review-r7: build
-	-$(SIGNOFF) sim signoff/elmpa47.toml compression --corner tt --at t_level=50n
+	-$(SIGNOFF) sim signoff/elmpa47.toml compression --corner tt --at t_level=20n
 	SIGNOFF_DIR=$$(ls -d build/signoff/elmpa47.sim.compression/spec/compression/tt*) \
-	  $(PYTHON) scripts/rfmeas.py compression compression.txt levels.txt 46.8e9 50e-9
+	  $(PYTHON) scripts/rfmeas.py compression compression.txt levels.txt 46.8e9 20e-9

@@ -30,7 +30,8 @@ Xpm23 pc2 pb3 VCC 0 match_23
 Xppa pb3 pc3 prep pvcas3 piref3 VCC VDD EN 0 pa_out_core
 Xpmout pc3 pout VCCO 0 match_out
 Xpcas pvcas1 pvcas2 pvcas3 VCC VDD EN 0 cas_bias
-Xpdac IBIAS CODE4 CODE3 CODE2 CODE1 CODE0 EN piref3 piref1 piref2 pihalf VCC VDD 0 bias_dac
+Ipbias 0 pibias dc 20u
+Xpdac pibias CODE4 CODE3 CODE2 CODE1 CODE0 EN piref3 piref1 piref2 pihalf VCC VDD 0 bias_dac
 Xpcmp prep pref pihalf TRIM CMP_CLK pcmp VCC VDD EN 0 trim_cmp
 Cpref pref 0 1p
 Cpcmp pcmp 0 5f

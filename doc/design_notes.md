@@ -20,6 +20,9 @@ Failures met while building the first cut, each with its cause and the fix. Figu
 
 | Failure | Cause | Fix |
 |---|---|---|
+| The stability bench printed S21 4 to 6 dB below the sparams bench | the probe copy's bias_dac shared the bench's 20 uA IBIAS source with the macro | the probe copy has its own IBIAS source |
+| A compression record at reltol 1e-3 and 1 ps steps read its small-signal gain 1.2 dB low | numerical damping of gear integration at about 20 points a period | 0.5 ps step limit, which read within 0.1 dB of the ac gain |
+| Compression runs ended at the default 30 minute limit | 160 ns of tone on the whole macro | 10 ns levels (the bias settles within 1 ns) and a 90 minute limit on the bench |
 | The trim bench took over 10 CPU minutes and stopped with timestep too small at the EN edge | ngspice cuts trtol to 1 whenever XSPICE devices are present | `set xtrtol=7` in the d_cosim benches |
 
 ## bias_dac
