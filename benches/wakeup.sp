@@ -19,6 +19,13 @@ Xdut RFIN RFOUT VCC VCCO VDD 0 EN TRIM CODE4 CODE3 CODE2 CODE1 CODE0 IREF IBIAS 
 .include benches/optrim.sp
 
 .control
+* settled output-stage current, self-heating included, from the operating point with EN high
+op
+let iq_dc = -i(vvcco)
+set iq_value = "$&iq_dc"
+setplot new
+compose settled values $iq_value
+wrdata settled.txt settled
 alterparam en_dc = 0
 reset
 tran 0.05n 400n

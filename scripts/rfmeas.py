@@ -162,11 +162,15 @@ def crossing_time(time, wave, level):
     raise MeasureError(f"no rising crossing of {level:g}")
 
 
-def settle_time(time, wave, start, tolerance=0.1, tail=0.05):
-    """Time from start until wave stays within tolerance of its final value (mean of the last tail)."""
+def settle_time(time, wave, start, tolerance=0.1, tail=0.05, final=None):
+    """Time from start until wave stays within tolerance of its final value.
+
+    The final value is the settled one where given, else the mean of the last tail of the record.
+    """
     if start >= time[-1]:
         raise MeasureError("edge lies after the record")
-    final = float(np.mean(wave[time >= time[-1] - tail * (time[-1] - start)]))
+    if final is None:
+        final = float(np.mean(wave[time >= time[-1] - tail * (time[-1] - start)]))
     if final <= 0:
         raise MeasureError(f"settled value {final:g} is not positive")
     outside = np.abs(wave - final) > tolerance * final
@@ -240,7 +244,11 @@ def main(argv):
     elif kind == "wakeup":
         time, (enable, current) = read_waves(path, 2)
         edge = crossing_time(time, enable, 0.5 * float(np.max(enable)))
-        print(f"t_settle_ns = {settle_time(time, current, edge) * 1e9:.3f}")
+        final = None
+        if len(argv) > 2:
+            final = float(read_columns(os.path.join(os.path.dirname(path), argv[2]), 2, least=1)[-1, 1])
+            print(f"note: settled value {final * 1e3:.3f} mA from the operating point")
+        print(f"t_settle_ns = {settle_time(time, current, edge, final=final) * 1e9:.3f}")
     else:
         raise MeasureError(f"unknown figure kind {kind}")
 

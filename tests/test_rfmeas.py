@@ -210,6 +210,36 @@ def test_settle_time_takes_last_exit_of_a_ringing_step():
     assert rfmeas.settle_time(time, current, edge) > 60e-9
 
 
+def test_settle_time_against_a_given_settled_value():
+    # a record that creeps on after the edge: against the true 25 mA it settles late, against
+    # its own tail (24 mA at 200 ns) early
+    edge = 0.0
+    time = np.linspace(0, 200e-9, 20001)
+    current = 25e-3 * (1 - np.exp(-time / 5e-9)) - 2e-3 * np.exp(-time / 60e-9)
+    late = rfmeas.settle_time(time, current, edge, final=25e-3)
+    early = rfmeas.settle_time(time, current, edge)
+    assert late > early
+    # inside 10% of 25 mA once 25 e^-t/5n + 2 e^-t/60n < 2.5 (mA)
+    grid = np.linspace(0, 200e-9, 200001)
+    error = 25 * np.exp(-grid / 5e-9) + 2 * np.exp(-grid / 60e-9)
+    assert late == pytest.approx(grid[np.argmax(error < 2.5)], abs=0.05e-9)
+
+
+def test_wakeup_script_uses_settled_file(tmp_path):
+    time = np.linspace(0, 400e-9, 4001)
+    enable = np.where(time >= 50e-9, 1.2, 0.0)
+    current = np.where(time >= 50e-9, 20e-3 * (1 - np.exp(-(time - 50e-9) / 10e-9)), 0.0)
+    np.savetxt(tmp_path / "wake.txt", np.column_stack([time, enable, time, current]))
+    (tmp_path / "settled.txt").write_text("0 25e-3\n")
+    # against 25 mA the record never gets within 10%, so the script must fail
+    result = run_script("wakeup", "wake.txt", "settled.txt", folder=str(tmp_path))
+    assert result.returncode != 0
+    (tmp_path / "settled.txt").write_text("0 20e-3\n")
+    result = run_script("wakeup", "wake.txt", "settled.txt", folder=str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "t_settle_ns") == pytest.approx(10 * math.log(10), abs=0.2)
+
+
 def test_settle_time_refuses_edge_after_record():
     time = np.linspace(0, 10e-9, 11)
     with pytest.raises(MeasureError):

@@ -85,17 +85,12 @@ def test_refuses_missing_top(tmp_path):
     assert generated.returncode != 0
 
 
-@pytest.mark.parametrize("ce_peak, cb_peak", [(1.4, 2.9), (0.9, 3.3)])
-def test_vce_peaks_by_role_inside_window(tmp_path, ce_peak, cb_peak):
-    generated, stress = generate(tmp_path, "hbt_cascode.sp", "out mid in 0", kind="vce", top="cascode",
-                                 window="1n 2n")
-    assert generated.returncode == 0, generated.stderr
-    # each peak lies inside the window, and a larger spike outside it must not count
-    result, figures = run_deck(tmp_path, f"""vce test
+def run_cascode(tmp_path, stress, vout, vmid):
+    return run_deck(tmp_path, f"""vce test
 .lib {MODELS}/models/cornerHBT.lib hbt_typ
 .include {CASES}/hbt_cascode.sp
-Vout out 0 pwl(0 0 0.5n 3.7 0.9n 0 1.5n {ce_peak + cb_peak} 1.9n 0)
-Vmid mid 0 pwl(0 0 0.5n 1.5 0.9n 0 1.5n {ce_peak} 1.9n 0)
+Vout out 0 {vout}
+Vmid mid 0 {vmid}
 Vin in 0 0
 Xdut out mid in 0 cascode
 .control
@@ -104,6 +99,16 @@ tran 10p 2n
 .include {stress}
 .end
 """)
+
+
+@pytest.mark.parametrize("ce_peak, cb_peak", [(1.4, 2.9), (0.9, 3.3)])
+def test_vce_peaks_by_role_inside_window(tmp_path, ce_peak, cb_peak):
+    generated, stress = generate(tmp_path, "hbt_cascode.sp", "out mid in 0", kind="vce", top="cascode",
+                                 window="1n 2n")
+    assert generated.returncode == 0, generated.stderr
+    # each peak lies inside the window, and a larger spike outside it must not count
+    result, figures = run_cascode(tmp_path, stress, f"pwl(0 0 0.5n 3.7 0.9n 0 1.5n {ce_peak + cb_peak} 1.9n 0)",
+                                  f"pwl(0 0 0.5n 1.5 0.9n 0 1.5n {ce_peak} 1.9n 0)")
     assert result.returncode == 0, result.stdout[-2000:]
     assert figures["vce_ce_peak_v"] == pytest.approx(ce_peak, abs=0.01)
     assert figures["vce_cb_peak_v"] == pytest.approx(cb_peak, abs=0.01)
@@ -117,17 +122,5 @@ def test_vce_refuses_netlist_without_cb(tmp_path):
 def test_vce_window_outside_record_prints_negative(tmp_path):
     generated, stress = generate(tmp_path, "hbt_cascode.sp", "out mid in 0", kind="vce", top="cascode",
                                  window="5n 6n")
-    result, figures = run_deck(tmp_path, f"""vce test
-.lib {MODELS}/models/cornerHBT.lib hbt_typ
-.include {CASES}/hbt_cascode.sp
-Vout out 0 2.0
-Vmid mid 0 1.0
-Vin in 0 0
-Xdut out mid in 0 cascode
-.control
-tran 10p 2n
-.endc
-.include {stress}
-.end
-""")
+    result, figures = run_cascode(tmp_path, stress, "2.0", "1.0")
     assert figures["vce_ce_peak_v"] < 0 and figures["vce_cb_peak_v"] < 0
