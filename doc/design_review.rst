@@ -23,7 +23,7 @@ as a make target is too long for CI and its recorded result is given here.
      - high
      - Two separate replica units, each with its own CB; 100 ohm rppd emitter ballast (MIM-bypassed)
        on every output, replica and reference unit; 2 kohm base ballast.
-     - Row ``replica_ratio`` (ratio bench, 12 samples at fast_cold and slow_hot). R1_RESULT
+     - Row ``replica_ratio`` (ratio bench, 12 samples at fast_cold and slow_hot). Worst of 12 samples at code 16: +4.27% at fast_cold and +5.58% at slow_hot (-2.26 and -2.93% at the other end), against a budget of 2.2%. Not met. In block runs a 200 ohm ballast brought fast_cold to 2.6%, but it needs about 0.13 V more at the reference pin than bias_dac has at VCC 2.25 V. The untrimmed error therefore reaches the trimmed figure (see iq_trim_mismatch).
    * - R2
      - The replica's CB base sits near 1.9 V, above what an lv comparator may see, and a
        high-impedance summing node with 1 pF on IREF settles too slowly for a 160 ns bit slot.
@@ -32,18 +32,18 @@ as a make target is too long for CI and its recorded result is given here.
        followers down to the StrongARM. The largest lv MOS gate and drain-source voltages are
        printed by the trim, power and wakeup benches.
      - Trim bench at tt with 1 pF on IREF; ``make review-r4`` steps IREF by 0.31%, finer than
-       the 0.5% of the finding. R2_RESULT
+       the 0.5% of the finding. The search ends on the expected code at every corner. The lv MOS limits are not met: gate to terminal up to 1.73 V and conducting drain-source up to 1.71 V on EN edges at the fast corners, and 1.53 V gate to drain in power-down in the cas_bias pull-up at fast_hot (rows lv_* in the configuration, pending). A third PMOS in each bias_dac stack removed its power-down stress; the same change in cas_bias stopped the power-down operating point at fast_hot and was not taken.
    * - R3
      - fT falls from about 390 GHz at tt to 295 GHz at slow_hot, costing 2.5 to 3.4 dB a stage, so
        an 18 dB tt target leaves slow_hot under 12 dB.
      - high
      - tt target raised to 22 dB; stages sized from the tables at tt and slow_hot.
-     - Sparams bench at every corner, which prints the voltage gain a stage. R3_RESULT
+     - Sparams bench at every corner, which prints the voltage gain a stage. S21 from 16.0 dB (slow_hot) to 30.4 dB (fast_cold), 25.7 dB at tt. Voltage gain a stage at 46.8 GHz, pre-driver with match_12, driver with match_23, output with match_out: -6.2, 1.7 and 17.7 dB at slow_hot; -9.7, 12.7 and 23.6 dB at fast_cold. match_12 drops the pre-driver's surplus gain in coil loss, so the pre-driver reads negative.
    * - R4
      - A search that keeps a bit while the replica reads low ends 0 to 1 LSB below the target.
      - medium
      - Rounding by half an LSB of the right sign (see R9).
-     - ``make review-r4``: IREF stepped across one LSB in quarter-LSB steps at tt. R4_RESULT
+     - ``make review-r4``: IREF stepped across one LSB in quarter-LSB steps at tt. IREF at -0.625, -0.3125, 0, +0.3125 and +0.625% of 3.125 mA gave codes 16, 16, 16, 16 and 17. Code 16 gives 24.98 mA and code 17 25.29 mA, so the decision flips between +0.31 and +0.63%, around the midpoint of +0.53% as rounding requires (schematic, tt, no mismatch).
    * - R5
      - At fast_hot avalanche reverses the CB base current; a weak cascode bias lets the CE collector
        rise towards the open-base BVCEO.
@@ -51,19 +51,25 @@ as a make target is too long for CI and its recorded result is given here.
      - cas_bias is a shunt regulator that sinks and sources with under 1 mV of shift in its block
        deck; the CE collectors sit near 0.9 V.
      - Compression bench at fast_hot prints the CB base drop, vcas shift and Iq drift against drive
-       beside vce_ce_peak_v. R5_RESULT
+       beside vce_ce_peak_v. At fast_hot the drop across the output CB base resistor (95 ohm) goes from -3.7 mV to -11.7 mV between the small-signal and the full-swing level, so the base current reverses and cas_bias sinks about 0.12 mA. vcas moves -4.6 mV, the output-stage current rises 8.0% under drive, and the CE peak VCE is 0.90 V.
    * - R6
      - The mirror references cannot run below Nx = 1 at their stage's density, so the VCC budget was
        low.
      - medium
      - Budget recounted at 43 mA from VCC; the pre-driver and driver references run at reduced
        density.
-     - Power bench at tt prints VCC current a branch. R6_RESULT
+     - Power bench at tt prints VCC current a branch. At tt VCC carries 18.7 mA: pre-driver 4.09, driver 7.94, replica 3.12, and 3.54 mA of bias and control (mirrors, cas_bias, bias_dac, trim interface). VCCO carries 25.0 mA. DC power is 109.2 mW at tt, against the plan's 108 mW and the 120 mW limit.
    * - R7
      - Eight 50 ns compression levels at 30 points a period take 9 to 28 minutes a corner.
      - medium
-     - 20 ns levels, eight of them, with the bias settling within 4 ns of a level change.
-     - CPU time of the tt compression run; ``make review-r7`` for 50 ns levels. R7_RESULT
+     - Eight levels with the bias settling within 4 ns of a level change. The plan's 20 ns levels
+       were cut to 10 ns, because the whole macro costs about 12 ms of CPU a time point.
+     - CPU time of the tt compression run in CI; ``make review-r7`` compares 10 ns with 20 ns
+       levels. Eight 20 ns levels at reltol 1e-4 were estimated at 50 CPU minutes from a 3 ns piece
+       (57 s). The bench's eight 10 ns levels at reltol 1e-3 and a 0.5 ps step limit took 20
+       minutes at tt (one thread, CI run), four times the 5 minute target. Not met. The bias
+       settles within 1 ns of a level change. ``make review-r7`` was not run, so the agreement of
+       the two level lengths within 0.1 dB is not shown.
    * - R8
      - Verilog-A compiled by OpenVAF does not run in Icarus, so the controller bench cannot run
        around the model.
@@ -81,7 +87,7 @@ as a make target is too long for CI and its recorded result is given here.
        nearest code.
      - The controller's own Icarus run over exact codes 0 to 31 in 0.1 LSB steps ended on the
        nearest code in all 280 searches (a block run, not in CI); ``make review-r4`` on the
-       transistors. R9_RESULT
+       transistors. Met: see R4, where the flip sits at the midpoint between codes 16 and 17.
    * - R10
      - Rollett K of the whole chain cannot show an oscillation between stages, because three
        cascodes make S12 tiny; a MIM-bypassed emitter gives a negative input resistance below the
@@ -91,4 +97,4 @@ as a make target is too long for CI and its recorded result is given here.
        the three stages) and reports the least real part of the impedance at each parallel
        resonance; row ``interstage_resonance`` requires it above zero at codes 0 and 31 at every
        corner.
-     - Stability bench, every corner, codes 0 and 31. R10_RESULT
+     - Stability bench, every corner, codes 0 and 31. Least real part at an interstage parallel resonance: 6.9 ohm (slow_cold and slow_hot) to 9.6 ohm (fast_hot), both codes; K at least 860 and abs(delta) at most 0.735. Met. Before the probe copy got its own IBIAS source it ran at half bias and read S21 4 to 6 dB low.

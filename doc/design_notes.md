@@ -16,6 +16,14 @@ Failures met while building the first cut, each with its cause and the fix. Figu
 | The compression deck stopped at its first time point ("initial timepoint" trouble in cas_bias) | a 0.1 ps first step against a saturated npn switch with self-heating | the compression transient starts with a 5 ps step |
 | A compression record took about 12 ms of CPU a time point, so 160 ns needed about 50 minutes | every lv MOS of the bias blocks is evaluated at RF time steps | the tone record runs at reltol 1e-3 |
 
+## Whole macro
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The power-down operating point did not converge at fast_hot (wakeup, trim and system benches) | the pre-driver CE collector floats between two off HBTs at zero current, with self-heating | rshunt of 1e12 ohm on every node (under 5 nA in all); it still fails for 10 of 60 trim mismatch samples (8 at fast_hot, 2 at tt) |
+| The same, for those samples | as above | open: a 100 kohm rppd bleed from the pre-driver and driver CE collectors to ground made tt sample 3 converge in a block run (4.8 nA from VCC in power-down); not yet in the cells |
+| slow_cold trims to code 31 and still leaves the output stage 3.3% low | bias_dac's turn-around runs out of headroom at VCC 2.25 V with the reference pin near 2.0 V | open |
+
 ## Benches
 
 | Failure | Cause | Fix |
