@@ -46,7 +46,7 @@ signoff: build
 	done
 
 tables:
-	$(PYTHON) scripts/hbt_tables.py doc/hbt_tables.md
+	$(PYTHON) scripts/hbt_tables.py --output doc/hbt_tables.md
 
 clean:
 	rm -rf build spec
