@@ -72,7 +72,6 @@ let cb_drop_first_mv = 1000*cbdrop_first
 let cb_drop_last_mv = 1000*cbdrop_last
 echo "cb_drop_first_mv = $&cb_drop_first_mv"
 echo "cb_drop_last_mv = $&cb_drop_last_mv"
-rusage cputime
 .endc
 .include build/vce_stress.sp
 .end

@@ -212,16 +212,17 @@ def probe_margins(path, names):
 def main(argv):
     if len(argv) < 2:
         raise MeasureError("usage: rfmeas.py stability|compression|gain|iq|wakeup FILE ...")
-    kind, path = argv[0], os.path.join(os.environ.get("SIGNOFF_DIR", "."), argv[1])
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    kind, path = argv[0], os.path.join(folder, argv[1])
     if kind == "stability":
         freq, s11, s21, s12, s22 = read_sparams(path)
         k_min, delta_max = stability_figures(freq, s11, s21, s12, s22)
         print(f"k_min = {k_min:.4f}")
         print(f"delta_max = {delta_max:.4f}")
         if len(argv) > 2:
-            probe_margins(os.path.join(os.environ.get("SIGNOFF_DIR", "."), argv[2]), argv[3:])
+            probe_margins(os.path.join(folder, argv[2]), argv[3:])
     elif kind == "compression":
-        levels = read_columns(os.path.join(os.path.dirname(path), argv[2]), 2, least=3)[:, 1]
+        levels = read_columns(os.path.join(folder, argv[2]), 2, least=3)[:, 1]
         freq, step = float(argv[3]), float(argv[4])
         settle = float(argv[5]) if len(argv) > 5 else 4e-9
         time, (vout,) = read_waves(path, 1)
@@ -246,7 +247,7 @@ def main(argv):
         edge = crossing_time(time, enable, 0.5 * float(np.max(enable)))
         final = None
         if len(argv) > 2:
-            final = float(read_columns(os.path.join(os.path.dirname(path), argv[2]), 2, least=1)[-1, 1])
+            final = float(read_columns(os.path.join(folder, argv[2]), 2, least=1)[-1, 1])
             print(f"note: settled value {final * 1e3:.3f} mA from the operating point")
         print(f"t_settle_ns = {settle_time(time, current, edge, final=final) * 1e9:.3f}")
     else:
