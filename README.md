@@ -16,7 +16,7 @@ IBIAS --[bias_dac]-----+ fixed refs ---+    trimmed ref ----+                   
 
 ## Results
 
-Worst figure of each row over the five corners (tt, slow_cold, slow_hot, fast_cold, fast_hot) and, where a row asks for it, 12 fixed-seed mismatch samples. Every figure comes from the schematic (no layout is drawn yet), from the CI run of `.ci/run` on a clean clone of the commit that adds this table. Rows that are not met stand in signoff/pending with their reason.
+Worst figure of each row over the five corners (tt, slow_cold, slow_hot, fast_cold, fast_hot) and, where a row asks for it, 12 fixed-seed mismatch samples. Every figure comes from the schematic (no layout is drawn yet), from one run of `.ci/run` on a clean clone of commit a489365; the commits after it changed the pending list, documents, the Makefile's report target and a measurement script's file handling, not the cells or what the benches measure. Rows that are not met stand in signoff/pending with their reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
