@@ -20,7 +20,14 @@ DUT_NODES := RFIN RFOUT VCC VCCO VDD 0 EN TRIM CODE4 CODE3 CODE2 CODE1 CODE0 IRE
 # last compression level, the full-swing window
 FULL_SWING := 74n 80n
 
-build: build/elmpa47_ctrl.vvp build/lvmos_stress.sp build/vce_stress.sp
+build: build/elmpa47_ctrl.vvp build/lvmos_stress.sp build/vce_stress.sp build/loops_macro.sp
+
+# loop breaks: top of the cas_bias sense divider, base of each beta helper
+LOOP_BREAKS := cas_bias.xrd1.1 stage_pre.xhelp.b stage_drv.xhelp.b pa_out_core.xhelp.b
+
+build/loops_macro.sp: scripts/loops.py $(wildcard cells/*.sp)
+	@mkdir -p build
+	$(PYTHON) scripts/loops.py copy $@ $(LOOP_BREAKS)
 
 build/lvmos_stress.sp: scripts/stress.py $(wildcard cells/*.sp)
 	@mkdir -p build
