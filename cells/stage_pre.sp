@@ -28,6 +28,8 @@ xrpd bias gnd gnd rppd w=0.5u l=40u
 * holds iref at the bias level when the reference current is zero, so leakage into iref cannot turn the helper on
 xrshunt iref bias gnd rppd w=0.5u l=100u
 xcbias bias gnd cap_cmim w=20u l=20u
+* dominant pole of the helper loop, well below the helper's emitter pole
+xciref iref gnd cap_cmim w=18u l=18u
 
 * base feed
 * 150 ohm at the base is also the input termination: it takes about 8 dB of gain out ahead of the
