@@ -98,3 +98,15 @@ as a make target is too long for CI and its recorded result is given here.
        resonance; row ``interstage_resonance`` requires it above zero at codes 0 and 31 at every
        corner.
      - Stability bench, every corner, codes 0 and 31. Least real part at an interstage parallel resonance: 6.9 ohm (slow_cold and slow_hot) to 9.6 ohm (fast_hot), both codes; K at least 860 and abs(delta) at most 0.735. Met. Before the probe copy got its own IBIAS source it ran at half bias and read S21 4 to 6 dB low.
+   * - R14
+     - The pre-driver's beta-helper mirror has 41.7 degrees of phase margin at tt and 31.7 at
+       fast_hot, because the helper's emitter pole (about 0.6 pF at 50 uA) sits near the 0.5 GHz
+       crossover.
+     - medium
+     - A 0.5 pF MIM on the pre-driver reference node (iref), which sets the loop's dominant pole.
+     - Loops bench (row ``bias_loops``), every corner at codes 0 and 31: each loop is broken at one
+       node in a generated copy of the cells and measured by double injection. Before the MIM the
+       pre-driver loop read 45.1 degrees at tt and 34.4 at fast_hot. With it the pre-driver loop
+       reads 67.4 (fast_hot) to 98.3 degrees (slow_cold), and the least margin of all four loops
+       is 48.6 degrees, in the output-stage mirror at fast_hot code 0, with the driver mirror at
+       49.1 beside it. The cas_bias regulator reads 61.8 to 71.2 degrees at 13 to 19 MHz. Met.

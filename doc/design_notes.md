@@ -48,6 +48,14 @@ Failures met while building the first cut, each with its cause and the fix. Figu
 
 ## cas_bias
 
+cas_bias is a shunt regulator. A PMOS mirror pulls vcas_out up with 11 times the reference current, and an npn shunt (QF driving QS through an NMOS cascode) sinks whatever the load does not take, so the output holds whether the CB bases draw current or push it back. The error pair is a 1:8 delta-VBE cell on the 0.51 tap of the sense divider. Its PTAT share makes vcas_out fall about 0.7 mV/K, like the VBE of a CB device at 1.5 mA per emitter, so the CE collectors stay near 0.9 V over temperature.
+
+The reference has two shares. 40 uA come from VCC through rref and an npn switch that runs saturated from a 20 kohm base feed, so that share is set by VCC and rref alone. In power-down the switch base is shorted, so it stands VCC as BVCES, not as an open-base device. Another 15 uA come from an emitter follower on the 0.7 tap. This bootstrap share grows at slow_hot, where the CB base current is largest, and its own emitter switch breaks the loop when EN falls. Note that the bootstrap loop alone has a gain of about 40, so the regulator is only stable with its main loop closed. The loops bench therefore breaks the regulator at the top of the sense divider, which both loops pass through.
+
+The NMOS cascode keeps the base current of an npn cascode off the high-impedance gate node. Its gate sits on the 0.6 tap, which keeps gate-drain at 0.4 vcas_out and gate-source under 1.32 V in every mode, and the shunt VCE near 0.6 V. The gate MIM and the diode to the 0.6 tap hold the gate down during start-up while the pair is still off. The diode sits below 0.5 V forward in regulation.
+
+In a macro run at fast_hot the regulator sank 0.5 mA pushed into vcas_out with a shift of 0.03 mV (0.7 mV at slow_cold), and the CE collectors sat at 0.88 to 0.90 V at fast_hot and 0.92 V at slow_cold. It sources only about 0.3 mA at slow_cold before the shunt runs dry.
+
 | Failure | Cause | Fix |
 |---|---|---|
 | The bootstrap reference held itself on after EN fell (417 uA in power-down) | no path broke its loop | NMOS switch in its emitter |
@@ -56,6 +64,8 @@ Failures met while building the first cut, each with its cause and the fix. Figu
 | Start-up stalled near 1.3 V for over 100 ns | the Miller MIM pulled the gate up while the pair was still off | gate MIM and a diode clamp to the 0.6 tap (a clamp to the 0.51 tap conducted in regulation) |
 | The same three-device stack in cas_bias stopped the power-down operating point at fast_hot | the floating hold line of the pull-up | not taken: cas_bias keeps its two-device stacks, whose top PMOS still sees up to 1.53 V in power-down (pending) |
 | In a block deck, a CB device with a floating base and a resistive emitter latched in avalanche (vcas 1.4 V, 22 mA) with EN low | open-base avalanche | bench only; the stages' CB bases are never left floating in the macro |
+| The top PMOS of each pull-up stack (xmup, xmpl2) sees 1.49 to 1.53 V gate to drain in power-down at fast_hot | with vcas_out and the gate node at 0 V, the cascode's own leakage holds the middle node near its gate voltage (1.26 V against VDD 1.32 V), and two oxides cannot split 2.75 V at 1.32 V each | open, see doc/attempts/lv_gate_power-1.md to -3.md |
+| The pull-up cascode (xmupc) conducts with 1.58 V drain-source for a few ns after EN rises at fast_hot | vcas_out starts from 0 V with about 3.6 pF of CB bypass on it, while the cascode source sits at VDD plus its VSG | open |
 
 ## trim_cmp and controller
 
@@ -67,3 +77,11 @@ Failures met while building the first cut, each with its cause and the fix. Figu
 | Interface supply switch too weak at W = 10 um (vsw 0.15 V above VCC), too leaky at 16 um (gate-drain 1.35 V at slow_cold) | sizing | W = 40 um |
 | Timestep too small with IREF applied and EN low | the interface has no path for IREF while off | the production-test sequence keeps PA_ON high until IREF is removed; the cell itself does not accept IREF while EN is low |
 | A plain common-base device holding IREF does not fit at VCC 2.25 V | the steering base must sit within about 50 mV of VCC to keep rep near 1.3 to 1.4 V | the IREF pin is the steering collector node, loaded by rppd and clamped by npn diodes |
+
+## Bias loops and start-up
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The pre-driver's beta-helper loop had 45 degrees at tt and 34 degrees at fast_hot (loops bench) | the helper's emitter pole (0.6 pF of bus MIM at about 50 uA) sits near the 0.5 GHz crossover | 0.5 pF MIM on the reference node (iref), which takes the crossover to 130 to 170 MHz and the margin to 67 degrees at fast_hot |
+| A break at the shunt base read a loop gain of -6e4 at DC, so the regulator looked like positive feedback | the bootstrap reference loop (gain about 40) lies outside that break, so the rest of the circuit is unstable on its own and the Nyquist count changes | the break moved to the top of the sense divider, which every regulator path passes through |
+| The startup transient took over 5 CPU minutes and had not ended | at reltol 1e-4 the VCCO current chattered by 0.2 uA as the output CBs came out of saturation near VCC 1.6 V, and the step fell to about 13 fs | the startup transient runs at reltol 1e-3 (15 to 20 s a corner) |
