@@ -285,6 +285,9 @@ def report(folder, cells):
     worst = None
     for cell in cells:
         freq, gain = read_loop(folder, cell)
+        # Every bias loop here has a gain well above 1, so a loop gain below 1 means a break off the loop.
+        if abs(gain[0]) < 1:
+            raise LoopError(f"{cell}: loop gain {abs(gain[0]):.3g} at {freq[0]:.3g} Hz, the break is not in a loop")
         if abs(gain[0]) > 1 and gain[0].real < 0:
             print(f"note: {cell} is positive feedback at {freq[0]:.3g} Hz, loop gain {abs(gain[0]):.3g}")
         value, at, peak = margin(freq, gain)

@@ -97,6 +97,13 @@ def test_positive_feedback_has_no_margin(tmp_path):
     assert "positive feedback" in result.stdout
 
 
+def test_break_off_the_loop_fails(tmp_path):
+    write_runs(tmp_path, "cell", FREQ, two_pole(FREQ, 0.5, 1e6, 1e8), SIDE, OTHER)
+    result = run_margin(tmp_path, "cell")
+    assert result.returncode != 0
+    assert "not in a loop" in result.stderr
+
+
 def test_missing_run_fails(tmp_path):
     write_runs(tmp_path, "cell", FREQ, two_pole(FREQ, 100, 1e6, 1e8), SIDE, OTHER)
     os.remove(tmp_path / "loop_cell_current.txt")
