@@ -65,7 +65,7 @@ In a macro run at fast_hot the regulator sank 0.5 mA pushed into vcas_out with a
 | The same three-device stack in cas_bias stopped the power-down operating point at fast_hot | the floating hold line of the pull-up | not taken: cas_bias keeps its two-device stacks, whose top PMOS still sees up to 1.53 V in power-down (pending) |
 | In a block deck, a CB device with a floating base and a resistive emitter latched in avalanche (vcas 1.4 V, 22 mA) with EN low | open-base avalanche | bench only; the stages' CB bases are never left floating in the macro |
 | The top PMOS of each pull-up stack (xmup, xmpl2) sees 1.49 to 1.53 V gate to drain in power-down at fast_hot | with vcas_out and the gate node at 0 V, the cascode's own leakage holds the middle node near its gate voltage (1.26 V against VDD 1.32 V), and two oxides cannot split 2.75 V at 1.32 V each | open, see doc/attempts/lv_gate_power-1.md to -3.md |
-| The pull-up cascode (xmupc) conducts with 1.58 V drain-source for a few ns after EN rises at fast_hot | vcas_out starts from 0 V with about 3.6 pF of CB bypass on it, while the cascode source sits at VDD plus its VSG | open |
+| The pull-up cascode (xmupc) conducts with 1.71 V drain-source (fast_cold) and 1.58 V (fast_hot) for a few ns after EN rises, past the kit's 1.65 V rating at fast_cold | vcas_out starts from 0 V with about 3.6 pF of CB bypass on it, while the cascode source sits at VDD plus its VSG | open: a pre-bias of vcas_out from VDD fixes the cascode, but vcas_out then overshoots to 2.5 V at fast_cold and the shunt's NMOS cascode takes 1.65 V instead (doc/attempts/lv_vds_on_wakeup-1.md to -3.md) |
 
 ## trim_cmp and controller
 
