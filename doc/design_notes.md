@@ -80,6 +80,17 @@ In a macro run at fast_hot the regulator sank 0.5 mA pushed into vcas_out with a
 
 ## Bias loops and start-up
 
+The loops bench runs a copy of the macro that scripts/loops.py writes from cells/*.sp at `make build`, so the copy cannot drift from the cells. Each loop is broken at one device terminal, named by cell, instance and terminal, so the break follows the device wherever the cell moves its nodes. The terminal becomes the loop input, a zero-volt source joins it to its old node, and a zero-ampere source feeds it. An ac run with 1 V in the voltage source and another with 1 A in the current source give Middlebrook's two return ratios, and the script combines them into the loop gain. The loop stays closed at the operating point.
+
+| Loop | Break | Least margin, codes 0 and 31, every corner | Where |
+|---|---|---|---|
+| cas_bias regulator | cas_bias.xrd1.1, top of the sense divider | 61.8 degrees at 12.6 MHz | slow_hot, code 31 |
+| Pre-driver helper | stage_pre.xhelp.b, helper base | 67.4 degrees at 152 MHz | fast_hot |
+| Driver helper | stage_drv.xhelp.b, helper base | 49.1 degrees at 580 MHz | fast_hot |
+| Output-stage helper | pa_out_core.xhelp.b, helper base | 48.6 degrees at 894 MHz | fast_hot, code 0 |
+
+The startup bench ramps VCC and VCCO from 0 V in 1 us with EN high and code 16, and compares the output-stage current and the three cascode biases with the operating point at full supply. At every corner all four were within 10% before the ramp ended (at tt the cas_bias reference starts near VCC 1.6 V), so the figure is 0 ns.
+
 | Failure | Cause | Fix |
 |---|---|---|
 | The pre-driver's beta-helper loop had 45 degrees at tt and 34 degrees at fast_hot (loops bench) | the helper's emitter pole (0.6 pF of bus MIM at about 50 uA) sits near the 0.5 GHz crossover | 0.5 pF MIM on the reference node (iref), which takes the crossover to 130 to 170 MHz and the margin to 67 degrees at fast_hot |
