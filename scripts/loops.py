@@ -95,7 +95,7 @@ def break_cell(definition, cell, instance, terminal):
                 position = int(terminal) - 1
             else:
                 raise LoopError(f"{cell}.{instance}: {model} has no terminal {terminal!r}")
-            if position >= len(nodes):
+            if not 0 <= position < len(nodes):
                 raise LoopError(f"{cell}.{instance}: no terminal {terminal} among {len(nodes)} nodes")
             found = words[nodes[position]]
             words[nodes[position]] = SIDE
