@@ -1,0 +1,205 @@
+"""Draws pa_out_core with gdstk from the kit's PCells (layout/pcells.py)."""
+import argparse
+import os
+import subprocess
+import sys
+
+import gdstk
+
+# layer, datatype
+METAL1 = (8, 0)
+METAL2 = (10, 0)
+METAL3 = (30, 0)
+METAL4 = (50, 0)
+METAL5 = (67, 0)
+TOPMETAL1 = (126, 0)
+TOPMETAL2 = (134, 0)
+TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25), METAL4: (50, 25), METAL5: (67, 25),
+        TOPMETAL1: (126, 25), TOPMETAL2: (134, 25)}
+
+UNIT_WIDTH = 24.0
+UNIT_HEIGHT = 64.0
+# rails stop short of the unit edge, so a row can be split between nets
+RAIL_GAP = 1.5
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+
+def place(cell, device, x, y, rotation=0.0):
+    cell.add(gdstk.Reference(device, (x, y), rotation=rotation))
+
+
+def unit_cell(library, devices, kind):
+    """One CE/CB unit with its ballasts. Output units carry the input and bypass capacitors, replica
+    and reference units leave them out, so every unit's devices and lower metal are the same."""
+    unit = gdstk.Cell("unit_" + kind)
+    library.add(unit)
+    output = kind == "output"
+
+    # input coupling and emitter bypass
+    if output:
+        place(unit, devices["c_input"], 3.0, 1.0)
+        place(unit, devices["c_bypass"], 2.0, 18.0)
+
+    # CE and CB
+    place(unit, devices["npn"], 12.0, 46.0)
+    place(unit, devices["npn"], 12.0, 54.5)
+
+    # ballasts
+    place(unit, devices["r_emitter"], 2.5, 45.0)
+    place(unit, devices["r_base"], 17.5, 45.2)
+    place(unit, devices["tap"], 0.6, 44.2)
+
+    # CE collector to CB emitter
+    box(unit, METAL1, 11.65, 47.01, 12.35, 48.01)
+    place(unit, devices["via_m1_m2"], 12.0, 47.7)
+    box(unit, METAL2, 11.65, 47.4, 12.35, 53.8)
+
+    # CB base to its rail (Metal3)
+    box(unit, METAL1, 12.9, 53.24, 17.35, 53.48)
+    place(unit, devices["via_m1_m5"], 17.0, 53.36)
+    box(unit, METAL3, RAIL_GAP, 52.9, UNIT_WIDTH - RAIL_GAP, 53.8)
+
+    # CB collector to its rail (TopMetal2)
+    box(unit, METAL1, 11.65, 55.51, 12.35, 57.61)
+    place(unit, devices["via_m1_t2"], 12.0, 57.3)
+    box(unit, TOPMETAL2, RAIL_GAP, 57.0, UNIT_WIDTH - RAIL_GAP, 61.0)
+
+    # CE emitter to the ballast and the bypass top plate
+    box(unit, METAL2, 4.15, 45.5, 11.2, 46.5)
+    place(unit, devices["via_m1_m2"], 4.5, 46.56)
+    if output:
+        place(unit, devices["via_m2_t1"], 8.5, 46.0)
+        box(unit, TOPMETAL1, 7.68, 37.0, 9.32, 46.82)
+
+    # ballast and tap to ground (Metal5)
+    place(unit, devices["via_m1_m5"], 4.5, 44.72)
+    box(unit, METAL1, 1.4, 44.57, 2.6, 44.87)
+    box(unit, METAL5, 4.15, 38.0, 4.85, 45.03)
+    box(unit, METAL5, 0.0, 38.0, UNIT_WIDTH, 38.6)
+
+    # CE base to the base ballast and the input capacitor's bottom plate
+    box(unit, METAL1, 12.9, 44.74, 17.98, 44.98)
+    if output:
+        box(unit, METAL1, 17.98, 44.74, 19.85, 44.98)
+        place(unit, devices["via_m1_m5"], 19.5, 44.9)
+        box(unit, METAL4, 19.15, 14.2, 19.85, 45.2)
+        place(unit, devices["via_m2_m5"], 19.5, 14.6)
+        box(unit, METAL5, 17.0, 14.2, 19.85, 15.0)
+
+    # base ballast to the bus rail (Metal4)
+    place(unit, devices["via_m1_m5"], 17.75, 49.07)
+    box(unit, METAL4, 0.0, 48.7, UNIT_WIDTH, 49.45)
+
+    # input capacitor top plate to the in bar (TopMetal1)
+    if output:
+        box(unit, TOPMETAL1, 9.0, -3.0, 11.0, 1.5)
+        box(unit, TOPMETAL1, RAIL_GAP, -3.0, UNIT_WIDTH - RAIL_GAP, -1.0)
+    return unit
+
+
+def label(cell, layer, text, x, y):
+    cell.add(gdstk.Label(text, (x, y), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
+
+
+ROW_PITCH = 70.0
+# replica (R) and reference (F) units on the array's centroid
+PATTERN = ["OOOOOOO", "ORRFRRO", "OOOOOOO"]
+RAILS = (("in", TOPMETAL1, -3.0, -1.0), ("out", TOPMETAL2, 57.0, 61.0), ("cb", METAL3, 52.9, 53.8),
+         ("bus", METAL4, 48.7, 49.45), ("gnd", METAL5, 38.0, 38.6))
+SPINE = {"in": (-14.0, -10.0), "out": (-8.0, -4.0), "cb": (-3.0, -2.0), "bus": (-3.0, -2.0), "gnd": (-3.0, -2.0)}
+
+
+def join(cell, layer, x0, x1, y0, y1):
+    box(cell, layer, x0 - RAIL_GAP - 0.5, y0, x1 + RAIL_GAP + 0.5, y1)
+
+
+def array(top, units, devices):
+    width = len(PATTERN[0]) * UNIT_WIDTH
+    for row, kinds in enumerate(PATTERN):
+        y = row * ROW_PITCH
+        for column, kind in enumerate(kinds):
+            place(top, units[kind], column * UNIT_WIDTH, y)
+
+        # rails between neighbours on the same net
+        for column in range(len(kinds) - 1):
+            left, right = kinds[column], kinds[column + 1]
+            edge = (column + 1) * UNIT_WIDTH
+            if left == right == "O":
+                join(top, TOPMETAL1, edge, edge, y - 3.0, y - 1.0)
+            if (left == "O") == (right == "O"):
+                join(top, METAL3, edge, edge, y + 52.9, y + 53.8)
+            if left == right:
+                join(top, TOPMETAL2, edge, edge, y + 57.0, y + 61.0)
+
+        # row ends to the spines on both sides
+        for x_edge, outward in ((0.0, -1), (width, 1)):
+            for net, layer, y0, y1 in RAILS:
+                inner, outer = SPINE[net]
+                reach = x_edge - outward * (RAIL_GAP + 0.5) if net in ("in", "out", "cb") else x_edge
+                far = x_edge - outward * inner
+                box(top, layer, min(reach, far), y + y0, max(reach, far), y + y1)
+
+    # replica collectors across the reference unit
+    for row, kinds in enumerate(PATTERN):
+        replicas = [column for column, kind in enumerate(kinds) if kind == "R"]
+        if not replicas:
+            continue
+        y = row * ROW_PITCH + 63.0
+        left = (replicas[len(replicas) // 2 - 1] + 0.5) * UNIT_WIDTH
+        right = (replicas[len(replicas) // 2] + 0.5) * UNIT_WIDTH
+        for x in (left, right):
+            box(top, TOPMETAL2, x - 1.0, y - 3.0, x + 1.0, y + 1.0)
+            place(top, devices["via_t1_t2"], x, y)
+        box(top, TOPMETAL1, left - 0.95, y - 0.95, right + 0.95, y + 0.95)
+
+    # spines
+    height = (len(PATTERN) - 1) * ROW_PITCH
+    for x_edge, outward in ((0.0, -1), (width, 1)):
+        for net, layer, y0, y1 in RAILS:
+            inner, outer = SPINE[net]
+            a, b = x_edge - outward * inner, x_edge - outward * outer
+            box(top, layer, min(a, b), y0, max(a, b), height + y1)
+    return width, height + UNIT_HEIGHT
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--output", default="build/gds/pa_out_core.gds")
+    args = parser.parse_args()
+
+    pcell_file = os.path.join(os.path.dirname(args.output), "pcells.gds")
+    os.makedirs(os.path.dirname(args.output), exist_ok=True)
+    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
+    here = os.path.dirname(os.path.abspath(__file__))
+    subprocess.run(["klayout", "-zz", "-rd", f"out={pcell_file}", "-r", os.path.join(here, "pcells.py")],
+                   check=True, env=dict(os.environ, KLAYOUT_PATH=kit))
+
+    library = gdstk.Library("pa_out_core", unit=1e-6, precision=1e-9)
+    pcells = gdstk.read_gds(pcell_file)
+    devices = {cell.name: cell for cell in pcells.cells}
+    for cell in pcells.cells:
+        library.add(cell)
+
+    units = {"O": unit_cell(library, devices, "output"), "R": unit_cell(library, devices, "replica"),
+             "F": unit_cell(library, devices, "reference")}
+    top = gdstk.Cell("pa_out_core")
+    library.add(top)
+    width, height = array(top, units, devices)
+
+    label(top, TOPMETAL1, "in", -12.0, -2.0)
+    label(top, TOPMETAL2, "out", -6.0, 59.0)
+    label(top, METAL4, "bus", -2.5, 49.07)
+    label(top, METAL5, "gnd", -2.5, 38.3)
+    label(top, METAL3, "cb_b", -2.5, 53.35)
+    label(top, METAL3, "cbr_b", 2 * UNIT_WIDTH, ROW_PITCH + 53.35)
+    label(top, TOPMETAL2, "rep", 1.5 * UNIT_WIDTH, ROW_PITCH + 59.0)
+    label(top, TOPMETAL2, "iref", 3.5 * UNIT_WIDTH, ROW_PITCH + 59.0)
+    library.write_gds(args.output)
+    print(f"pa_out_core array: {width:.1f} x {height:.1f} um")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
