@@ -14,6 +14,8 @@ METAL4 = (50, 0)
 METAL5 = (67, 0)
 TOPMETAL1 = (126, 0)
 TOPMETAL2 = (134, 0)
+GATPOLY = (5, 0)
+NWELL = (31, 0)
 TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25), METAL4: (50, 25), METAL5: (67, 25),
         TOPMETAL1: (126, 25), TOPMETAL2: (134, 25)}
 
@@ -52,20 +54,33 @@ def unit_cell(library, devices, kind):
     place(unit, devices["r_base"], 17.5, 45.2)
     place(unit, devices["tap"], 0.6, 44.2)
 
-    # CE collector to CB emitter
-    box(unit, METAL1, 11.65, 47.01, 12.35, 48.01)
-    place(unit, devices["via_m1_m2"], 12.0, 47.7)
-    box(unit, METAL2, 11.65, 47.4, 12.35, 53.8)
+    if kind == "reference":
+        # diode-connected CE onto the iref rail, and a CB with every terminal on ground, which keeps
+        # the unit's surroundings the same as the others' (LVS drops the shorted dummy)
+        box(unit, METAL1, 11.65, 47.01, 12.35, 49.38)
+        place(unit, devices["via_m1_m5"], 12.0, 49.07)
+        box(unit, METAL1, 9.3, 53.24, 11.1, 53.48)
+        box(unit, METAL1, 9.3, 55.51, 11.1, 55.75)
+        box(unit, METAL2, 9.3, 54.2, 11.1, 54.8)
+        place(unit, devices["via_m1_m2"], 9.6, 54.5)
+        box(unit, METAL1, 9.3, 44.41, 9.9, 55.75)
+        box(unit, METAL1, 4.15, 44.41, 9.9, 44.7)
+        box(unit, METAL3, RAIL_GAP, 52.9, UNIT_WIDTH - RAIL_GAP, 53.8)
+    else:
+        # CE collector to CB emitter
+        box(unit, METAL1, 11.65, 47.01, 12.35, 48.01)
+        place(unit, devices["via_m1_m2"], 12.0, 47.7)
+        box(unit, METAL2, 11.65, 47.4, 12.35, 53.8)
 
-    # CB base to its rail (Metal3)
-    box(unit, METAL1, 12.9, 53.24, 17.35, 53.48)
-    place(unit, devices["via_m1_m5"], 17.0, 53.36)
-    box(unit, METAL3, RAIL_GAP, 52.9, UNIT_WIDTH - RAIL_GAP, 53.8)
+        # CB base to its rail (Metal3)
+        box(unit, METAL1, 12.9, 53.24, 17.35, 53.48)
+        place(unit, devices["via_m1_m5"], 17.0, 53.36)
+        box(unit, METAL3, RAIL_GAP, 52.9, UNIT_WIDTH - RAIL_GAP, 53.8)
 
-    # CB collector to its rail (TopMetal2)
-    box(unit, METAL1, 11.65, 55.51, 12.35, 57.61)
-    place(unit, devices["via_m1_t2"], 12.0, 57.3)
-    box(unit, TOPMETAL2, RAIL_GAP, 57.0, UNIT_WIDTH - RAIL_GAP, 61.0)
+        # CB collector to its rail (TopMetal2)
+        box(unit, METAL1, 11.65, 55.51, 12.35, 57.61)
+        place(unit, devices["via_m1_t2"], 12.0, 57.3)
+        box(unit, TOPMETAL2, RAIL_GAP, 57.0, UNIT_WIDTH - RAIL_GAP, 61.0)
 
     # CE emitter to the ballast and the bypass top plate
     box(unit, METAL2, 4.15, 45.5, 11.2, 46.5)
@@ -89,7 +104,7 @@ def unit_cell(library, devices, kind):
         place(unit, devices["via_m2_m5"], 19.5, 14.6)
         box(unit, METAL5, 17.0, 14.2, 19.85, 15.0)
 
-    # base ballast to the bus rail (Metal4)
+    # base ballast to the iref rail (Metal4)
     place(unit, devices["via_m1_m5"], 17.75, 49.07)
     box(unit, METAL4, 0.0, 48.7, UNIT_WIDTH, 49.45)
 
@@ -108,8 +123,8 @@ ROW_PITCH = 70.0
 # replica (R) and reference (F) units on the array's centroid
 PATTERN = ["OOOOOOO", "ORRFRRO", "OOOOOOO"]
 RAILS = (("in", TOPMETAL1, -3.0, -1.0), ("out", TOPMETAL2, 57.0, 61.0), ("cb", METAL3, 52.9, 53.8),
-         ("bus", METAL4, 48.7, 49.45), ("gnd", METAL5, 38.0, 38.6))
-SPINE = {"in": (-14.0, -10.0), "out": (-8.0, -4.0), "cb": (-3.0, -2.0), "bus": (-3.0, -2.0), "gnd": (-3.0, -2.0)}
+         ("iref", METAL4, 48.7, 49.45), ("gnd", METAL5, 38.0, 38.6))
+SPINE = {"in": (-14.0, -10.0), "out": (-8.0, -4.0), "cb": (-3.0, -2.0), "iref": (-3.0, -2.0), "gnd": (-3.0, -2.0)}
 
 
 def join(cell, layer, x0, x1, y0, y1):
@@ -165,6 +180,96 @@ def array(top, units, devices):
     return width, height + UNIT_HEIGHT
 
 
+def bias_block(top, devices):
+    """Cascode base networks, the bus capacitor and the enable switch: the output CB base network
+    sits below the array, the rest in the space under the replica and reference units."""
+    # output CB base bypass and its damping
+    place(top, devices["c_cascode"], 2.0, -50.0)
+    box(top, METAL5, -3.0, -30.0, 2.0, -29.0)
+    box(top, METAL5, -3.0, -30.0, -2.0, 38.6)
+    box(top, METAL3, -3.0, -53.0, -2.0, 53.8)
+    for index in range(8):
+        y = -50.0 + 3.0 * index
+        place(top, devices["r_damp"], 48.0, y)
+        place(top, devices["via_m1_m2"], 49.0, y + 0.78)
+        place(top, devices["via_m1_m2"], 87.0, y - 0.28)
+    box(top, METAL2, 48.65, -49.53, 49.35, -27.91)
+    box(top, METAL2, 86.65, -53.0, 87.35, -28.97)
+    place(top, devices["via_m2_t1"], 49.0, -40.0)
+    box(top, TOPMETAL1, 41.0, -40.82, 49.82, -39.18)
+
+    # output CB base resistor, from vcas
+    place(top, devices["r_cascode"], 92.0, -52.0)
+    place(top, devices["via_m1_m2"], 93.0, -52.28)
+    box(top, METAL2, -3.0, -53.0, 94.0, -52.0)
+    place(top, devices["via_m2_m3"], -2.5, -52.5)
+    place(top, devices["via_m1_m2"], 93.0, -51.0)
+    box(top, METAL2, 92.65, -51.3, 93.35, -44.0)
+    place(top, devices["via_m2_m3"], 93.0, -44.5)
+    box(top, METAL3, 23.6, -45.0, 93.35, -44.0)
+    box(top, METAL3, 23.6, -45.0, 24.4, -7.5)
+    place(top, devices["via_m2_m3"], 24.0, -8.0)
+    box(top, METAL2, 23.6, -8.3, 24.4, 70.0)
+
+    # replica CB base resistor and bypass
+    place(top, devices["r_cascode"], 26.0, 70.0)
+    place(top, devices["via_m1_m2"], 27.0, 69.72)
+    box(top, METAL2, 23.6, 69.4, 27.35, 70.0)
+    place(top, devices["via_m1_m2"], 27.0, 71.0)
+    box(top, METAL2, 26.65, 70.7, 27.35, 78.3)
+    place(top, devices["via_m2_t1"], 27.0, 78.0)
+    box(top, TOPMETAL1, 26.18, 83.2, 31.0, 87.0)
+    box(top, TOPMETAL1, 26.18, 77.18, 27.82, 85.0)
+    place(top, devices["c_replica"], 28.0, 84.0)
+    box(top, METAL5, 30.0, 104.0, 32.0, 108.3)
+    place(top, devices["via_m2_t1"], 30.0, 121.0)
+    box(top, METAL3, 29.65, 121.0, 30.35, 123.3)
+    box(top, TOPMETAL1, 29.18, 103.0, 30.82, 121.82)
+
+    # bus capacitor
+    place(top, devices["c_bus"], 54.0, 68.0)
+    box(top, METAL5, 60.0, 98.0, 62.0, 108.3)
+    place(top, devices["via_m2_t1"], 70.0, 119.07)
+    box(top, TOPMETAL1, 69.18, 97.0, 70.82, 119.89)
+
+    # enable switch and its ground
+    place(top, devices["n_switch"], 100.0, 72.0)
+    place(top, devices["tap"], 98.0, 72.5)
+    box(top, METAL1, 98.3, 72.8, 100.23, 73.2)
+    box(top, METAL1, 98.3, 68.0, 98.7, 73.2)
+    place(top, devices["via_m1_m5"], 98.5, 71.0)
+    box(top, METAL5, 84.0, 70.7, 98.85, 71.3)
+    box(top, METAL1, 100.58, 74.0, 100.74, 75.0)
+    place(top, devices["via_m1_t1"], 100.9, 75.2)
+    box(top, TOPMETAL1, 83.0, 74.38, 101.72, 76.02)
+    box(top, GATPOLY, 100.34, 71.3, 100.47, 71.82)
+    place(top, devices["via_poly"], 100.405, 71.3)
+    box(top, METAL1, 100.2, 71.0, 100.6, 71.4)
+
+    # enable inverter
+    place(top, devices["n_inverter"], 106.0, 69.0)
+    place(top, devices["p_inverter"], 106.0, 73.0)
+    place(top, devices["well_tap"], 108.0, 73.0)
+    box(top, NWELL, 105.5, 72.5, 109.5, 74.5)
+    box(top, GATPOLY, 106.34, 69.68, 106.47, 72.82)
+    box(top, GATPOLY, 105.45, 71.05, 106.47, 71.35)
+    place(top, devices["via_poly"], 105.6, 71.2)
+    box(top, METAL1, 105.3, 70.9, 105.8, 71.5)
+    box(top, METAL1, 106.58, 69.0, 106.74, 74.0)
+    box(top, METAL1, 106.07, 68.0, 106.23, 69.0)
+    box(top, METAL1, 98.3, 68.0, 106.23, 68.4)
+    box(top, METAL1, 106.07, 74.0, 106.23, 75.5)
+    box(top, METAL1, 106.07, 75.2, 108.92, 75.5)
+    box(top, METAL1, 108.5, 73.5, 108.92, 75.5)
+    place(top, devices["via_m1_m2"], 106.66, 71.2)
+    place(top, devices["via_m1_m2"], 100.4, 71.2)
+    box(top, METAL2, 100.05, 70.9, 107.01, 71.5)
+
+    label(top, METAL1, "en", 105.55, 71.2)
+    label(top, METAL1, "vdd", 108.7, 75.35)
+    label(top, METAL3, "vcas", 60.0, -44.5)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--output", default="build/gds/pa_out_core.gds")
@@ -188,15 +293,15 @@ def main():
     top = gdstk.Cell("pa_out_core")
     library.add(top)
     width, height = array(top, units, devices)
+    bias_block(top, devices)
 
     label(top, TOPMETAL1, "in", -12.0, -2.0)
     label(top, TOPMETAL2, "out", -6.0, 59.0)
-    label(top, METAL4, "bus", -2.5, 49.07)
+    label(top, METAL4, "iref", -2.5, 49.07)
     label(top, METAL5, "gnd", -2.5, 38.3)
     label(top, METAL3, "cb_b", -2.5, 53.35)
     label(top, METAL3, "cbr_b", 2 * UNIT_WIDTH, ROW_PITCH + 53.35)
     label(top, TOPMETAL2, "rep", 1.5 * UNIT_WIDTH, ROW_PITCH + 59.0)
-    label(top, TOPMETAL2, "iref", 3.5 * UNIT_WIDTH, ROW_PITCH + 59.0)
     library.write_gds(args.output)
     print(f"pa_out_core array: {width:.1f} x {height:.1f} um")
 
