@@ -127,6 +127,23 @@ RAILS = (("in", TOPMETAL1, -3.0, -1.0), ("out", TOPMETAL2, 57.0, 61.0), ("cb", M
 SPINE = {"in": (-14.0, -10.0), "out": (-8.0, -4.0), "cb": (-3.0, -2.0), "iref": (-3.0, -2.0), "gnd": (-3.0, -2.0)}
 
 
+# ports at the middle row, in on the left spine and out on the right one
+IN_PORT = ("in", -12.0, ROW_PITCH - 2.0)
+OUT_PORT = ("out", len(PATTERN[0]) * UNIT_WIDTH + 6.0, ROW_PITCH + 59.0)
+
+
+def feed_lengths():
+    """Mean path along the drawn spine and row rail from each port to the output units' taps."""
+    inputs, outputs = [], []
+    for row, kinds in enumerate(PATTERN):
+        for column, kind in enumerate(kinds):
+            if kind != "O":
+                continue
+            inputs.append(abs(row * ROW_PITCH - 2.0 - IN_PORT[2]) + column * UNIT_WIDTH + 10.0 - IN_PORT[1])
+            outputs.append(abs(row * ROW_PITCH + 59.0 - OUT_PORT[2]) + OUT_PORT[1] - column * UNIT_WIDTH - 12.0)
+    return sum(inputs) / len(inputs), sum(outputs) / len(outputs)
+
+
 def join(cell, layer, x0, x1, y0, y1):
     box(cell, layer, x0 - RAIL_GAP - 0.5, y0, x1 + RAIL_GAP + 0.5, y1)
 
@@ -295,8 +312,8 @@ def main():
     width, height = array(top, units, devices)
     bias_block(top, devices)
 
-    label(top, TOPMETAL1, "in", -12.0, -2.0)
-    label(top, TOPMETAL2, "out", -6.0, 59.0)
+    label(top, TOPMETAL1, *IN_PORT)
+    label(top, TOPMETAL2, *OUT_PORT)
     label(top, METAL4, "iref", -2.5, 49.07)
     label(top, METAL5, "gnd", -2.5, 38.3)
     label(top, METAL3, "cb_b", -2.5, 53.35)
@@ -304,6 +321,9 @@ def main():
     label(top, TOPMETAL2, "rep", 1.5 * UNIT_WIDTH, ROW_PITCH + 59.0)
     library.write_gds(args.output)
     print(f"pa_out_core array: {width:.1f} x {height:.1f} um")
+    feed_in, feed_out = feed_lengths()
+    print(f"feed_in_um = {feed_in:.1f}")
+    print(f"feed_out_um = {feed_out:.1f}")
 
 
 if __name__ == "__main__":
