@@ -13,7 +13,7 @@ Cin in 0 1p
 op
 let iout = -i(vvcco)
 let irep = -i(vrep)
-let ratio_error = 100*(iout/(8*irep) - 1)
+let ratio_error = 100*(iout/(4*irep) - 1)
 echo "replica_error_pct = $&ratio_error"
 let iout_ma = 1000*iout
 echo "iout_ma = $&iout_ma"

@@ -12,112 +12,112 @@ xce1 c1 b1 e1 gnd npn13G2 Nx=1
 xcb1 out cb_b c1 gnd npn13G2 Nx=1
 xre1 e1 gnd gnd rppd w=4u l=1.28u
 xcre1 e1 gnd cap_cmim w=20u l=20u
-xrbb1 bus b1 gnd rppd w=0.5u l=3.59u
+xrbb1 iref b1 gnd rppd w=0.5u l=3.59u
 xcin1 in b1 cap_cmim w=14u l=14u
 
 xce2 c2 b2 e2 gnd npn13G2 Nx=1
 xcb2 out cb_b c2 gnd npn13G2 Nx=1
 xre2 e2 gnd gnd rppd w=4u l=1.28u
 xcre2 e2 gnd cap_cmim w=20u l=20u
-xrbb2 bus b2 gnd rppd w=0.5u l=3.59u
+xrbb2 iref b2 gnd rppd w=0.5u l=3.59u
 xcin2 in b2 cap_cmim w=14u l=14u
 
 xce3 c3 b3 e3 gnd npn13G2 Nx=1
 xcb3 out cb_b c3 gnd npn13G2 Nx=1
 xre3 e3 gnd gnd rppd w=4u l=1.28u
 xcre3 e3 gnd cap_cmim w=20u l=20u
-xrbb3 bus b3 gnd rppd w=0.5u l=3.59u
+xrbb3 iref b3 gnd rppd w=0.5u l=3.59u
 xcin3 in b3 cap_cmim w=14u l=14u
 
 xce4 c4 b4 e4 gnd npn13G2 Nx=1
 xcb4 out cb_b c4 gnd npn13G2 Nx=1
 xre4 e4 gnd gnd rppd w=4u l=1.28u
 xcre4 e4 gnd cap_cmim w=20u l=20u
-xrbb4 bus b4 gnd rppd w=0.5u l=3.59u
+xrbb4 iref b4 gnd rppd w=0.5u l=3.59u
 xcin4 in b4 cap_cmim w=14u l=14u
 
 xce5 c5 b5 e5 gnd npn13G2 Nx=1
 xcb5 out cb_b c5 gnd npn13G2 Nx=1
 xre5 e5 gnd gnd rppd w=4u l=1.28u
 xcre5 e5 gnd cap_cmim w=20u l=20u
-xrbb5 bus b5 gnd rppd w=0.5u l=3.59u
+xrbb5 iref b5 gnd rppd w=0.5u l=3.59u
 xcin5 in b5 cap_cmim w=14u l=14u
 
 xce6 c6 b6 e6 gnd npn13G2 Nx=1
 xcb6 out cb_b c6 gnd npn13G2 Nx=1
 xre6 e6 gnd gnd rppd w=4u l=1.28u
 xcre6 e6 gnd cap_cmim w=20u l=20u
-xrbb6 bus b6 gnd rppd w=0.5u l=3.59u
+xrbb6 iref b6 gnd rppd w=0.5u l=3.59u
 xcin6 in b6 cap_cmim w=14u l=14u
 
 xce7 c7 b7 e7 gnd npn13G2 Nx=1
 xcb7 out cb_b c7 gnd npn13G2 Nx=1
 xre7 e7 gnd gnd rppd w=4u l=1.28u
 xcre7 e7 gnd cap_cmim w=20u l=20u
-xrbb7 bus b7 gnd rppd w=0.5u l=3.59u
+xrbb7 iref b7 gnd rppd w=0.5u l=3.59u
 xcin7 in b7 cap_cmim w=14u l=14u
 
 xce8 c8 b8 e8 gnd npn13G2 Nx=1
 xcb8 out cb_b c8 gnd npn13G2 Nx=1
 xre8 e8 gnd gnd rppd w=4u l=1.28u
 xcre8 e8 gnd cap_cmim w=20u l=20u
-xrbb8 bus b8 gnd rppd w=0.5u l=3.59u
+xrbb8 iref b8 gnd rppd w=0.5u l=3.59u
 xcin8 in b8 cap_cmim w=14u l=14u
 
 xce9 c9 b9 e9 gnd npn13G2 Nx=1
 xcb9 out cb_b c9 gnd npn13G2 Nx=1
 xre9 e9 gnd gnd rppd w=4u l=1.28u
 xcre9 e9 gnd cap_cmim w=20u l=20u
-xrbb9 bus b9 gnd rppd w=0.5u l=3.59u
+xrbb9 iref b9 gnd rppd w=0.5u l=3.59u
 xcin9 in b9 cap_cmim w=14u l=14u
 
 xce10 c10 b10 e10 gnd npn13G2 Nx=1
 xcb10 out cb_b c10 gnd npn13G2 Nx=1
 xre10 e10 gnd gnd rppd w=4u l=1.28u
 xcre10 e10 gnd cap_cmim w=20u l=20u
-xrbb10 bus b10 gnd rppd w=0.5u l=3.59u
+xrbb10 iref b10 gnd rppd w=0.5u l=3.59u
 xcin10 in b10 cap_cmim w=14u l=14u
 
 xce11 c11 b11 e11 gnd npn13G2 Nx=1
 xcb11 out cb_b c11 gnd npn13G2 Nx=1
 xre11 e11 gnd gnd rppd w=4u l=1.28u
 xcre11 e11 gnd cap_cmim w=20u l=20u
-xrbb11 bus b11 gnd rppd w=0.5u l=3.59u
+xrbb11 iref b11 gnd rppd w=0.5u l=3.59u
 xcin11 in b11 cap_cmim w=14u l=14u
 
 xce12 c12 b12 e12 gnd npn13G2 Nx=1
 xcb12 out cb_b c12 gnd npn13G2 Nx=1
 xre12 e12 gnd gnd rppd w=4u l=1.28u
 xcre12 e12 gnd cap_cmim w=20u l=20u
-xrbb12 bus b12 gnd rppd w=0.5u l=3.59u
+xrbb12 iref b12 gnd rppd w=0.5u l=3.59u
 xcin12 in b12 cap_cmim w=14u l=14u
 
 xce13 c13 b13 e13 gnd npn13G2 Nx=1
 xcb13 out cb_b c13 gnd npn13G2 Nx=1
 xre13 e13 gnd gnd rppd w=4u l=1.28u
 xcre13 e13 gnd cap_cmim w=20u l=20u
-xrbb13 bus b13 gnd rppd w=0.5u l=3.59u
+xrbb13 iref b13 gnd rppd w=0.5u l=3.59u
 xcin13 in b13 cap_cmim w=14u l=14u
 
 xce14 c14 b14 e14 gnd npn13G2 Nx=1
 xcb14 out cb_b c14 gnd npn13G2 Nx=1
 xre14 e14 gnd gnd rppd w=4u l=1.28u
 xcre14 e14 gnd cap_cmim w=20u l=20u
-xrbb14 bus b14 gnd rppd w=0.5u l=3.59u
+xrbb14 iref b14 gnd rppd w=0.5u l=3.59u
 xcin14 in b14 cap_cmim w=14u l=14u
 
 xce15 c15 b15 e15 gnd npn13G2 Nx=1
 xcb15 out cb_b c15 gnd npn13G2 Nx=1
 xre15 e15 gnd gnd rppd w=4u l=1.28u
 xcre15 e15 gnd cap_cmim w=20u l=20u
-xrbb15 bus b15 gnd rppd w=0.5u l=3.59u
+xrbb15 iref b15 gnd rppd w=0.5u l=3.59u
 xcin15 in b15 cap_cmim w=14u l=14u
 
 xce16 c16 b16 e16 gnd npn13G2 Nx=1
 xcb16 out cb_b c16 gnd npn13G2 Nx=1
 xre16 e16 gnd gnd rppd w=4u l=1.28u
 xcre16 e16 gnd cap_cmim w=20u l=20u
-xrbb16 bus b16 gnd rppd w=0.5u l=3.59u
+xrbb16 iref b16 gnd rppd w=0.5u l=3.59u
 xcin16 in b16 cap_cmim w=14u l=14u
 
 * output CB base
@@ -127,44 +127,49 @@ xrcb_damp cb_b cb_d gnd rppd w=40u l=0.1u m=4
 xccb cb_d gnd cap_cmim w=40u l=40u
 
 * sense replica
-* two separate units like the output units, each with its own CB at the same vcas; no RF, so no bypass
+* Four separate units, like the output units, each with its own CB at the same vcas. The kit draws
+* each instance's area on its own, so four units average the replica's share of the mismatch.
+* No RF here, so no emitter bypass.
 xce_rep1 rc1 rb1 re1 gnd npn13G2 Nx=1
 xcb_rep1 rep cbr_b rc1 gnd npn13G2 Nx=1
 xre_rep1 re1 gnd gnd rppd w=4u l=1.28u
-xrbb_rep1 bus rb1 gnd rppd w=0.5u l=3.59u
+xrbb_rep1 iref rb1 gnd rppd w=0.5u l=3.59u
 
 xce_rep2 rc2 rb2 re2 gnd npn13G2 Nx=1
 xcb_rep2 rep cbr_b rc2 gnd npn13G2 Nx=1
 xre_rep2 re2 gnd gnd rppd w=4u l=1.28u
-xrbb_rep2 bus rb2 gnd rppd w=0.5u l=3.59u
+xrbb_rep2 iref rb2 gnd rppd w=0.5u l=3.59u
+
+xce_rep3 rc3 rb3 re3 gnd npn13G2 Nx=1
+xcb_rep3 rep cbr_b rc3 gnd npn13G2 Nx=1
+xre_rep3 re3 gnd gnd rppd w=4u l=1.28u
+xrbb_rep3 iref rb3 gnd rppd w=0.5u l=3.59u
+
+xce_rep4 rc4 rb4 re4 gnd npn13G2 Nx=1
+xcb_rep4 rep cbr_b rc4 gnd npn13G2 Nx=1
+xre_rep4 re4 gnd gnd rppd w=4u l=1.28u
+xrbb_rep4 iref rb4 gnd rppd w=0.5u l=3.59u
 
 xrcb_rep vcas cbr_b gnd rppd w=2u l=0.5u
 xccb_rep cbr_b gnd cap_cmim w=20u l=20u
 
-* mirror reference, a unit like the others at iref
-* its own CB keeps its VCE and self-heating equal to the output units' (6% error without it)
-xref ref_c ref_b ref_e gnd npn13G2 Nx=1
-xcb_ref iref cbr_b ref_c gnd npn13G2 Nx=1
+* mirror reference
+* A diode-connected unit, so the pin sits one VBE and the ballast above ground. With a beta helper
+* the pin needed two VBEs and left bias_dac's turn-around 0.2 V at slow_cold. The base currents of
+* the other 20 units now come out of the reference current; they act on the replica and the output
+* alike, so the trim takes them out.
+xref iref ref_b ref_e gnd npn13G2 Nx=1
 xre_ref ref_e gnd gnd rppd w=4u l=1.28u
-xrbb_ref bus ref_b gnd rppd w=0.5u l=3.59u
-
-* beta helper and bias bus
-* Nx=1, carries the 19 base currents (up to 0.15 mA at slow_hot) and the pull-down
-xhelp vcc iref bus gnd npn13G2 Nx=1
-xrpd bus gnd gnd rppd w=0.5u l=19u
-* holds iref at the bus level when the reference current is zero, so leakage into iref cannot turn the helper on
-xrshunt iref bus gnd rppd w=0.5u l=96u
-xcbus bus gnd cap_cmim w=30u l=30u
+xrbb_ref iref ref_b gnd rppd w=0.5u l=3.59u
+xcbus iref gnd cap_cmim w=30u l=30u
 
 * enable
-* the switch only discharges the bus, because the helper has no drive once iref is zero
-xmsw bus en_b gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmsw iref en_b gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xminv_p en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xminv_n en_b en gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * estimated wire capacitance
-cw_bus bus gnd 60f
-cw_iref iref gnd 20f
+cw_bus iref gnd 80f
 cw_in in gnd 20f
 cw_out out gnd 20f
 cw_rep rep gnd 20f

@@ -22,21 +22,15 @@ xccb cb_b gnd cap_cmim w=20u l=20u
 * Nx=1 at 3.2 mA/um2, a tenth of the CE density to save current
 xref iref ref_b ref_e gnd npn13G2 Nx=1
 xrref ref_e gnd gnd rppd w=0.5u l=2.65u
-* beta helper, Nx=1, carries only base currents and the pull-down
-xhelp vcc iref bias gnd npn13G2 Nx=1
-xrpd bias gnd gnd rppd w=0.5u l=40u
-* holds iref at the bias level when the reference current is zero, so leakage into iref cannot turn the helper on
-xrshunt iref bias gnd rppd w=0.5u l=100u
-xcbias bias gnd cap_cmim w=20u l=20u
+xcbias iref gnd cap_cmim w=20u l=20u
 
 * base feed
 * 150 ohm at the base is also the input termination: it takes about 8 dB of gain out ahead of the
 * pre-driver, so the later stages set the compression point and the input match stays low-Q.
 * The reference side is scaled 20:1 like the currents so both base drops match.
-xrbb_ref bias ref_b gnd rppd w=0.5u l=5.5u
-xrbb bias in gnd rppd w=1u l=0.32u
+xrbb_ref iref ref_b gnd rppd w=0.5u l=5.5u
+xrbb iref in gnd rppd w=1u l=0.32u
 
 * estimated wire capacitance
-cw_bias bias gnd 10f
-cw_iref iref gnd 10f
+cw_iref iref gnd 20f
 .ends stage_pre
