@@ -18,7 +18,25 @@ Xdut RFIN RFOUT VCC VCCO VDD 0 EN TRIM CODE4 CODE3 CODE2 CODE1 CODE0 IREF IBIAS 
 
 .include benches/optrim.sp
 
+* A code of 0 to 31 replaces the searched one (peak current rows at the ends of the DAC range).
+.param code=-1
+.csparam code_set={code}
+
 .control
+if code_set >= 0
+  let bit4 = floor(code_set/16)
+  let bit3 = floor(code_set/8) - 2*floor(code_set/16)
+  let bit2 = floor(code_set/4) - 2*floor(code_set/8)
+  let bit1 = floor(code_set/2) - 2*floor(code_set/4)
+  let bit0 = code_set - 2*floor(code_set/2)
+  alterparam b4 = $&bit4
+  alterparam b3 = $&bit3
+  alterparam b2 = $&bit2
+  alterparam b1 = $&bit1
+  alterparam b0 = $&bit0
+  reset
+end
+
 * settled output-stage current, self-heating included, from the operating point with EN high
 op
 let iq_dc = -i(vvcco)
@@ -34,6 +52,11 @@ wrdata wake.txt v(EN) iout
 meas tran iq_settled avg iout from=350n to=400n
 let iq_ma = 1000*iq_settled
 echo "iq_settled_ma = $&iq_ma"
+
+* peak collector current per output emitter at the EN edge, 16 emitters
+meas tran iq_peak max iout from=50n to=400n
+let i_emitter_peak = 1000*iq_peak/16
+echo "i_emitter_peak_ma = $&i_emitter_peak"
 .endc
 .include build/lvmos_stress.sp
 .end

@@ -75,10 +75,10 @@ XMB2 dout g2 s2 gnd sg13_lv_nmos w=0.21u l=2u ng=1 m=4 as=0.0714p ad=0.0714p ps=
 XMB1 dout g1 s1 gnd sg13_lv_nmos w=0.21u l=2u ng=1 m=2 as=0.0714p ad=0.0714p ps=1.1u pd=1.1u
 XMB0 dout g0 s0 gnd sg13_lv_nmos w=0.21u l=2u ng=1 m=1 as=0.0714p ad=0.0714p ps=1.1u pd=1.1u
 
-* fixed copies, pre 10 uA, drv 20 uA, ihalf 20 uA
+* fixed copies, pre 10 uA, drv 20 uA, ihalf 40 uA (half an LSB of the 6.25 mA replica)
 XMFP dpre ibias spre gnd sg13_lv_nmos w=0.206u l=2u ng=1 m=11 as=0.07004p ad=0.07004p ps=1.092u pd=1.092u
 XMFD ddrv ibias sdrv gnd sg13_lv_nmos w=0.205u l=2u ng=1 m=21 as=0.0697p ad=0.0697p ps=1.09u pd=1.09u
-XMFH dhalf ibias shalf gnd sg13_lv_nmos w=0.1961u l=2u ng=1 m=20 as=0.06667p ad=0.06667p ps=1.072u pd=1.072u
+XMFH dhalf ibias shalf gnd sg13_lv_nmos w=0.1961u l=2u ng=1 m=40 as=0.06667p ad=0.06667p ps=1.072u pd=1.072u
 
 * source degeneration, 0.1 V on every unit
 * The diode and the units sit at different drain voltages (0.23 V against 0.5 V at slow_cold), and in weak
@@ -93,7 +93,7 @@ XRB1 s1 gnd gnd rppd w=0.5u l=182u b=0 m=2
 XRB0 s0 gnd gnd rppd w=0.5u l=182u b=0 m=1
 XRFP spre gnd gnd rppd w=0.5u l=182u b=0 m=11
 XRFD sdrv gnd gnd rppd w=0.5u l=182u b=0 m=21
-XRFH shalf gnd gnd rppd w=0.5u l=192u b=0 m=20
+XRFH shalf gnd gnd rppd w=0.5u l=192u b=0 m=40
 
 * npn cascodes on the enable buffer
 * Each holds its NMOS drains at VDD - VBE and stands the VCC-side swing as a CB device. With the base at
@@ -106,7 +106,7 @@ XQCH ihalf enl dhalf gnd npn13G2 Nx=1
 * turn-around mirrors, 1:20
 * about 3 uA/um, Vdsat near 0.2 V, so the outputs hold up to about VCC - 0.35 V
 XMDO yout yout vcc vcc sg13_lv_pmos w=8.33u l=0.5u ng=1 m=3 as=2.832p ad=2.832p ps=17.34u pd=17.34u
-XM1O aout yout vcc vcc sg13_lv_pmos w=8.33u l=0.5u ng=1 m=66 as=2.832p ad=2.832p ps=17.34u pd=17.34u
+XM1O aout yout vcc vcc sg13_lv_pmos w=8.33u l=0.5u ng=1 m=65 as=2.832p ad=2.832p ps=17.34u pd=17.34u
 XMDP ypre ypre vcc vcc sg13_lv_pmos w=1u l=0.3u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM1P apre ypre vcc vcc sg13_lv_pmos w=1u l=0.3u ng=1 m=40 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMDD ydrv ydrv vcc vcc sg13_lv_pmos w=2u l=0.3u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u

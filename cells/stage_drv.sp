@@ -13,6 +13,11 @@ xcb out cb_b ce_c gnd npn13G2 Nx=4
 * unbypassed, as in the pre-driver, to take gain out where the output power does not need it.
 xre ce_e gnd gnd rppd w=16u l=0.9u
 
+* CE collector bleed
+* 100 kohm to ground keeps the CE collector defined in power-down, where it sits between two off
+* HBTs at zero current and the operating point did not converge. It costs 9 uA through the CB when on.
+xrbleed ce_c gnd gnd rppd w=0.5u l=192u b=0
+
 * CB base
 xrcb vcas cb_b gnd rppd w=2u l=0.5u
 xccb cb_b gnd cap_cmim w=20u l=20u

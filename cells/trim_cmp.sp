@@ -27,8 +27,8 @@ xq_gsw gsw enp egsw gnd npn13G2 Nx=1
 xr_egsw egsw gnd gnd rppd w=0.5u l=14.5u
 
 * replica steering pair
-* Two Nx=10 devices a side (0.19 mA/emitter) keep the VBE low, so rep stays at 1.32 V or more at
-* slow_cold and 1.42 V at slow_hot.
+* Two Nx=10 devices a side (0.31 mA/emitter with the 6.25 mA replica) keep the VBE low, so rep
+* stays near VCC less 0.9 V.
 xq_vcc1 vcc bsa rep gnd npn13G2 Nx=10
 xq_vcc2 vcc bsa rep gnd npn13G2 Nx=10
 xq_cmp1 iref bsb rep gnd npn13G2 Nx=10
@@ -47,7 +47,7 @@ xr_epdb epdb gnd gnd rppd w=1u l=9.5u
 
 * summing node and half-LSB reference
 * IREF enters the summing node directly, so the load carries only the difference current
-* (16 mV for 0.5% of 3.125 mA, 1.3 ns with 1 pF on the pin). The 20 uA ihalf sink on the equal
+* (31 mV for 0.5% of 6.25 mA, 1.3 ns with 1 pF on the pin). The 40 uA ihalf sink on the equal
 * reference load moves the threshold to replica minus half an LSB. The diodes clamp the summing
 * node within one VBE of vsw during the first, coarse bits.
 xr_load vsw iref gnd rppd w=1u l=3.7u
