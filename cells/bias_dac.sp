@@ -153,11 +153,18 @@ XRYO vcc yout gnd rppd w=0.5u l=192u b=0
 XRYP vcc ypre gnd rppd w=0.5u l=962u b=0
 XRYD vcc ydrv gnd rppd w=0.5u l=962u b=0
 
-* output cascodes, gate on VDD
-* They split VCC - pin between two oxides and go into triode when the pin sits high.
-XMCO iref_out vdd xout xout sg13_lv_pmos w=5u l=0.13u ng=1 m=40 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMCP iref_pre vdd xpre xpre sg13_lv_pmos w=2u l=0.13u ng=1 m=11 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMCD iref_drv vdd xdrv xdrv sg13_lv_pmos w=2u l=0.13u ng=1 m=22 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* cascode gate line, 0.65 VDD
+* The pins now sit near 1.1 V. With the gates on VDD, each cascode conducted with 1.7 V across it
+* while its pin was still low after EN rose. The lower gate keeps xout near 1.2 V and still holds
+* the middle devices' drains up in power-down.
+XRCGT vdd vcg gnd rppd w=0.5u l=67.2u b=0
+XRCGB vcg gnd gnd rppd w=0.5u l=124.8u b=0
+XCCG vcg gnd cap_cmim w=26u l=26u
+
+* output cascodes
+XMCO iref_out vcg xout xout sg13_lv_pmos w=5u l=0.13u ng=1 m=40 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMCP iref_pre vcg xpre xpre sg13_lv_pmos w=2u l=0.13u ng=1 m=11 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMCD iref_drv vcg xdrv xdrv sg13_lv_pmos w=2u l=0.13u ng=1 m=22 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * output pull-downs, stacked for pins up to 2 V
 XMKO1 iref_out vdd kout gnd sg13_lv_nmos w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -70,8 +70,11 @@ xr_tsum esum inp gnd rppd w=0.5u l=44.5u
 xr_bsum inp dsum gnd rppd w=0.5u l=32.2u
 xr_tref eref inn gnd rppd w=0.5u l=44.5u
 xr_bref inn dref gnd rppd w=0.5u l=32.2u
-xn_dsum dsum enp gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
-xn_dref dref enp gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
+* Two switches in series a side, because the divider foot rises to 1.4 V while enp is still rising.
+xn_dsum dsum enp msum gnd sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
+xn_msum msum enp gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
+xn_dref dref enp mref gnd sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
+xn_mref mref enp gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
 * Comparator inputs are held at VDD in power-down, which also bounds the floating interface.
 xp_hsum inp enp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68e-12 as=1.36e-12 pd=4.68u ps=9.36u
 xp_href inn enp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68e-12 as=1.36e-12 pd=4.68u ps=9.36u

@@ -1,21 +1,0 @@
-ratio: output-stage current over eight times the replica current at code 16, no trim
-.include benches/harness.sp
-
-Ven EN 0 {vdd}
-Vcas vcas 0 {0.76*vcc}
-Iref 0 iref dc 1.5625m
-* replica collectors at their trim-mode level, output collectors at VCCO
-Vrep rep 0 {vcc-0.85}
-Xpa in VCCO rep vcas iref VCC VDD EN 0 pa_out_core
-Cin in 0 1p
-
-.control
-op
-let iout = -i(vvcco)
-let irep = -i(vrep)
-let ratio_error = 100*(iout/(8*irep) - 1)
-echo "ratio_error_pct = $&ratio_error"
-let iout_ma = 1000*iout
-echo "iout_ma = $&iout_ma"
-.endc
-.end

@@ -21,8 +21,18 @@ Failures met while building the first cut, each with its cause and the fix. Figu
 | Failure | Cause | Fix |
 |---|---|---|
 | The power-down operating point did not converge at fast_hot (wakeup, trim and system benches) | the pre-driver CE collector floats between two off HBTs at zero current, with self-heating | rshunt of 1e12 ohm on every node (under 5 nA in all); it still fails for 10 of 60 trim mismatch samples (8 at fast_hot, 2 at tt) |
-| The same, for those samples | as above | open: a 100 kohm rppd bleed from the pre-driver and driver CE collectors to ground made tt sample 3 converge in a block run (4.8 nA from VCC in power-down); not yet in the cells |
-| slow_cold trims to code 31 and still leaves the output stage 3.3% low | bias_dac's turn-around runs out of headroom at VCC 2.25 V with the reference pin near 2.0 V | open |
+| The same, for those samples | as above | a 100 kohm rppd bleed from each pre-driver and driver CE collector to ground (9 uA through the CB when on); fast_hot sample 4, which also stopped in the op-based search, now converges |
+| slow_cold trims to code 31 and still leaves the output stage 3.3% low | bias_dac's turn-around runs out of headroom at VCC 2.25 V with the reference pin near 2.0 V | diode-connected mirror references (see below), which leave each pin at least 1.07 V below VCC at slow_cold |
+
+## Mirror references and replica
+
+Each of the three mirror references is now a diode-connected unit: the pin current enters the reference collector, which is tied to the bias bus. With the beta helper the pin stood a helper VBE (0.87 V) and a unit VBE (0.97 V) above ground at slow_cold, so bias_dac's turn-around had 0.2 to 0.3 V and ran out at code 31. Now the pin sits one VBE and the emitter ballast up, about 1.1 V. The price is the base current of the other units, which comes out of the reference current. In pa_out_core that is 20 bases against one reference, 1% of the current at fast_cold and about 10% at slow_hot. It moves the replica and the output units alike, so the trim takes it out, but it widens the untrimmed spread over the corners. The output turn-around was raised from 1:20 to 1:21.7 (65 output devices against 3) so that the search ends near the middle of the code range at every corner.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The replica matched the output units to 5.6% at the worst of 12 samples (slow_hot) | two replica instances at 100 ohm of emitter ballast | four replica instances, each with its own CB; 3.2% at slow_hot, 2.4 to 2.9% elsewhere (core_ratio, 12 samples, every corner) |
+| Reference pins at 1.96 to 2.07 V at slow_cold | helper VBE, unit VBE and ballast in series | diode-connected references without helper or reference CB; VCC less pin is at least 1.07 V at slow_cold (refpins bench) |
+| bias_dac output cascodes conducted with 1.71 V across them after EN rose | gate on VDD, source one gate drive above it, pin still at 0 V | cascode gate line at 0.65 VDD; the middle devices now take the edge, up to 1.39 V at fast_cold (three attempts in doc/attempts) |
 
 ## Benches
 
