@@ -103,10 +103,12 @@ XQCP ypre enl dpre gnd npn13G2 Nx=1
 XQCD ydrv enl ddrv gnd npn13G2 Nx=1
 XQCH ihalf enl dhalf gnd npn13G2 Nx=1
 
-* turn-around mirrors, 1:20
-* about 3 uA/um, Vdsat near 0.2 V, so the outputs hold up to about VCC - 0.35 V
+* turn-around mirrors, 1:22 for the output and 1:20 for the stages
+* about 3 uA/um, Vdsat near 0.2 V, so the outputs hold up to about VCC - 0.35 V.
+* The output side is 10% up on 1:20 to make up the base currents that the diode-connected reference
+* in pa_out_core carries, so the search ends near mid-range at every corner.
 XMDO yout yout vcc vcc sg13_lv_pmos w=8.33u l=0.5u ng=1 m=3 as=2.832p ad=2.832p ps=17.34u pd=17.34u
-XM1O aout yout vcc vcc sg13_lv_pmos w=8.33u l=0.5u ng=1 m=65 as=2.832p ad=2.832p ps=17.34u pd=17.34u
+XM1O aout yout vcc vcc sg13_lv_pmos w=8.33u l=0.5u ng=1 m=66 as=2.832p ad=2.832p ps=17.34u pd=17.34u
 XMDP ypre ypre vcc vcc sg13_lv_pmos w=1u l=0.3u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM1P apre ypre vcc vcc sg13_lv_pmos w=1u l=0.3u ng=1 m=40 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMDD ydrv ydrv vcc vcc sg13_lv_pmos w=2u l=0.3u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u

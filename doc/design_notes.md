@@ -26,7 +26,7 @@ Failures met while building the first cut, each with its cause and the fix. Figu
 
 ## Mirror references and replica
 
-Each of the three mirror references is now a diode-connected unit: the pin current enters the reference collector, which is tied to the bias bus. With the beta helper the pin stood a helper VBE (0.87 V) and a unit VBE (0.97 V) above ground at slow_cold, so bias_dac's turn-around had 0.2 to 0.3 V and ran out at code 31. Now the pin sits one VBE and the emitter ballast up, about 1.1 V. The price is the base current of the other units, which comes out of the reference current. In pa_out_core that is 20 bases against one reference, 1% of the current at fast_cold and about 10% at slow_hot. It moves the replica and the output units alike, so the trim takes it out, but it widens the untrimmed spread over the corners. The output turn-around was raised from 1:20 to 1:21.7 (65 output devices against 3) so that the search ends near the middle of the code range at every corner.
+Each of the three mirror references is now a diode-connected unit: the pin current enters the reference collector, which is tied to the bias bus. With the beta helper the pin stood a helper VBE (0.87 V) and a unit VBE (0.97 V) above ground at slow_cold, so bias_dac's turn-around had 0.2 to 0.3 V and ran out at code 31. Now the pin sits one VBE and the emitter ballast up, about 1.1 V. The price is the base current of the other units, which comes out of the reference current. In pa_out_core that is 20 bases against one reference, 1% of the current at fast_cold and about 10% at slow_hot. It moves the replica and the output units alike, so the trim takes it out, but it widens the untrimmed spread over the corners. The output turn-around was raised from 1:20 to 1:22 (66 output devices against 3) so that the search ends near the middle of the code range at every corner.
 
 | Failure | Cause | Fix |
 |---|---|---|
