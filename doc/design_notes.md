@@ -22,6 +22,7 @@ Failures met while building the first cut, each with its cause and the fix. Figu
 |---|---|---|
 | The power-down operating point did not converge at fast_hot (wakeup, trim and system benches) | the pre-driver CE collector floats between two off HBTs at zero current, with self-heating | rshunt of 1e12 ohm on every node (under 5 nA in all); it still fails for 10 of 60 trim mismatch samples (8 at fast_hot, 2 at tt) |
 | The same, for those samples | as above | a 100 kohm rppd bleed from each pre-driver and driver CE collector to ground (9 uA through the CB when on); fast_hot sample 4, which also stopped in the op-based search, now converges |
+| The power-down operating point still stops for 1 of 12 samples at fast_hot and 3 of 12 at tt, always at the pre-driver CE, in the first 30 ns of the trim deck | not found: the pre-driver sits at zero current with every terminal near 0 V, and the same samples stop with the bleed taken to the CB base instead of ground, and with the first-cut pre-driver mirror (2 of 12 at tt) | open |
 | slow_cold trims to code 31 and still leaves the output stage 3.3% low | bias_dac's turn-around runs out of headroom at VCC 2.25 V with the reference pin near 2.0 V | diode-connected mirror references (see below), which leave each pin at least 1.07 V below VCC at slow_cold |
 
 ## Mirror references and replica
