@@ -154,10 +154,9 @@ xrcb_rep vcas cbr_b gnd rppd w=2u l=0.5u
 xccb_rep cbr_b gnd cap_cmim w=20u l=20u
 
 * mirror reference
-* A diode-connected unit, so the pin sits one VBE and the ballast above ground. With a beta helper
-* the pin needed two VBEs and left bias_dac's turn-around 0.2 V at slow_cold. The base currents of
-* the other 20 units now come out of the reference current; they act on the replica and the output
-* alike, so the trim takes them out.
+* Diode-connected, so the pin sits one VBE and the ballast above ground and bias_dac's turn-around
+* keeps its headroom at VCC 2.25 V. The other 20 bases draw on the reference current (1 to 10% over
+* the corners); replica and output units lose alike, so the trim takes it out.
 xref iref ref_b ref_e gnd npn13G2 Nx=1
 xre_ref ref_e gnd gnd rppd w=4u l=1.28u
 xrbb_ref iref ref_b gnd rppd w=0.5u l=3.59u

@@ -25,6 +25,8 @@ xccb cb_b gnd cap_cmim w=20u l=20u
 
 * mirror reference, 0.2 mA
 * Nx=1 at 3.2 mA/um2, a tenth of the CE density to save current
+* Diode-connected to keep the pin low for the turn-around. The CE's base current comes out of
+* the reference, 20/beta of it (about 10% at slow_hot, where beta is near 200).
 xref iref ref_b ref_e gnd npn13G2 Nx=1
 xrref ref_e gnd gnd rppd w=0.5u l=2.65u
 xcbias iref gnd cap_cmim w=20u l=20u
