@@ -45,8 +45,10 @@ Cwib ibias gnd 15f
 * short of the settled value at every corner.
 XCK kick ibias cap_cmim w=12u l=12u
 XCKY kicky yout cap_cmim w=26u l=26u
-XCKP kicky ypre cap_cmim w=7u l=7u
-XCKD kicky ydrv cap_cmim w=9.5u l=9.5u
+* The stage kicks are half the first cut's area. With the references diode-connected, the full kick
+* drove a current step into the pre-driver that stopped the fast_hot wake-up transient.
+XCKP kicky ypre cap_cmim w=5u l=5u
+XCKD kicky ydrv cap_cmim w=6.7u l=6.7u
 
 * power-down clamp
 XMZ1 ibias enb gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
