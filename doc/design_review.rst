@@ -121,6 +121,8 @@ as a make target is too long for CI and its recorded result is given here.
      - With the diode-connected reference the bus is loaded by the reference unit itself, so the
        turn-around kick can no longer carry it past its settled value; the kicks were left as
        they were.
-     - Row ``wakeup_peak`` (wakeup bench, codes 0 and 31, every corner). At fast_cold the peak
-       is 1.41 mA per emitter at code 0 and 2.05 mA at code 31, equal to the settled current
-       within 0.6%. The locked wakeup row reads 68 ns at slow_cold and 14.6 ns at fast_cold.
+     - Row ``wakeup_peak`` (wakeup bench, codes 0 and 31). The peak is 1.41 and 2.05 mA per
+       emitter at fast_cold, 1.47 and 2.08 mA at fast_hot and 1.21 and 1.73 mA at slow_hot (codes
+       0 and 31), within 2.4% of the settled current. slow_cold and tt were not run at codes 0
+       and 31. The locked wakeup row reads 68 ns at slow_cold, 41 ns at slow_hot and 14.6 ns at
+       fast_cold.
