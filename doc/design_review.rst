@@ -110,8 +110,9 @@ as a make target is too long for CI and its recorded result is given here.
        Four replica instances, each with its own CB, at 6.25 mA, with IREF and ihalf (40 uA)
        doubled.
      - Row ``ref_pin_headroom`` (refpins bench, codes 0, 16 and 31): VCC less the lowest pin is
-       1.07 V at slow_cold and 1.20 V at slow_hot. Trim bench with IREF at 6.25 mA: code 28 and
-       1.46% at slow_cold, code 12 and 0.41% at tt. Op-based search over 12 samples ends on
+       1.07 V at slow_cold and 1.20 V at slow_hot. Trim bench with IREF at 6.25 mA: code 26 and
+       1.06% at slow_cold, code 11 and 0.24% at tt, code 6 and 0.16% at fast_hot (samples 2 and
+       3 ended on codes 5 and 9, sample 1 stopped at the power-down operating point). Op-based search over 12 samples ends on
        codes 21 to 25 at slow_cold, 18 to 27 at slow_hot, 5 to 11 at fast_cold and 5 to 10 at
        fast_hot, all before the final 1:22 ratio (1:21.7), which moves them down about one code.
    * - R15
@@ -123,6 +124,6 @@ as a make target is too long for CI and its recorded result is given here.
        they were.
      - Row ``wakeup_peak`` (wakeup bench, codes 0 and 31). The peak is 1.41 and 2.05 mA per
        emitter at fast_cold, 1.47 and 2.08 mA at fast_hot and 1.21 and 1.73 mA at slow_hot (codes
-       0 and 31), within 2.4% of the settled current. slow_cold and tt were not run at codes 0
+       0 and 31), within 2.7% of the settled current. slow_cold and tt were not run at codes 0
        and 31. The locked wakeup row reads 68 ns at slow_cold, 41 ns at slow_hot and 14.6 ns at
        fast_cold.
