@@ -122,8 +122,10 @@ as a make target is too long for CI and its recorded result is given here.
      - With the diode-connected reference the bus is loaded by the reference unit itself, so the
        turn-around kick can no longer carry it past its settled value; the kicks were left as
        they were.
-     - Row ``wakeup_peak`` (wakeup bench, codes 0 and 31). The peak is 1.41 and 2.05 mA per
-       emitter at fast_cold, 1.47 and 2.08 mA at fast_hot and 1.21 and 1.73 mA at slow_hot (codes
-       0 and 31), within 2.7% of the settled current. slow_cold and tt were not run at codes 0
-       and 31. The locked wakeup row reads 68 ns at slow_cold, 41 ns at slow_hot and 14.6 ns at
-       fast_cold.
+     - Row ``wakeup_peak`` (wakeup bench, codes 0 and 31). The peak is 1.19 and 1.61 mA per
+       emitter at slow_cold, 1.21 and 1.73 mA at slow_hot, 1.41 and 2.05 mA at fast_cold and
+       1.47 and 2.08 mA at fast_hot (codes 0 and 31), within 2.7% of the settled current; tt was
+       not run at these codes. The locked wakeup row reads 53 ns at slow_cold and 12.4 ns at
+       fast_hot with the final cells, and 41 ns at slow_hot before the stage kicks were halved.
+       At slow_cold and code 31 the output current creeps up for microseconds after EN rises and
+       reaches the 10% band only at 94 ns.
