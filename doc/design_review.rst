@@ -120,8 +120,8 @@ as a make target is too long for CI and its recorded result is given here.
        output stage peaks at 3.3 to 3.5 mA per emitter on every chirp.
      - medium
      - With the diode-connected reference the bus is loaded by the reference unit itself, so the
-       turn-around kick can no longer carry it past its settled value; the kicks were left as
-       they were.
+       turn-around kick can no longer carry it past its settled value; the output kick was left
+       as it was.
      - Row ``wakeup_peak`` (wakeup bench, codes 0 and 31). The peak is 1.19 and 1.61 mA per
        emitter at slow_cold, 1.21 and 1.73 mA at slow_hot, 1.41 and 2.05 mA at fast_cold and
        1.47 and 2.08 mA at fast_hot (codes 0 and 31), within 2.7% of the settled current; tt was
