@@ -110,7 +110,7 @@ as a make target is too long for CI and its recorded result is given here.
        Four replica instances, each with its own CB, at 6.25 mA, with IREF and ihalf (40 uA)
        doubled.
      - Row ``ref_pin_headroom`` (refpins bench, codes 0, 16 and 31): VCC less the lowest pin is
-       1.07 V at slow_cold and 1.20 V at slow_hot. Trim bench with IREF at 6.25 mA: code 26 and
+       1.07 V at slow_cold, 1.17 V at slow_hot and 1.37 V at tt. Trim bench with IREF at 6.25 mA: code 26 and
        1.06% at slow_cold, code 11 and 0.24% at tt, code 6 and 0.16% at fast_hot (samples 2 and
        3 ended on codes 5 and 9, sample 1 stopped at the power-down operating point). Op-based search over 12 samples ends on
        codes 21 to 25 at slow_cold, 18 to 27 at slow_hot, 5 to 11 at fast_cold and 5 to 10 at

@@ -33,7 +33,7 @@ Each of the three mirror references is now a diode-connected unit: the pin curre
 |---|---|---|
 | The replica matched the output units to 5.6% at the worst of 12 samples (slow_hot) | two replica instances at 100 ohm of emitter ballast | four replica instances, each with its own CB; 3.2% at slow_hot, 2.4 to 2.9% elsewhere (core_ratio, 12 samples, every corner) |
 | Reference pins at 1.96 to 2.07 V at slow_cold | helper VBE, unit VBE and ballast in series | diode-connected references without helper or reference CB; VCC less pin is at least 1.07 V at slow_cold (refpins bench) |
-| At slow_cold and code 31 the output current reaches the 10% band only 94 ns after EN rises (53 ns at the trimmed code) | the output current creeps up by several percent over microseconds after EN, which the op-based settled value includes; the cause was not found (the DAC's turn-around and hold lines settle within 200 ns in a block run) | open, recorded only; the locked row is judged at the trimmed code |
+| At slow_cold and code 31 the output current reaches the 10% band only 94 ns after EN rises (53 ns at the trimmed code) | the output current creeps up by several percent over microseconds after EN, which the op-based settled value includes; the cause was not found (in a wake-up run with more nodes saved, the turn-around, hold and cascode gate lines settle within 200 ns while the reference emitter current keeps rising) | open, recorded only; the locked row is judged at the trimmed code |
 | The wake-up transient stopped at the EN edge at fast_hot (timestep too small in the pre-driver CE) | the full pre-driver and driver kicks, now driving the diode-connected references directly | stage kicks at half their area (XCKP 5 um, XCKD 6.7 um square) |
 | bias_dac output cascodes conducted with 1.71 V across them after EN rose | gate on VDD, source one gate drive above it, pin still at 0 V | cascode gate line at 0.65 VDD; the middle devices now take the edge, up to 1.39 V at fast_cold (three attempts in doc/attempts) |
 
