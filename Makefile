@@ -23,7 +23,7 @@ FULL_SWING := 74n 80n
 build: build/elmpa47_ctrl.vvp build/lvmos_stress.sp build/vce_stress.sp build/loops_macro.sp
 
 # loop breaks: top of the cas_bias sense divider, base of each beta helper
-LOOP_BREAKS := cas_bias.xrd1.1 stage_pre.xhelp.b stage_drv.xhelp.b pa_out_core.xhelp.b
+LOOP_BREAKS := cas_bias.xrd1.1
 
 build/loops_macro.sp: scripts/loops.py $(wildcard cells/*.sp)
 	@mkdir -p build

@@ -45,8 +45,10 @@ Cwib ibias gnd 15f
 * short of the settled value at every corner.
 XCK kick ibias cap_cmim w=12u l=12u
 XCKY kicky yout cap_cmim w=26u l=26u
-XCKP kicky ypre cap_cmim w=7u l=7u
-XCKD kicky ydrv cap_cmim w=9.5u l=9.5u
+* The stage kicks are half the first cut's area. With the references diode-connected, the full kick
+* drove a current step into the pre-driver that stopped the fast_hot wake-up transient.
+XCKP kicky ypre cap_cmim w=5u l=5u
+XCKD kicky ydrv cap_cmim w=6.7u l=6.7u
 
 * power-down clamp
 XMZ1 ibias enb gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -75,10 +77,10 @@ XMB2 dout g2 s2 gnd sg13_lv_nmos w=0.21u l=2u ng=1 m=4 as=0.0714p ad=0.0714p ps=
 XMB1 dout g1 s1 gnd sg13_lv_nmos w=0.21u l=2u ng=1 m=2 as=0.0714p ad=0.0714p ps=1.1u pd=1.1u
 XMB0 dout g0 s0 gnd sg13_lv_nmos w=0.21u l=2u ng=1 m=1 as=0.0714p ad=0.0714p ps=1.1u pd=1.1u
 
-* fixed copies, pre 10 uA, drv 20 uA, ihalf 20 uA
+* fixed copies, pre 10 uA, drv 20 uA, ihalf 40 uA (half an LSB of the 6.25 mA replica)
 XMFP dpre ibias spre gnd sg13_lv_nmos w=0.206u l=2u ng=1 m=11 as=0.07004p ad=0.07004p ps=1.092u pd=1.092u
 XMFD ddrv ibias sdrv gnd sg13_lv_nmos w=0.205u l=2u ng=1 m=21 as=0.0697p ad=0.0697p ps=1.09u pd=1.09u
-XMFH dhalf ibias shalf gnd sg13_lv_nmos w=0.1961u l=2u ng=1 m=20 as=0.06667p ad=0.06667p ps=1.072u pd=1.072u
+XMFH dhalf ibias shalf gnd sg13_lv_nmos w=0.1961u l=2u ng=1 m=40 as=0.06667p ad=0.06667p ps=1.072u pd=1.072u
 
 * source degeneration, 0.1 V on every unit
 * The diode and the units sit at different drain voltages (0.23 V against 0.5 V at slow_cold), and in weak
@@ -93,7 +95,7 @@ XRB1 s1 gnd gnd rppd w=0.5u l=182u b=0 m=2
 XRB0 s0 gnd gnd rppd w=0.5u l=182u b=0 m=1
 XRFP spre gnd gnd rppd w=0.5u l=182u b=0 m=11
 XRFD sdrv gnd gnd rppd w=0.5u l=182u b=0 m=21
-XRFH shalf gnd gnd rppd w=0.5u l=192u b=0 m=20
+XRFH shalf gnd gnd rppd w=0.5u l=192u b=0 m=40
 
 * npn cascodes on the enable buffer
 * Each holds its NMOS drains at VDD - VBE and stands the VCC-side swing as a CB device. With the base at
@@ -103,10 +105,12 @@ XQCP ypre enl dpre gnd npn13G2 Nx=1
 XQCD ydrv enl ddrv gnd npn13G2 Nx=1
 XQCH ihalf enl dhalf gnd npn13G2 Nx=1
 
-* turn-around mirrors, 1:20
-* about 3 uA/um, Vdsat near 0.2 V, so the outputs hold up to about VCC - 0.35 V
+* turn-around mirrors, 1:22 for the output and 1:20 for the stages
+* about 3 uA/um, Vdsat near 0.2 V, so the outputs hold up to about VCC - 0.35 V.
+* The output side is 10% up on 1:20 to make up the base currents that the diode-connected reference
+* in pa_out_core carries, so the search ends near mid-range at every corner.
 XMDO yout yout vcc vcc sg13_lv_pmos w=8.33u l=0.5u ng=1 m=3 as=2.832p ad=2.832p ps=17.34u pd=17.34u
-XM1O aout yout vcc vcc sg13_lv_pmos w=8.33u l=0.5u ng=1 m=60 as=2.832p ad=2.832p ps=17.34u pd=17.34u
+XM1O aout yout vcc vcc sg13_lv_pmos w=8.33u l=0.5u ng=1 m=66 as=2.832p ad=2.832p ps=17.34u pd=17.34u
 XMDP ypre ypre vcc vcc sg13_lv_pmos w=1u l=0.3u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM1P apre ypre vcc vcc sg13_lv_pmos w=1u l=0.3u ng=1 m=40 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMDD ydrv ydrv vcc vcc sg13_lv_pmos w=2u l=0.3u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -153,11 +157,18 @@ XRYO vcc yout gnd rppd w=0.5u l=192u b=0
 XRYP vcc ypre gnd rppd w=0.5u l=962u b=0
 XRYD vcc ydrv gnd rppd w=0.5u l=962u b=0
 
-* output cascodes, gate on VDD
-* They split VCC - pin between two oxides and go into triode when the pin sits high.
-XMCO iref_out vdd xout xout sg13_lv_pmos w=5u l=0.13u ng=1 m=40 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMCP iref_pre vdd xpre xpre sg13_lv_pmos w=2u l=0.13u ng=1 m=11 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMCD iref_drv vdd xdrv xdrv sg13_lv_pmos w=2u l=0.13u ng=1 m=22 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* cascode gate line, 0.65 VDD
+* The pins now sit near 1.1 V. With the gates on VDD, each cascode conducted with 1.7 V across it
+* while its pin was still low after EN rose. The lower gate keeps xout near 1.2 V and still holds
+* the middle devices' drains up in power-down.
+XRCGT vdd vcg gnd rppd w=0.5u l=67.2u b=0
+XRCGB vcg gnd gnd rppd w=0.5u l=124.8u b=0
+XCCG vcg gnd cap_cmim w=26u l=26u
+
+* output cascodes
+XMCO iref_out vcg xout xout sg13_lv_pmos w=5u l=0.13u ng=1 m=40 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMCP iref_pre vcg xpre xpre sg13_lv_pmos w=2u l=0.13u ng=1 m=11 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMCD iref_drv vcg xdrv xdrv sg13_lv_pmos w=2u l=0.13u ng=1 m=22 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * output pull-downs, stacked for pins up to 2 V
 XMKO1 iref_out vdd kout gnd sg13_lv_nmos w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
