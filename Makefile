@@ -22,7 +22,7 @@ FULL_SWING := 74n 80n
 
 build: build/elmpa47_ctrl.vvp build/lvmos_stress.sp build/vce_stress.sp build/loops_macro.sp
 
-# loop breaks: top of the cas_bias sense divider, base of each beta helper
+# loop break: top of the cas_bias sense divider
 LOOP_BREAKS := cas_bias.xrd1.1
 
 build/loops_macro.sp: scripts/loops.py $(wildcard cells/*.sp)
