@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 HEADLINE := sparams power wakeup system
 
-.PHONY: all build test unit signoff tables clean review-r4 review-r7
+.PHONY: all build test unit signoff tables clean review-r4 review-r7 layout-png
 
 all: build
 	@for bench in $(HEADLINE); do \
@@ -20,10 +20,18 @@ DUT_NODES := RFIN RFOUT VCC VCCO VDD 0 EN TRIM CODE4 CODE3 CODE2 CODE1 CODE0 IRE
 # last compression level, the full-swing window
 FULL_SWING := 74n 80n
 
-build: build/elmpa47_ctrl.vvp build/lvmos_stress.sp build/vce_stress.sp build/loops_macro.sp
+build: build/elmpa47_ctrl.vvp build/lvmos_stress.sp build/vce_stress.sp build/loops_macro.sp build/gds/pa_out_core.gds
 
 # loop break: top of the cas_bias sense divider
 LOOP_BREAKS := cas_bias.xrd1.1
+
+# the drawn core, from the kit's PCells (KLayout) placed and wired with gdstk
+build/gds/pa_out_core.gds: layout/pa_out_core.py layout/pcells.py
+	$(PYTHON) layout/pa_out_core.py --output $@
+
+# layout picture for the README, not run in CI
+layout-png: build/gds/pa_out_core.gds
+	$(PYTHON_EXE) layout/snapshot.py $< doc/pa_out_core.png
 
 build/loops_macro.sp: scripts/loops.py $(wildcard cells/*.sp)
 	@mkdir -p build

@@ -7,7 +7,7 @@ Xpre b1 c1 vcas1 iref1 VCC GND stage_pre
 Xm12 c1 b2 VCC GND match_12
 Xdrv b2 c2 vcas2 iref2 VCC GND stage_drv
 Xm23 c2 b3 VCC GND match_23
-Xpa b3 c3 rep vcas3 iref3 VCC VDD EN GND pa_out_core
+Xpa b3 c3 rep vcas3 iref3 VDD EN GND pa_out_core
 Xmout c3 RFOUT VCCO GND match_out
 
 * bias
@@ -16,4 +16,12 @@ Xdac IBIAS CODE4 CODE3 CODE2 CODE1 CODE0 EN iref3 iref1 iref2 ihalf VCC VDD GND 
 
 * trim
 Xcmp rep IREF ihalf TRIM CMP_CLK CMP_OUT VCC VDD EN GND trim_cmp
+
+* estimated wire capacitance of the core's ports
+* pa_out_core is drawn, so its schematic carries no ideal capacitor for LVS; these stand in for its
+* wiring until the macro simulates the extracted core.
+cw_in3 b3 GND 20f
+cw_out3 c3 GND 20f
+cw_rep rep GND 20f
+cw_iref3 iref3 GND 80f
 .ends elmpa47

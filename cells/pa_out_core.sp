@@ -1,6 +1,6 @@
 * pa_out_core: output cascode array, sense replica and bias mirror
 
-.subckt pa_out_core in out rep vcas iref vcc vdd en gnd
+.subckt pa_out_core in out rep vcas iref vdd en gnd
 
 * output units
 * CE and CB each npn13G2 Nx=1 at 1.5625 mA (24.8 mA/um2), hbt_tables CE Nx=1 J=24: fmax 433 GHz tt,
@@ -122,8 +122,9 @@ xcin16 in b16 cap_cmim w=14u l=14u
 
 * output CB base
 xrcb vcas cb_b gnd rppd w=2u l=0.5u
-* 0.6 ohm in series with the bypass: the 16 CB bases alone show a negative real part near 45 GHz
-xrcb_damp cb_b cb_d gnd rppd w=40u l=0.1u m=4
+* 0.6 ohm in series with the bypass: the 16 CB bases alone show a negative real part near 45 GHz.
+* Eight 5 ohm bars at the kit's least length, which the layout can draw.
+xrcb_damp cb_b cb_d gnd rppd w=40u l=0.5u m=8
 xccb cb_d gnd cap_cmim w=40u l=40u
 
 * sense replica
@@ -167,9 +168,4 @@ xmsw iref en_b gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u
 xminv_p en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xminv_n en_b en gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* estimated wire capacitance
-cw_bus iref gnd 80f
-cw_in in gnd 20f
-cw_out out gnd 20f
-cw_rep rep gnd 20f
 .ends pa_out_core
