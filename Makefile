@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 HEADLINE := sparams power wakeup system
 
-.PHONY: all build test unit signoff tables clean review-r4 review-r7
+.PHONY: all build test unit signoff cputime tables clean review-r4 review-r7
 
 all: build
 	@for bench in $(HEADLINE); do \
@@ -17,18 +17,18 @@ all: build
 	@for bench in $(HEADLINE); do tail -n +3 build/signoff/elmpa47.sim.$$bench/spec/table.md || exit 1; done
 
 DUT_NODES := RFIN RFOUT VCC VCCO VDD 0 EN TRIM CODE4 CODE3 CODE2 CODE1 CODE0 IREF IBIAS CMP_CLK CMP_OUT
-# last compression level, the full-swing window
-FULL_SWING := 74n 80n
+# the compression bench sets these vectors to its last level
+FULL_SWING := full_swing_start full_swing_stop
 
 build: build/elmpa47_ctrl.vvp build/lvmos_stress.sp build/vce_stress.sp
 
-build/lvmos_stress.sp: scripts/stress.py $(wildcard cells/*.sp)
+build/lvmos_stress.sp build/lvmos_save.sp &: scripts/stress.py $(wildcard cells/*.sp)
 	@mkdir -p build
-	$(PYTHON) scripts/stress.py lvmos $@ --nodes "$(DUT_NODES)"
+	$(PYTHON) scripts/stress.py lvmos build/lvmos_stress.sp --save build/lvmos_save.sp --nodes "$(DUT_NODES)"
 
-build/vce_stress.sp: scripts/stress.py $(wildcard cells/*.sp)
+build/vce_stress.sp build/vce_save.sp &: scripts/stress.py $(wildcard cells/*.sp)
 	@mkdir -p build
-	$(PYTHON) scripts/stress.py vce $@ --nodes "$(DUT_NODES)" --window "$(FULL_SWING)"
+	$(PYTHON) scripts/stress.py vce build/vce_stress.sp --save build/vce_save.sp --nodes "$(DUT_NODES)" --window "$(FULL_SWING)"
 
 build/elmpa47_ctrl.vvp: rtl/elmpa47_ctrl.sv rtl/elmpa47_ctrl_cosim.sv
 	@mkdir -p build
@@ -42,9 +42,15 @@ unit:
 signoff: build
 	@set -e; for config in $(CONFIGS); do \
 	  echo "== $$config"; \
-	  $(SIGNOFF) run $$config | tee build/$$(basename $$config .toml).signoff.log; \
+	  $(PYTHON) scripts/cputime.py run build/$$(basename $$config .toml).cpu.json -- \
+	    $(SIGNOFF) run $$config | tee build/$$(basename $$config .toml).signoff.log; \
 	  tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
+
+# CPU minutes of every bench run of the last `make signoff`
+cputime:
+	$(PYTHON) scripts/cputime.py report $(foreach config,$(CONFIGS),build/signoff/$(basename $(notdir $(config)))) \
+	  $(foreach config,$(CONFIGS),--record build/$(basename $(notdir $(config))).cpu.json)
 
 tables:
 	$(PYTHON) scripts/hbt_tables.py --output doc/hbt_tables.md
