@@ -74,6 +74,41 @@ def test_off_device_is_kept_apart(tmp_path):
     assert figures["lv_vds_on_max_v"] == pytest.approx(0.1, abs=0.02)
 
 
+def test_save_list_holds_every_read_node_and_no_ground(tmp_path):
+    output, save = tmp_path / "stress.sp", tmp_path / "save.sp"
+    result = subprocess.run([sys.executable, SCRIPT, "lvmos", str(output), "--save", str(save), "--cells",
+                             os.path.join(CASES, "lvmos_pair.sp"), "--top", "pair", "--instance", "xdut",
+                             "--nodes", "d1 d2 g1 g2 0"], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    line = [text for text in save.read_text().splitlines() if text.startswith("save ")][0]
+    assert sorted(line.split()[1:]) == ["v(d1)", "v(d2)", "v(g1)", "v(g2)"]
+
+
+def test_saved_nodes_are_enough_for_the_figures(tmp_path):
+    output, save = tmp_path / "stress.sp", tmp_path / "save.sp"
+    subprocess.run([sys.executable, SCRIPT, "lvmos", str(output), "--save", str(save), "--cells",
+                    os.path.join(CASES, "lvmos_pair.sp"), "--top", "pair", "--instance", "xdut",
+                    "--nodes", "d1 d2 g1 g2 0"], check=True)
+    result, figures = run_deck(tmp_path, f"""stress test with a save list
+.lib {MODELS}/models/cornerMOSlv.lib mos_tt
+.include {CASES}/lvmos_pair.sp
+Vd1 d1 0 pwl(0 0 1n 1.5)
+Vd2 d2 0 pwl(0 0 1n 0.2)
+Vg1 g1 0 pwl(0 0 1n 1.0)
+Vg2 g2 0 pwl(0 0 1n 1.25)
+Xdut d1 d2 g1 g2 0 pair
+.include {save}
+.control
+tran 10p 2n
+.endc
+.include {output}
+.end
+""")
+    assert result.returncode == 0, result.stdout[-2000:]
+    assert figures["lv_vg_max_v"] == pytest.approx(1.25, abs=0.01)
+    assert figures["lv_vds_on_max_v"] == pytest.approx(1.5, abs=0.01)
+
+
 def test_refuses_wrong_node_count(tmp_path):
     generated, _ = generate(tmp_path, "lvmos_unknown.sp", "d1 d2 g1 g2 0")
     assert generated.returncode != 0
