@@ -7,15 +7,29 @@ Rout RFOUT 0 50
 
 Xdut RFIN RFOUT VCC VCCO VDD 0 EN TRIM CODE4 CODE3 CODE2 CODE1 CODE0 IREF IBIAS CMP_CLK CMP_OUT elmpa47
 
+* The transient's own operating point, with the PA on at code 10000, gives the untrimmed figure.
+* d_cosim cannot run a second analysis, so there is no separate op.
+.tran 0.2n {58*t_clk+100n} 0 2n
+
+.include build/lvmos_save.sp
 .control
 set num_threads=1
-* XSPICE devices pull trtol down to 1, which stalls the HBT self-heating nodes at EN edges
+* XSPICE devices pull trtol down to 1, which stalls the HBT self-heating nodes
 set xtrtol=7
-tran 0.2n 1760n
+
+save vvcco#branch done code4 code3 code2 code1 code0 vdd IREF VCC TRIM
+run
 let iout = -vvcco#branch
-meas tran t_done when v(done)={vdd/2} rise=1
-meas tran iq_untrimmed avg iout from=300n to=400n
-meas tran iq_trimmed avg iout from=1660n to=1760n
+let iq_untrimmed = iout[0]
+let t_stop = time[length(time)-1]
+set t_stop_value = "$&t_stop"
+let logic_half = v(vdd)[0]/2
+set logic_half_value = "$&logic_half"
+meas tran t_done when v(done)=$logic_half_value rise=1
+let t_read = t_done + 60n
+meas tran iq_trimmed avg iout from=$&t_read to=$t_stop_value
+let over_vcc = 1000*(v(IREF) - v(VCC))
+meas tran iref_over_vcc_mv max over_vcc
 let code = (16*v(code4) + 8*v(code3) + 4*v(code2) + 2*v(code1) + v(code0))/v(vdd)
 let code_final = code[length(code)-1]
 echo "code_final = $&code_final"
@@ -24,4 +38,5 @@ echo "t_done_ns = $&t_done_ns"
 wrdata iq.txt iq_untrimmed iq_trimmed
 .endc
 .include build/lvmos_stress.sp
+.include benches/cputime.sp
 .end
