@@ -103,18 +103,27 @@ def resonance_margin(freq, z):
 # compression
 
 def tone_amplitude(time, wave, freq, start, stop):
-    """Amplitude of the tone at freq in wave over a whole number of periods from start."""
+    """Amplitude of the tone at freq in wave over a whole number of periods from start.
+
+    The product of the wave and the tone's phasor is integrated by the trapezoidal rule on the
+    simulator's own time points. Interpolating the wave onto a grid first would low-pass it: at
+    10 points a period that reads 0.24 dB low.
+    """
     period = 1.0 / freq
     cycles = math.floor((stop - start) / period + 1e-9)
     if cycles < 4:
         raise MeasureError(f"window {start:.3g} to {stop:.3g} s holds fewer than 4 periods")
-    if start < time[0] or start + cycles * period > time[-1] * (1 + 1e-12):
+    end = start + cycles * period
+    if start < time[0] or end > time[-1] * (1 + 1e-12):
         raise MeasureError("window lies outside the record")
-    points = cycles * 64
-    grid = start + np.arange(points) * (cycles * period / points)
-    sampled = np.interp(grid, time, wave)
-    phase = np.exp(-2j * math.pi * freq * (grid - start))
-    return float(2 * abs(np.mean(sampled * phase)))
+    inside = (time > start) & (time < end)
+    if inside.sum() < 4 * cycles:
+        raise MeasureError(f"fewer than 4 time points a period in the window from {start:.3g} s")
+    points = np.concatenate([[start], time[inside], [end]])
+    values = np.concatenate([[np.interp(start, time, wave)], wave[inside], [np.interp(end, time, wave)]])
+    product = values * np.exp(-2j * math.pi * freq * (points - start))
+    integral = np.sum((product[1:] + product[:-1]) * np.diff(points)) / 2
+    return float(2 * abs(integral) / (end - start))
 
 
 def dbm(amplitude, load=50.0):
@@ -223,14 +232,18 @@ def main(argv):
             probe_margins(os.path.join(folder, argv[2]), argv[3:])
     elif kind == "compression":
         levels = read_columns(os.path.join(folder, argv[2]), 2, least=3)[:, 1]
-        freq, step = float(argv[3]), float(argv[4])
-        settle = float(argv[5]) if len(argv) > 5 else 4e-9
+        # tone frequency, ac gain, level length and settling time, one a row
+        freq, ac_gain, step, settle = read_columns(os.path.join(folder, argv[3]), 2, least=4)[:4, 1]
+        if not (freq > 0 and step > settle >= 0):
+            raise MeasureError(f"tone {freq:g} Hz, level {step:g} s, settling {settle:g} s make no record")
         time, (vout,) = read_waves(path, 1)
         pout = []
         for index, level in enumerate(levels):
             pout.append(dbm(tone_amplitude(time, vout, freq, index * step + settle, (index + 1) * step)))
             print(f"note: pin {level:.2f} dBm pout {pout[-1]:.2f} dBm gain {pout[-1] - level:.2f} dB")
         print(f"p1db_out_dbm = {p1db_out(levels, pout):.3f}")
+        print(f"note: lowest level's gain {pout[0] - levels[0]:.3f} dB, ac gain {ac_gain:.3f} dB")
+        print(f"gain_ac_error_db = {abs(pout[0] - levels[0] - ac_gain):.3f}")
     elif kind == "gain":
         freq, start, stop, source = (float(x) for x in argv[2:6])
         time, (vout,) = read_waves(path, 1)

@@ -174,21 +174,67 @@ def test_p1db_refuses_falling_levels():
         rfmeas.p1db_out([-10, -20, -5], [10, 0, 12])
 
 
-def test_compression_script_on_synthetic_record(tmp_path):
-    freq, step = 46.8e9, 5e-9
+def compression_record(folder, gains, freq=46.8e9, step=5e-9, sample=0.5e-12):
     levels = [-25.0, -15.0, -14.0, -13.0, -12.0, -11.0]
-    gains = [20.0, 19.9, 19.6, 19.2, 18.6, 18.0]
-    time = np.arange(0, step * len(levels), 0.5e-12)
+    time = np.arange(0, step * len(levels), sample)
     amplitude = np.zeros_like(time)
     for index, (level, gain) in enumerate(zip(levels, gains)):
         watts = 1e-3 * 10 ** ((level + gain) / 10)
         amplitude[(time >= index * step)] = math.sqrt(2 * 50 * watts)
     wave = amplitude * np.sin(2 * math.pi * freq * time)
-    np.savetxt(tmp_path / "out.txt", np.column_stack([time, wave]))
-    np.savetxt(tmp_path / "levels.txt", np.column_stack([np.arange(len(levels)), levels]))
-    result = run_script("compression", "out.txt", "levels.txt", str(freq), str(step), "1e-9", folder=str(tmp_path))
+    np.savetxt(folder / "out.txt", np.column_stack([time, wave]))
+    np.savetxt(folder / "levels.txt", np.column_stack([np.arange(len(levels)), levels]))
+
+
+def test_compression_script_on_synthetic_record(tmp_path):
+    compression_record(tmp_path, [20.0, 19.9, 19.6, 19.2, 18.6, 18.0])
+    (tmp_path / "tone.txt").write_text("0 46.8e9\n1 20.3\n2 5e-9\n3 1e-9\n")
+    result = run_script("compression", "out.txt", "levels.txt", "tone.txt", folder=str(tmp_path))
     assert result.returncode == 0, result.stderr
     assert figure(result.stdout, "p1db_out_dbm") == pytest.approx(6.333, abs=0.05)
+    assert figure(result.stdout, "gain_ac_error_db") == pytest.approx(0.3, abs=0.01)
+
+
+@pytest.mark.parametrize("ac_gain", [19.6, 20.4])
+def test_compression_gain_error_is_a_magnitude(tmp_path, ac_gain):
+    compression_record(tmp_path, [20.0, 19.9, 19.6, 19.2, 18.6, 18.0])
+    (tmp_path / "tone.txt").write_text(f"0 46.8e9\n1 {ac_gain}\n2 5e-9\n3 1e-9\n")
+    result = run_script("compression", "out.txt", "levels.txt", "tone.txt", folder=str(tmp_path))
+    assert figure(result.stdout, "gain_ac_error_db") == pytest.approx(0.4, abs=0.01)
+
+
+def test_compression_reads_the_tone_at_its_own_frequency(tmp_path):
+    # a tone 0.7% off 46.8 GHz, 1 ps samples: read at the wrong frequency it loses its amplitude
+    compression_record(tmp_path, [20.0, 19.9, 19.6, 19.2, 18.6, 18.0], freq=46.4686e9, sample=1e-12)
+    (tmp_path / "tone.txt").write_text("0 46.4686e9\n1 20.0\n2 5e-9\n3 1e-9\n")
+    result = run_script("compression", "out.txt", "levels.txt", "tone.txt", folder=str(tmp_path))
+    assert figure(result.stdout, "gain_ac_error_db") == pytest.approx(0.0, abs=0.01)
+    (tmp_path / "tone.txt").write_text("0 46.8e9\n1 20.0\n2 5e-9\n3 1e-9\n")
+    result = run_script("compression", "out.txt", "levels.txt", "tone.txt", folder=str(tmp_path))
+    assert figure(result.stdout, "gain_ac_error_db") > 3
+
+
+@pytest.mark.parametrize("tone", ["0 46.8e9\n1 20\n2 5e-9\n", "0 -46.8e9\n1 20\n2 5e-9\n3 1e-9\n",
+                                  "0 46.8e9\n1 x\n2 5e-9\n3 1e-9\n", "0 46.8e9\n1 20\n2 1e-9\n3 5e-9\n"])
+def test_compression_refuses_a_bad_tone_file(tmp_path, tone):
+    compression_record(tmp_path, [20.0, 19.9, 19.6, 19.2, 18.6, 18.0])
+    (tmp_path / "tone.txt").write_text(tone)
+    result = run_script("compression", "out.txt", "levels.txt", "tone.txt", folder=str(tmp_path))
+    assert result.returncode != 0
+    assert "p1db_out_dbm" not in result.stdout
+
+
+def test_tone_amplitude_exact_at_ten_points_a_period():
+    # 2 ps samples of a 46.8 GHz tone; linear interpolation onto a grid would read 2.8% low
+    time = np.arange(0, 5e-9, 2e-12)
+    wave = 0.5 * np.sin(2 * math.pi * 46.8e9 * time + 1.1) + 0.9
+    assert rfmeas.tone_amplitude(time, wave, 46.8e9, 1e-9, 4e-9) == pytest.approx(0.5, rel=2e-3)
+
+
+def test_tone_amplitude_refuses_too_few_points():
+    time = np.arange(0, 5e-9, 8e-12)
+    with pytest.raises(MeasureError):
+        rfmeas.tone_amplitude(time, np.sin(2 * math.pi * 46.8e9 * time), 46.8e9, 1e-9, 4e-9)
 
 
 # wake-up settling
