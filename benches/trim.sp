@@ -27,7 +27,11 @@ let logic_half = v(vdd)[0]/2
 set logic_half_value = "$&logic_half"
 meas tran t_done when v(done)=$logic_half_value rise=1
 let t_read = t_done + 60n
+let t_early = t_done + 30n
 meas tran iq_trimmed avg iout from=$&t_read to=$t_stop_value
+meas tran iq_early avg iout from=$&t_early to=$&t_read
+let settle_ppm = 1e6*(iq_trimmed - iq_early)/iq_trimmed
+echo "note: trimmed current moved $&settle_ppm ppm between 30 to 60 ns and 60 to 110 ns after done"
 let over_vcc = 1000*(v(IREF) - v(VCC))
 meas tran iref_over_vcc_mv max over_vcc
 let code = (16*v(code4) + 8*v(code3) + 4*v(code2) + 2*v(code1) + v(code0))/v(vdd)
