@@ -16,8 +16,11 @@ Rout RFOUT 0 50
 Xdut RFIN RFOUT VCC VCCO VDD 0 EN TRIM CODE4 CODE3 CODE2 CODE1 CODE0 IREF IBIAS CMP_CLK CMP_OUT elmpa47
 
 .include benches/optrim.sp
+.include build/lvmos_save.sp
 
 .control
+save vvcc#branch vvcco#branch vvdd#branch VCC VDD l.xdut.xm12.xl1.lcoil#branch l.xdut.xm23.xl1.lcoil#branch
+save @q.xdut.xcmp.xq_vcc1.qnpn13g2[ic] @q.xdut.xcmp.xq_vcc2.qnpn13g2[ic]
 * VCC current a branch at the bias point
 op
 let i_pre = 1000*abs(i(l.xdut.xm12.xl1.lcoil))
@@ -26,7 +29,7 @@ let i_rep = 1000*(@q.xdut.xcmp.xq_vcc1.qnpn13g2[ic] + @q.xdut.xcmp.xq_vcc2.qnpn1
 let i_vcc = -1000*i(vvcc)
 let i_rest = i_vcc - i_pre - i_drv - i_rep
 echo "note: VCC branches at the bias point, mA: pre-driver $&i_pre, driver $&i_drv, replica $&i_rep, bias and control $&i_rest, total $&i_vcc"
-tran 0.1n 1.2u
+tran 0.1n 1.2u 0 5n
 meas tran icc_on avg vvcc#branch from=150n to=195n
 meas tran icco_on avg vvcco#branch from=150n to=195n
 meas tran idd_on avg vvdd#branch from=150n to=195n
@@ -44,4 +47,5 @@ echo "p_on_mw = $&p_on"
 echo "i_vcc_off_ua = $&i_off"
 .endc
 .include build/lvmos_stress.sp
+.include benches/cputime.sp
 .end

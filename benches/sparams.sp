@@ -39,4 +39,5 @@ let g_drv = db(v(xdut.b3)/v(xdut.b2))
 let g_out = db(v(RFOUT)/v(xdut.b3))
 echo "note: voltage gain a stage at 46.8 GHz, dB: input network $&g_in, pre-driver $&g_pre, driver $&g_drv, output $&g_out"
 .endc
+.include benches/cputime.sp
 .end
