@@ -5,24 +5,32 @@ system: gain at 46.8 GHz after the controller's own trim, from a transient
 
 * -30 dBm available from a 50 ohm source, on once the search has ended
 .param tone_amp=20m
-Vsrc src 0 dc 0 sin(0 {tone_amp} 46.8G 1640n)
+Vsrc src 0 dc 0 sin(0 {tone_amp} 46.8G {58*t_clk})
 Rsrc src RFIN 50
 Rload RFOUT 0 50
 
 Xdut RFIN RFOUT VCC VCCO VDD 0 EN TRIM CODE4 CODE3 CODE2 CODE1 CODE0 IREF IBIAS CMP_CLK CMP_OUT elmpa47
 
+.tran 0.2n {58*t_clk+4n} 0 2n
+
 .control
 set num_threads=1
-* XSPICE devices pull trtol down to 1, which stalls the HBT self-heating nodes at EN edges
-set xtrtol=7
-save RFOUT done code4 code3 code2 code1 code0 vdd vvcco#branch
-tran 0.2n 1655n
-meas tran t_done when v(done)={vdd/2} rise=1
+* The trapezoidal rule has no numerical damping, and the tone's time steps are set by trtol 1
+* (XSPICE's own value), because the rule's frequency warp at longer steps detunes the tanks.
+option method=trap
+save RFOUT done code4 code3 code2 code1 code0 vdd
+run
+let logic_half = v(vdd)[0]/2
+set logic_half_value = "$&logic_half"
+meas tran t_done when v(done)=$logic_half_value rise=1
 let t_done_ns = t_done*1e9
 echo "t_done_ns = $&t_done_ns"
 let code = (16*v(code4) + 8*v(code3) + 4*v(code2) + 2*v(code1) + v(code0))/v(vdd)
 let code_final = code[length(code)-1]
 echo "code_final = $&code_final"
+let points = length(time)
+echo "note: $&points time points"
 wrdata rfout.txt v(RFOUT)
 .endc
+.include benches/cputime.sp
 .end
