@@ -11,7 +11,7 @@ Rload RFOUT 0 50
 
 Xdut RFIN RFOUT VCC VCCO VDD 0 EN TRIM CODE4 CODE3 CODE2 CODE1 CODE0 IREF IBIAS CMP_CLK CMP_OUT elmpa47
 
-.tran 0.2n {58*t_clk+4n} 0 2n
+.tran 0.2n {58*t_clk+2n} 0 2n
 
 .control
 set num_threads=1

@@ -36,7 +36,7 @@ Failures met while building the first cut, each with its cause and the fix. Figu
 | The trim bench took 2.8 to 4.5 CPU minutes a run and started from an operating point in power-down, where 10 of 60 mismatch runs stopped | 1760 ns at a 0.2 ns step limit, most of it before the search; the power-down operating point has nodes that float at zero current | the transient starts from the PA on at code 10000 (a bench hold on EN and CODE4 through kit OR cells until the controller has them), the untrimmed figure is the transient's own operating point, the search starts at the second clock, the step limit is 2 ns and only the read nodes are saved: 53 s at tt, 12 fast_hot mismatch samples all ended |
 | A separate op ahead of the transient left the controller dead ("This VVP simulation has already run and can not be reused") | d_cosim starts Icarus once a deck | no analysis ahead of the transient in the d_cosim benches |
 | The trim bench's ideal IREF source drove the pin to 3.1 V, above VCC, while TRIM was low (380 to 420 ns and 1550 to 1630 ns) | the source ran on a fixed schedule around the search, and the interface has no path for IREF with TRIM low | the tester source is scaled by the TRIM pin and clamped by a diode to a rail at VCC: the pin stays below VCC + 18 mV (fast_hot) throughout |
-| After the frequency warp was found, the system bench still read 14.53 dB at slow_hot with gear (ac gain 16.30 dB at its code, 20), and took 5.2 CPU minutes | gear's warp at the time steps that its error control picks for the tone (about 0.6 ps); d_cosim allows one analysis a deck, so the tone cannot get its own fixed-step run | the system bench runs by the trapezoidal rule with XSPICE's own trtol of 1, which picks shorter steps for the tone, and reads 3 ns of tone: 16.13 dB (-0.17 dB) in 3.2 CPU minutes at slow_hot. A fixed-step tone run needs a second ngspice run with the trimmed code restored, that is a command bench |
+| After the frequency warp was found, the system bench still read 14.53 dB at slow_hot with gear (ac gain 16.30 dB at its code, 20), and took 5.2 CPU minutes | gear's warp at the time steps that its error control picks for the tone (about 0.6 ps); d_cosim allows one analysis a deck, so the tone cannot get its own fixed-step run | the system bench runs by the trapezoidal rule with XSPICE's own trtol of 1, which picks shorter steps for the tone, and reads the tone from 0.5 to 2 ns after it starts: 16.13 dB (-0.17 dB) at slow_hot, the same to 0.002 dB in any 1 ns window from 1 to 4 ns. A fixed-step tone run needs a second ngspice run with the trimmed code restored, that is a command bench |
 | Each bench that set the code at DC spent about 35 s reloading the circuit | optrim set each bit by alterparam and reset, and a reset reloads the kit's models | optrim alters the code sources in place |
 | The stability bench's probe copy could drift from cells/elmpa47.sp | it rebuilt the top netlist's wiring by hand | the AC probes drive the macro's own interstage nodes (xdut.b1 to xdut.c3) |
 
