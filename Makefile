@@ -66,8 +66,20 @@ review-r4: build
 	  $(SIGNOFF) sim signoff/elmpa47.toml trim --corner tt --samples 0 --at iref_ma=$$iref 2>&1 | head -n 1; \
 	done
 
-# The bench's own post reads 10 ns levels, so the 20 ns record is read again here.
+# P1dB with the compression bench's level length and with twice it, which must agree within 0.1 dB
+R7_LEVELS := 4n 8n
+R7_CORNERS := tt slow_hot
+
 review-r7: build
-	-$(SIGNOFF) sim signoff/elmpa47.toml compression --corner tt --at t_level=20n
-	SIGNOFF_DIR=$$(ls -d build/signoff/elmpa47.sim.compression/spec/compression/tt*) \
-	  $(PYTHON) scripts/rfmeas.py compression compression.txt levels.txt 46.8e9 20e-9
+	@mkdir -p build/review-r7
+	@for corner in $(R7_CORNERS); do \
+	  for level in $(R7_LEVELS); do \
+	    $(SIGNOFF) sim signoff/elmpa47.toml compression --corner $$corner --samples 0 --at t_level=$$level \
+	      --out build/review-r7/$$corner-$$level > build/review-r7/$$corner-$$level.log 2>&1; \
+	  done; \
+	  $(PYTHON) -c 'import re, sys; \
+	    values = [float(re.search(r"p1db_out_dbm=([-+.0-9e]+)", open(path).read())[1]) for path in sys.argv[2:]]; \
+	    print(sys.argv[1], " ".join(f"{value:.3f}" for value in values), "dBm, difference", \
+	          f"{values[1] - values[0]:+.3f} dB", "agrees" if abs(values[1] - values[0]) <= 0.1 else "DISAGREES")' \
+	    $$corner $(foreach level,$(R7_LEVELS),build/review-r7/$$corner-$(level).log); \
+	done

@@ -13,7 +13,7 @@ Cref IREF 0 1p
 * Output-referred levels: -10 dBm, then 5 to 10 dBm in 1 dB steps, then 13 dBm as the full-swing
 * level, each held for t_level and read after t_settle. Vscale divides them by the small-signal
 * gain found at the bias point, so every corner steps through its own 1 dB point.
-.param t_level=3n t_settle={t_level/3} t_step=1p
+.param t_level=4n t_settle={t_level/3} t_step=1.25p
 .func amp(p) {sqrt(0.4*pow(10, p/10))}
 Vamp amp 0 pwl(0 {amp(-10)} {t_level} {amp(-10)} {t_level+10p} {amp(5)}
 + {2*t_level} {amp(5)} {2*t_level+10p} {amp(6)} {3*t_level} {amp(6)} {3*t_level+10p} {amp(7)}
