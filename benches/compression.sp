@@ -22,7 +22,7 @@ Vamp amp 0 pwl(0 {amp(-10)} {t_level} {amp(-10)} {t_level+10p} {amp(5)}
 Vscale scale 0 dc 1
 
 * The tone record runs with the trapezoidal rule at a fixed step, which the tanks see as a tone at
-* tan(pi*f*t_step)/(pi*t_step). The source is set below 46.8 GHz by that much (0.7% at 1 ps), so
+* tan(pi*f*t_step)/(pi*t_step). The source is set below 46.8 GHz by that much (1.1% at 1.25 ps), so
 * the circuit is driven at 46.8 GHz. Unmended, the warp detuned the tanks and slow_hot read 1.2 dB
 * below the ac gain.
 .param f_tone={atan(3.141592653589793*46.8e9*t_step)/(3.141592653589793*t_step)}

@@ -31,9 +31,10 @@ Failures met while building the first cut, each with its cause and the fix. Figu
 | The stability bench printed S21 4 to 6 dB below the sparams bench | the probe copy's bias_dac shared the bench's 20 uA IBIAS source with the macro | the probe copy has its own IBIAS source |
 | A compression record at reltol 1e-3 and 1 ps steps read its small-signal gain 1.2 dB low | numerical damping of gear integration at about 20 points a period | 0.5 ps step limit, which read within 0.1 dB of the ac gain |
 | Compression runs ended at the default 30 minute limit | 160 ns of tone on the whole macro | 10 ns levels (the bias settles within 1 ns) and a 90 minute limit on the bench |
+| The 10 ns compression levels still took 20 CPU minutes at tt, and 3 ns levels moved P1dB by 0.105 dB at slow_hot when doubled | a slow drift of the bias under drive (output-stage current up 5.4% over the sweep at slow_hot) carries each level's history into the next, and the soft compression at slow_hot (0.2 dB of gain a dB of input near the 1 dB point) turns a 0.02 dB gain change into 0.1 dB of P1dB | 4 ns levels read after 1.33 ns at a 1.25 ps step, about 25,600 time points: P1dB 6.433 dBm against 6.518 dBm with 8 ns levels at slow_hot, 6.1 CPU minutes |
 | The trim bench took over 10 CPU minutes and stopped with timestep too small at the EN edge | ngspice cuts trtol to 1 whenever XSPICE devices are present | `set xtrtol=7` in the d_cosim benches |
-| The compression bench's lowest level read 1.17 dB below its own ac gain at slow_hot (15.13 against 16.30 dB), and the system bench 1.55 dB below S21, while tt agreed within 0.2 dB | the integration rule warps frequency: gear at 0.5 ps, like the trapezoidal rule at 1 ps, shows the tanks a tone 0.7% above 46.8 GHz, and at slow_hot the gain falls about 1.3 dB a percent above the band centre (S21 is 16.30 dB at 46.8 GHz and 16.04 dB at the band edge). Block runs at slow_hot, lowest level: gear 0.5 ps -1.15 dB, gear 0.25 ps -0.28 dB, trapezoidal 1 ps -0.96 dB, trapezoidal 0.25 ps -0.08 dB. Interpolating the record onto a grid before the Fourier sum cost another 0.06 dB at 1 ps | the tone record runs by the trapezoidal rule at a fixed 1 ps step, with the source at atan(pi f h)/(pi h) so that the rule maps it onto 46.8 GHz, and the tone is read by a trapezoidal Fourier sum on the simulator's own points: -0.02 dB in the block run and 0.021 dB (slow_hot) and 0.006 dB (tt) in the bench, row tone_gain |
-| The trim bench took 2.8 to 4.5 CPU minutes a run and started from an operating point in power-down, where 10 of 60 mismatch runs stopped | 1760 ns at a 0.2 ns step limit, most of it before the search; the power-down operating point has nodes that float at zero current | the transient starts from the PA on at code 10000 (a bench hold on EN and CODE4 through kit OR cells until the controller has them), the untrimmed figure is the transient's own operating point, the search starts at the second clock, the step limit is 2 ns and only the read nodes are saved: 53 s at tt, 12 fast_hot mismatch samples all ended |
+| The compression bench's lowest level read 1.17 dB below its own ac gain at slow_hot (15.13 against 16.30 dB), and the system bench 1.55 dB below S21, while tt agreed within 0.2 dB | the integration rule warps frequency: gear at 0.5 ps, like the trapezoidal rule at 1 ps, shows the tanks a tone 0.7% above 46.8 GHz, and at slow_hot the gain falls about 1.3 dB a percent above the band centre (S21 is 16.30 dB at 46.8 GHz and 16.04 dB at the band edge). Block runs at slow_hot, lowest level: gear 0.5 ps -1.15 dB, gear 0.25 ps -0.28 dB, trapezoidal 1 ps -0.96 dB, trapezoidal 0.25 ps -0.08 dB. Interpolating the record onto a grid before the Fourier sum cost another 0.06 dB at 1 ps | the tone record runs by the trapezoidal rule at a fixed step h (1.25 ps), with the source at atan(pi f h)/(pi h) so that the rule maps it onto 46.8 GHz, and the tone is read by a trapezoidal Fourier sum on the simulator's own points: -0.02 dB in the block run (1 ps) and 0.020 dB at slow_hot in the bench, row tone_gain |
+| The trim bench took 2.8 to 4.5 CPU minutes a run (7.0 at tt on this machine) and started from an operating point in power-down, where 10 of 60 mismatch runs stopped | 1760 ns at a 0.2 ns step limit, most of it before the search; the power-down operating point has nodes that float at zero current | the transient starts from the PA on at code 10000 (a bench hold on EN and CODE4 through kit OR cells until the controller has them), the untrimmed figure is the transient's own operating point, the search starts at the second clock, the step limit is 2 ns and only the read nodes are saved: 53 s at tt and slow_cold, and all 12 fast_hot mismatch samples ended (53 s each) |
 | A separate op ahead of the transient left the controller dead ("This VVP simulation has already run and can not be reused") | d_cosim starts Icarus once a deck | no analysis ahead of the transient in the d_cosim benches |
 | The trim bench's ideal IREF source drove the pin to 3.1 V, above VCC, while TRIM was low (380 to 420 ns and 1550 to 1630 ns) | the source ran on a fixed schedule around the search, and the interface has no path for IREF with TRIM low | the tester source is scaled by the TRIM pin and clamped by a diode to a rail at VCC: the pin stays below VCC + 18 mV (fast_hot) throughout |
 | After the frequency warp was found, the system bench still read 14.53 dB at slow_hot with gear (ac gain 16.30 dB at its code, 20), and took 5.2 CPU minutes | gear's warp at the time steps that its error control picks for the tone (about 0.6 ps); d_cosim allows one analysis a deck, so the tone cannot get its own fixed-step run | the system bench runs by the trapezoidal rule with XSPICE's own trtol of 1, which picks shorter steps for the tone, and reads the tone from 0.5 to 2 ns after it starts: 16.13 dB (-0.17 dB) at slow_hot, the same to 0.002 dB in any 1 ns window from 1 to 4 ns. A fixed-step tone run needs a second ngspice run with the trimmed code restored, that is a command bench |
