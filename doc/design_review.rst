@@ -68,9 +68,9 @@ as a make target is too long for CI and its recorded result is given here.
        CPU minutes at tt.
      - ``make review-r7`` runs the compression bench with 4 ns and 8 ns levels (the runs here were
        its ``signoff sim`` commands, started one by one). P1dB at tt:
-       TT4 and TT8 dBm (TTD dB); at slow_hot: 6.433 and 6.518 dBm (+0.085 dB). Met. With 3 ns
+       9.536 and 9.538 dBm (+0.002 dB); at slow_hot: 6.433 and 6.518 dBm (+0.085 dB). Met. With 3 ns
        levels slow_hot moved by 0.105 dB (6.388 and 6.493 dBm), because the bias drifts slowly
-       under drive. One run took TTCPU CPU minutes at tt and 6.1 at slow_hot on one thread, on a
+       under drive. One run took 5.9 CPU minutes at tt and 6.1 at slow_hot on one thread, on a
        machine that other runs shared, against the plan's 5 minutes. The lowest level reads within
        0.02 dB of the bench's own ac gain at both corners (row ``tone_gain``).
    * - R8
