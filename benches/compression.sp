@@ -13,8 +13,8 @@ Cref IREF 0 1p
 * Output-referred levels: -10 dBm, then 5 to 10 dBm in 1 dB steps, then 13 dBm as the full-swing
 * level, each held for t_level and read after t_settle. Vscale divides them by the small-signal
 * gain found at the bias point, so every corner steps through its own 1 dB point. The bias drifts
-* slowly under drive, and 4 ns is the shortest level at which P1dB moves less than 0.1 dB when the
-* levels double (make review-r7): 3 ns moved it 0.105 dB at slow_hot.
+* slowly under drive: with 4 ns levels P1dB moves less than 0.1 dB when they double (make review-r7),
+* with 3 ns levels it moved 0.105 dB at slow_hot.
 .param t_level=4n t_settle={t_level/3} t_step=1.25p
 .func amp(p) {sqrt(0.4*pow(10, p/10))}
 Vamp amp 0 pwl(0 {amp(-10)} {t_level} {amp(-10)} {t_level+10p} {amp(5)}
