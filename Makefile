@@ -63,7 +63,7 @@ R4_IREF := 3.1055 3.1152 3.1250 3.1348 3.1445
 
 review-r4: build
 	@for iref in $(R4_IREF); do \
-	  $(SIGNOFF) sim signoff/elmpa47.toml trim --corner tt --samples 0 --at iref_ma=$$iref 2>&1 | head -n 1; \
+	  $(SIGNOFF) sim signoff/elmpa47.toml trim --corner tt --samples 0 --at iref_ma=$$iref 2>&1 | sed -n 1p; \
 	done
 
 # P1dB with the compression bench's level length and with twice it, which must agree within 0.1 dB
