@@ -43,7 +43,7 @@ as a make target is too long for CI and its recorded result is given here.
      - A search that keeps a bit while the replica reads low ends 0 to 1 LSB below the target.
      - medium
      - Rounding by half an LSB of the right sign (see R9).
-     - ``make review-r4``: IREF stepped across one LSB in quarter-LSB steps at tt. IREF at -0.625, -0.3125, 0, +0.3125 and +0.625% of 3.125 mA gave codes 16, 16, 16, 16 and 17. Code 16 gives 24.98 mA and code 17 25.29 mA, so the decision flips between +0.31 and +0.63%, around the midpoint of +0.53% as rounding requires (schematic, tt, no mismatch).
+     - ``make review-r4``: IREF stepped across one LSB in quarter-LSB steps at tt. IREF at -0.625, -0.3125, 0, +0.3125 and +0.625% of 3.125 mA gave codes 16, 16, 16, 16 and 17. Code 16 gives 24.98 mA and code 17 25.29 mA, so the decision flips between +0.31 and +0.63%, around the midpoint of +0.53% as rounding requires (schematic, tt, no mismatch). Rerun on the trim bench that starts with the PA on, sources IREF only while TRIM is high and steps up to 2 ns: the same five codes.
    * - R5
      - At fast_hot avalanche reverses the CB base current; a weak cascode bias lets the CE collector
        rise towards the open-base BVCEO.
