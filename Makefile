@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 HEADLINE := sparams power wakeup system
 
-.PHONY: all build test unit signoff tables clean review-r4 review-r7 layout-png
+.PHONY: all build test unit signoff cputime tables clean review-r4 review-r7 layout-png
 
 all: build
 	@for bench in $(HEADLINE); do \
@@ -17,8 +17,8 @@ all: build
 	@for bench in $(HEADLINE); do tail -n +3 build/signoff/elmpa47.sim.$$bench/spec/table.md || exit 1; done
 
 DUT_NODES := RFIN RFOUT VCC VCCO VDD 0 EN TRIM CODE4 CODE3 CODE2 CODE1 CODE0 IREF IBIAS CMP_CLK CMP_OUT
-# last compression level, the full-swing window
-FULL_SWING := 74n 80n
+# the compression bench sets these vectors to its last level
+FULL_SWING := full_swing_start full_swing_stop
 
 build: build/elmpa47_ctrl.vvp build/lvmos_stress.sp build/vce_stress.sp build/loops_macro.sp build/gds/pa_out_core.gds
 
@@ -37,13 +37,13 @@ build/loops_macro.sp: scripts/loops.py $(wildcard cells/*.sp)
 	@mkdir -p build
 	$(PYTHON) scripts/loops.py copy $@ $(LOOP_BREAKS)
 
-build/lvmos_stress.sp: scripts/stress.py $(wildcard cells/*.sp)
+build/lvmos_stress.sp build/lvmos_save.sp &: scripts/stress.py $(wildcard cells/*.sp)
 	@mkdir -p build
-	$(PYTHON) scripts/stress.py lvmos $@ --nodes "$(DUT_NODES)"
+	$(PYTHON) scripts/stress.py lvmos build/lvmos_stress.sp --save build/lvmos_save.sp --nodes "$(DUT_NODES)"
 
-build/vce_stress.sp: scripts/stress.py $(wildcard cells/*.sp)
+build/vce_stress.sp build/vce_save.sp &: scripts/stress.py $(wildcard cells/*.sp)
 	@mkdir -p build
-	$(PYTHON) scripts/stress.py vce $@ --nodes "$(DUT_NODES)" --window "$(FULL_SWING)"
+	$(PYTHON) scripts/stress.py vce build/vce_stress.sp --save build/vce_save.sp --nodes "$(DUT_NODES)" --window "$(FULL_SWING)"
 
 build/elmpa47_ctrl.vvp: rtl/elmpa47_ctrl.sv rtl/elmpa47_ctrl_cosim.sv
 	@mkdir -p build
@@ -57,9 +57,15 @@ unit:
 signoff: build
 	@set -e; for config in $(CONFIGS); do \
 	  echo "== $$config"; \
-	  $(SIGNOFF) run $$config | tee build/$$(basename $$config .toml).signoff.log; \
+	  $(PYTHON) scripts/cputime.py run build/$$(basename $$config .toml).cpu.json -- \
+	    $(SIGNOFF) run $$config | tee build/$$(basename $$config .toml).signoff.log; \
 	  tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
+
+# CPU minutes of every bench run of the last `make signoff`
+cputime:
+	$(PYTHON) scripts/cputime.py report $(foreach config,$(CONFIGS),build/signoff/$(basename $(notdir $(config)))) \
+	  $(foreach config,$(CONFIGS),--record build/$(basename $(notdir $(config))).cpu.json)
 
 tables:
 	$(PYTHON) scripts/hbt_tables.py --output doc/hbt_tables.md
@@ -68,15 +74,27 @@ clean:
 	rm -rf build spec
 
 # Design-review runs too long for CI; their results are recorded in doc/design_review.rst.
-R4_IREF := 3.1055 3.1152 3.1250 3.1348 3.1445
+R4_IREF := 6.2109 6.2305 6.2500 6.2695 6.2891
 
 review-r4: build
 	@for iref in $(R4_IREF); do \
-	  $(SIGNOFF) sim signoff/elmpa47.toml trim --corner tt --samples 0 --at iref_ma=$$iref 2>&1 | head -n 1; \
+	  $(SIGNOFF) sim signoff/elmpa47.toml trim --corner tt --samples 0 --at iref_ma=$$iref 2>&1 | sed -n 1p; \
 	done
 
-# The bench's own post reads 10 ns levels, so the 20 ns record is read again here.
+# P1dB with the compression bench's level length and with twice it, which must agree within 0.1 dB
+R7_LEVELS := 4n 8n
+R7_CORNERS := tt slow_hot
+
 review-r7: build
-	-$(SIGNOFF) sim signoff/elmpa47.toml compression --corner tt --at t_level=20n
-	SIGNOFF_DIR=$$(ls -d build/signoff/elmpa47.sim.compression/spec/compression/tt*) \
-	  $(PYTHON) scripts/rfmeas.py compression compression.txt levels.txt 46.8e9 20e-9
+	@mkdir -p build/review-r7
+	@for corner in $(R7_CORNERS); do \
+	  for level in $(R7_LEVELS); do \
+	    $(SIGNOFF) sim signoff/elmpa47.toml compression --corner $$corner --samples 0 --at t_level=$$level \
+	      --out build/review-r7/$$corner-$$level > build/review-r7/$$corner-$$level.log 2>&1; \
+	  done; \
+	  $(PYTHON) -c 'import re, sys; \
+	    values = [float(re.search(r"p1db_out_dbm=([-+.0-9e]+)", open(path).read())[1]) for path in sys.argv[2:]]; \
+	    print(sys.argv[1], " ".join(f"{value:.3f}" for value in values), "dBm, difference", \
+	          f"{values[1] - values[0]:+.3f} dB", "agrees" if abs(values[1] - values[0]) <= 0.1 else "DISAGREES")' \
+	    $$corner $(foreach level,$(R7_LEVELS),build/review-r7/$$corner-$(level).log); \
+	done

@@ -20,4 +20,5 @@ echo "note: signed error $&ratio_signed %"
 let iout_ma = 1000*iout
 echo "iout_ma = $&iout_ma"
 .endc
+.include benches/cputime.sp
 .end

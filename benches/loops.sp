@@ -25,4 +25,5 @@ let iout_ma = -1000*i(vvcco)
 echo "note: output-stage current $&iout_ma mA"
 .endc
 .include build/loops_macro.sp
+.include benches/cputime.sp
 .end

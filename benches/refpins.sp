@@ -71,4 +71,5 @@ echo "pin_headroom_v = $margin"
 echo "iout_code0_ma = $iout0"
 echo "iout_code31_ma = $&icco31"
 .endc
+.include benches/cputime.sp
 .end

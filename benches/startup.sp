@@ -60,4 +60,5 @@ echo "note: output-stage current $&iq_end_ma mA at the end of the run"
 let t_settle = max(after_ns, 0)
 echo "t_settle_ns = $&t_settle"
 .endc
+.include benches/cputime.sp
 .end

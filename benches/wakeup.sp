@@ -17,12 +17,14 @@ Rout RFOUT 0 50
 Xdut RFIN RFOUT VCC VCCO VDD 0 EN TRIM CODE4 CODE3 CODE2 CODE1 CODE0 IREF IBIAS CMP_CLK CMP_OUT elmpa47
 
 .include benches/optrim.sp
+.include build/lvmos_save.sp
 
 * A code of 0 to 31 replaces the searched one (peak current rows at the ends of the DAC range).
 .param code=-1
 .csparam code_set={code}
 
 .control
+save vvcco#branch EN
 if code_set >= 0
   let bit4 = floor(code_set/16)
   let bit3 = floor(code_set/8) - 2*floor(code_set/16)
@@ -46,7 +48,7 @@ compose settled values $iq_value
 wrdata settled.txt settled
 alterparam en_dc = 0
 reset
-tran 0.05n 400n
+tran 0.2n 400n
 let iout = -vvcco#branch
 wrdata wake.txt v(EN) iout
 meas tran iq_settled avg iout from=350n to=400n
@@ -59,4 +61,5 @@ let i_emitter_peak = 1000*iq_peak/16
 echo "i_emitter_peak_ma = $&i_emitter_peak"
 .endc
 .include build/lvmos_stress.sp
+.include benches/cputime.sp
 .end
