@@ -48,7 +48,7 @@ compose settled values $iq_value
 wrdata settled.txt settled
 alterparam en_dc = 0
 reset
-tran 0.2n 400n
+tran 0.05n 400n
 let iout = -vvcco#branch
 wrdata wake.txt v(EN) iout
 meas tran iq_settled avg iout from=350n to=400n
