@@ -8,16 +8,13 @@ XPE1 enb en vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 m=2 as=0.3808p ad=0.3808p 
 XNE2 enl enb gnd gnd sg13_lv_nmos w=0.74u l=0.13u ng=1 m=4 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
 XPE2 enl enb vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 m=4 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
 
-* kick drivers
-* The bus kick falls slowly, so the falling en edge cannot pull the gate bus below ground.
+* kick drivers, the bus kick's pull-down slow
 XNE3 kick enb gnd gnd sg13_lv_nmos w=0.15u l=4u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XPE3 kick enb vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
 XNE5 kicky enl gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPE5 kicky enl vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=2 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
-* late pull-down enable
-* On the falling edge the output-stage mirror drags each pin down within about 1 ns, so the
-* pull-downs wait a few ns and never conduct with the pin still high.
+* late pull-down enable, a few ns after en falls
 XNE4 enbd en gnd gnd sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
 XPE4 enbd en vdd vdd sg13_lv_pmos w=0.15u l=1.5u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
@@ -33,20 +30,15 @@ XPC1 cb1 code1 vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1 as=0.3808p ad=0.380
 XNC0 cb0 code0 gnd gnd sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
 XPC0 cb0 code0 vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
 
-* IBIAS diode
-* 20 units trimmed to 0.189u so one 0.2u unit carries 0.977 uA, 1/20 of the 19.53 uA output LSB
+* IBIAS diode, 20 units of 0.189u so a 0.2u unit carries 1/20 of the output LSB
 XMN1 ibias ibias sn1 gnd sg13_lv_nmos w=0.189u l=2u ng=1 m=20 as=0.06426p ad=0.06426p ps=1.058u pd=1.058u
-Cwib ibias gnd 15f
 * estimated wire capacitance of the gate bus
+Cwib ibias gnd 15f
 
-* bus wake-up kicks
-* IBIAS alone needs about 20 ns to lift the 0.5 pF gate bus, and the 78 uA reference about 15 ns to pull the
-* 2.5 pF mirror gate down. Each MIM moves its line most of the way on the en edge, sized so that it stops
-* short of the settled value at every corner.
+* bus wake-up kicks, each short of its line's settled value
 XCK kick ibias cap_cmim w=12u l=12u
 XCKY kicky yout cap_cmim w=26u l=26u
-* The stage kicks are half the first cut's area. With the references diode-connected, the full kick
-* drove a current step into the pre-driver that stopped the fast_hot wake-up transient.
+* stage kicks at half the first cut's area
 XCKP kicky ypre cap_cmim w=5u l=5u
 XCKD kicky ydrv cap_cmim w=6.7u l=6.7u
 
@@ -65,11 +57,8 @@ XMR1 g1 cb1 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.
 XMS0 ibias code0 g0 gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMR0 g0 cb0 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* output DAC, 66 fixed units and 5 binary bits
-* Units and resistors are scaled 5% above the diode, so the untrimmed output at code 16 is centred in the
-* trim range (-18% at slow_cold, +3% at fast_hot without it).
-* The units run in weak inversion so that they stay saturated on the 0.13 V left at slow_cold below VDD - VBE.
-* 66 rather than 64 fixed units make up the current taken by the mirror gate bleed.
+* output DAC, 66 fixed units and 5 binary bits, weak inversion, 5% above the diode
+* 66 rather than 64 fixed units make up the current of the mirror gate bleed.
 XMU dout ibias su gnd sg13_lv_nmos w=0.21u l=2u ng=1 m=66 as=0.0714p ad=0.0714p ps=1.1u pd=1.1u
 XMB4 dout g4 s4 gnd sg13_lv_nmos w=0.21u l=2u ng=1 m=16 as=0.0714p ad=0.0714p ps=1.1u pd=1.1u
 XMB3 dout g3 s3 gnd sg13_lv_nmos w=0.21u l=2u ng=1 m=8 as=0.0714p ad=0.0714p ps=1.1u pd=1.1u
@@ -82,10 +71,7 @@ XMFP dpre ibias spre gnd sg13_lv_nmos w=0.206u l=2u ng=1 m=11 as=0.07004p ad=0.0
 XMFD ddrv ibias sdrv gnd sg13_lv_nmos w=0.205u l=2u ng=1 m=21 as=0.0697p ad=0.0697p ps=1.09u pd=1.09u
 XMFH dhalf ibias shalf gnd sg13_lv_nmos w=0.1961u l=2u ng=1 m=40 as=0.06667p ad=0.06667p ps=1.072u pd=1.072u
 
-* source degeneration, 0.1 V on every unit
-* The diode and the units sit at different drain voltages (0.23 V against 0.5 V at slow_cold), and in weak
-* inversion the DIBL shift alone moved the copies by 10 % between corners. A 100 kohm unit resistor cuts that
-* about four times. The output and stage copies use 95 kohm against 100 kohm on the diode.
+* source degeneration, 0.1 V on every unit, 95 kohm on the copies against 100 kohm on the diode
 XRN1 sn1 gnd gnd rppd w=0.5u l=192u b=0 m=20
 XRU su gnd gnd rppd w=0.5u l=182u b=0 m=66
 XRB4 s4 gnd gnd rppd w=0.5u l=182u b=0 m=16
@@ -97,18 +83,13 @@ XRFP spre gnd gnd rppd w=0.5u l=182u b=0 m=11
 XRFD sdrv gnd gnd rppd w=0.5u l=182u b=0 m=21
 XRFH shalf gnd gnd rppd w=0.5u l=192u b=0 m=40
 
-* npn cascodes on the enable buffer
-* Each holds its NMOS drains at VDD - VBE and stands the VCC-side swing as a CB device. With the base at
-* ground in power-down, no VCC current can reach the DAC.
+* npn cascodes on the enable buffer, NMOS drains at VDD - VBE
 XQCO yout enl dout gnd npn13G2 Nx=1
 XQCP ypre enl dpre gnd npn13G2 Nx=1
 XQCD ydrv enl ddrv gnd npn13G2 Nx=1
 XQCH ihalf enl dhalf gnd npn13G2 Nx=1
 
-* turn-around mirrors, 1:22 for the output and 1:20 for the stages
-* about 3 uA/um, Vdsat near 0.2 V, so the outputs hold up to about VCC - 0.35 V.
-* The output side is 10% up on 1:20 to make up the base currents that the diode-connected reference
-* in pa_out_core carries, so the search ends near mid-range at every corner.
+* turn-around mirrors, 1:22 for the output and 1:20 for the stages, Vdsat near 0.2 V
 XMDO yout yout vcc vcc sg13_lv_pmos w=8.33u l=0.5u ng=1 m=3 as=2.832p ad=2.832p ps=17.34u pd=17.34u
 XM1O aout yout vcc vcc sg13_lv_pmos w=8.33u l=0.5u ng=1 m=66 as=2.832p ad=2.832p ps=17.34u pd=17.34u
 XMDP ypre ypre vcc vcc sg13_lv_pmos w=1u l=0.3u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -116,18 +97,12 @@ XM1P apre ypre vcc vcc sg13_lv_pmos w=1u l=0.3u ng=1 m=40 as=0.34p ad=0.34p ps=2
 XMDD ydrv ydrv vcc vcc sg13_lv_pmos w=2u l=0.3u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM1D adrv ydrv vcc vcc sg13_lv_pmos w=2u l=0.3u ng=1 m=40 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* middle devices on the hold line
-* In power-down the top device is off with its gate at VCC. In a two-device stack its drain fell to about VDD,
-* 1.5 V below the gate at fast_hot. The hold line floats a few tenths below VCC, so the node under the top
-* device stays near VCC. They are wide, so they drop little in triode.
+* middle devices on the hold line, wide for a small triode drop
 XMMO xout vhold aout aout sg13_lv_pmos w=5u l=0.13u ng=1 m=60 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMMP xpre vhold apre apre sg13_lv_pmos w=2u l=0.13u ng=1 m=16 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMMD xdrv vhold adrv adrv sg13_lv_pmos w=2u l=0.13u ng=1 m=32 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * hold line, about VCC - VBE - 0.2 V while on
-* The resistor pulls the line below the diode, so the top devices keep about 0.5 V at fast_hot, where VBE is
-* only 0.6 V. The sink is a saturated npn with its base shorted in power-down, so the diode carries no current
-* then, and the collector leakage of that switch keeps the line about 0.3 V below VCC at fast_hot.
 XQHD vcc vcc hdiode gnd npn13G2 Nx=1
 XRHD hdiode vhold gnd rppd w=0.5u l=28.9u b=0
 XRHS vhold hsw gnd rppd w=0.5u l=192u b=0
@@ -136,31 +111,21 @@ XRHB enl qhb gnd rppd w=0.5u l=38.5u b=0
 XMZH qhb enb gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * hold line capacitors
-* The MIM to ground keeps the middle gates from coupling the hold line up toward VCC when the stack
-* drains charge after en falls, and the kick moves the line most of the way on the rising edge.
 XCHV vhold gnd cap_cmim w=26u l=26u
 XCKV kicky vhold cap_cmim w=20u l=20u
+
+* estimated wire capacitance
 Cwvh vhold gnd 20f
-* estimated wire capacitance
-
 Cwyo yout gnd 10f
-* estimated wire capacitance
 Cwyp ypre gnd 10f
-* estimated wire capacitance
 Cwyd ydrv gnd 10f
-* estimated wire capacitance
 
-* mirror gate bleeds
-* They hold each gate line at VCC in power-down with no current left in them, and shut the mirror off within
-* tens of ns after en falls. A diode-connected gate left floating takes microseconds and leaked 3.8 uA at 200 ns.
+* mirror gate bleeds, gate lines to VCC in power-down
 XRYO vcc yout gnd rppd w=0.5u l=192u b=0
 XRYP vcc ypre gnd rppd w=0.5u l=962u b=0
 XRYD vcc ydrv gnd rppd w=0.5u l=962u b=0
 
 * cascode gate line, 0.65 VDD
-* The pins now sit near 1.1 V. With the gates on VDD, each cascode conducted with 1.7 V across it
-* while its pin was still low after EN rose. The lower gate keeps xout near 1.2 V and still holds
-* the middle devices' drains up in power-down.
 XRCGT vdd vcg gnd rppd w=0.5u l=67.2u b=0
 XRCGB vcg gnd gnd rppd w=0.5u l=124.8u b=0
 XCCG vcg gnd cap_cmim w=26u l=26u
@@ -178,13 +143,10 @@ XMKP2 kpre enbd gnd gnd sg13_lv_nmos w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2
 XMKD1 iref_drv vdd kdrv gnd sg13_lv_nmos w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMKD2 kdrv enbd gnd gnd sg13_lv_nmos w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* estimated wire capacitance
 Cwo iref_out gnd 40f
-* estimated wire capacitance
 Cwp iref_pre gnd 40f
-* estimated wire capacitance
 Cwd iref_drv gnd 40f
-* estimated wire capacitance
 Cwh ihalf gnd 30f
-* estimated wire capacitance
 
 .ends bias_dac

@@ -1,6 +1,6 @@
 # Design notes
 
-Failures met while building the first cut, each with its cause and the fix. Figures come from block decks or from `signoff sim` runs on the schematic, as named.
+Failures met while building the macro, each with its cause and the fix. Figures come from block decks or from `signoff sim` runs on the schematic, as named.
 
 ## RF chain
 
@@ -56,6 +56,14 @@ Each of the three mirror references is now a diode-connected unit: the pin curre
 
 ## bias_dac
 
+The DAC is an lv NMOS mirror from IBIAS, 66 fixed units and five binary bits, with 0.1 V of rppd source degeneration on every unit. The units run in weak inversion, so they stay saturated on the 0.13 V that is left below VDD - VBE at slow_cold. In weak inversion the DIBL shift between the diode (0.23 V drain) and the units (0.5 V) moved the copies by 10% between corners, and the degeneration cuts that about four times (95 kohm on the copies against 100 kohm on the diode). Units and resistors are scaled 5% above the diode, which centres the untrimmed output in the trim range.
+
+npn cascodes, based on the enable buffer, hold the NMOS drains at VDD - VBE and stand the VCC-side swing. With their bases at ground in power-down no VCC current reaches the DAC. The PMOS turn-around mirrors run at about 3 uA/um with Vdsat near 0.2 V. The output side is 1:22 rather than 1:20, because the diode-connected reference in pa_out_core also carries the base currents of the other 20 units, and the extra 10% keeps the search near mid-range at every corner.
+
+Each VCC stack has three PMOS. In power-down the top device is off with its gate at VCC, and in a two-device stack its drain fell to about VDD, 1.5 V below the gate at fast_hot. The middle devices sit on a hold line a few tenths below VCC (VCC - VBE - 0.2 V while on), so the node under the top device stays near VCC. The hold line's sink is a saturated npn with its base shorted in power-down, so its diode carries no current then. A MIM to ground keeps the middle gates from coupling the line up towards VCC as the stack drains after EN falls, and a kick moves it most of the way on the rising edge. The output cascode gates sit on a line at 0.65 VDD. With the gates on VDD each cascode conducted with 1.7 V across it while its pin was still low after EN rose, and the lower line keeps xout near 1.2 V while still holding the middle drains up in power-down.
+
+IBIAS alone needs about 20 ns to lift the 0.5 pF gate bus, and the reference about 15 ns to pull the 2.5 pF mirror gate down, so MIM kicks driven from the EN edge move each line most of the way, sized to stop short of the settled value at every corner. The bus kick's driver falls slowly, so the falling EN edge cannot pull the gate bus below ground. On the falling edge the output-stage mirror drags each pin down within about 1 ns, so the pull-downs wait a few ns and never conduct with the pin still high. rppd bleeds hold each mirror gate line at VCC in power-down with no current left in them.
+
 | Failure | Cause | Fix |
 |---|---|---|
 | A x4 PMOS booster on the IBIAS input put the DAC 40% high and +-20% across corners | weak-inversion DIBL between mirror devices at unequal drain voltages | booster removed, 0.1 V of rppd source degeneration on every unit, which brought the NMOS chain to about +-5% |
@@ -106,14 +114,13 @@ The loops bench runs a copy of the macro that scripts/loops.py writes from cells
 | Loop | Break | Least margin, codes 0 and 31, every corner | Where |
 |---|---|---|---|
 | cas_bias regulator | cas_bias.xrd1.1, top of the sense divider | 61.8 degrees at 12.6 MHz | slow_hot, code 31 |
-| Pre-driver helper | stage_pre.xhelp.b, helper base | 67.4 degrees at 152 MHz | fast_hot |
-| Driver helper | stage_drv.xhelp.b, helper base | 49.1 degrees at 580 MHz | fast_hot |
-| Output-stage helper | pa_out_core.xhelp.b, helper base | 48.6 degrees at 894 MHz | fast_hot, code 0 |
+
+The three beta-helper mirrors were broken the same way at the helper base (xhelp.b) while they existed, and read 67.4 degrees (pre-driver, with its 0.5 pF MIM), 49.1 degrees (driver) and 48.6 degrees (output stage, code 0), all at fast_hot. The diode-connected references of R11 removed the helpers, so the regulator is now the one bias loop.
 
 The startup bench ramps VCC and VCCO from 0 V in 1 us with EN high and code 16, and compares the output-stage current and the three cascode biases with the operating point at full supply. At every corner all four were within 10% before the ramp ended (at tt the cas_bias reference starts near VCC 1.6 V), so the figure is 0 ns.
 
 | Failure | Cause | Fix |
 |---|---|---|
-| The pre-driver's beta-helper loop had 45 degrees at tt and 34 degrees at fast_hot (loops bench) | the helper's emitter pole (0.6 pF of bus MIM at about 50 uA) sits near the 0.5 GHz crossover | 0.5 pF MIM on the reference node (iref), which takes the crossover to 130 to 170 MHz and the margin to 67 degrees at fast_hot |
+| The pre-driver's beta-helper loop had 45 degrees at tt and 34 degrees at fast_hot (loops bench) | the helper's emitter pole (0.6 pF of bus MIM at about 50 uA) sits near the 0.5 GHz crossover | 0.5 pF MIM on the reference node (iref), which took the crossover to 130 to 170 MHz and the margin to 67 degrees at fast_hot; the helper and its MIM then left with R11 |
 | A break at the shunt base read a loop gain of -6e4 at DC, so the regulator looked like positive feedback | the bootstrap reference loop (gain about 40) lies outside that break, so the rest of the circuit is unstable on its own and the Nyquist count changes | the break moved to the top of the sense divider, which every regulator path passes through |
 | The startup transient took over 5 CPU minutes and had not ended | at reltol 1e-4 the VCCO current chattered by 0.2 uA as the output CBs came out of saturation near VCC 1.6 V, and the step fell to about 13 fs | the startup transient runs at reltol 1e-3 (15 to 20 s a corner) |
