@@ -1,4 +1,4 @@
-* pa_out_core: output cascode array, sense replica and bias mirror
+* pa_out_core: output cascode array, sense replica and bias mirror, drawn by layout/pa_out_core.py
 
 .subckt pa_out_core in out rep vcas iref vdd en gnd
 
