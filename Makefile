@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 HEADLINE := sparams power wakeup system
 
-.PHONY: all build test unit signoff cputime tables clean review-r4 review-r7 layout-png
+.PHONY: all build test unit signoff cputime tables clean review-r4 review-r7 review-crossed layout-png
 
 all: build
 	@for bench in $(HEADLINE); do \
@@ -98,3 +98,16 @@ review-r7: build
 	          f"{values[1] - values[0]:+.3f} dB", "agrees" if abs(values[1] - values[0]) <= 0.1 else "DISAGREES")' \
 	    $$corner $(foreach level,$(R7_LEVELS),build/review-r7/$$corner-$(level).log); \
 	done
+
+# Crossed corners, once outside CI: each short bench at slow and cold with the high supply, fast and
+# hot with the low supply, and passives against transistors. Results in doc/design_review.rst.
+CROSSED := slow_cold_high fast_hot_low passives_slow passives_fast
+CROSSED_BENCHES := sparams power wakeup refpins loops startup
+
+review-crossed: build
+	@for corner in $(CROSSED); do for bench in $(CROSSED_BENCHES); do \
+	  $(SIGNOFF) sim review/crossed.toml $$bench --corner $$corner --samples 0 -j 2 \
+	    --out build/crossed/$$bench.$$corner > build/crossed.$$bench.$$corner.log 2>&1 \
+	    || echo "$$bench $$corner: a row is missed or the run failed"; \
+	  sed -n 1p build/crossed.$$bench.$$corner.log; \
+	done; done

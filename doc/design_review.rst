@@ -2,10 +2,11 @@ Design review
 =============
 
 The plan was reviewed before design work, by reading it against the specification and the kit's
-model cards. Findings R1 to R8 came from that review and R9 and R10 from a second read of the plan.
-Each row gives the failing case, its severity, the fix and the run that covers it, with the result
-of that run on the schematic. Runs named as ``signoff sim`` were run on this first cut; a run named
-as a make target is too long for CI and its recorded result is given here.
+model cards. Findings R1 to R8 came from that review, R9 and R10 from a second read of the plan,
+and R11 to R15 from a review of the first cut's netlists and CI figures. Each row gives the failing
+case, its severity, the fix and the run that covers it, with the result of that run on the
+schematic unless it says otherwise. Runs named as ``signoff sim`` were single runs while designing;
+a run named as a make target is too long for CI and its recorded result is given here.
 
 .. list-table::
    :header-rows: 1
@@ -118,6 +119,28 @@ as a make target is too long for CI and its recorded result is given here.
        3 ended on codes 5 and 9, sample 1 stopped at the power-down operating point). Op-based search over 12 samples ends on
        codes 21 to 25 at slow_cold, 18 to 27 at slow_hot, 5 to 11 at fast_cold and 5 to 10 at
        fast_hot, all before the final 1:22 ratio (1:21.7), which moves them down about one code.
+   * - R12
+     - The core input is about 4.3 - j17 ohm at 46.8 GHz. A 16-way feed of 50 to 100 um carries 25
+       to 50 pH, which capacitance-only extraction does not see: 50 pH takes S21 from 25.8 to 16.9
+       dB at tt.
+     - high
+     - layout/pa_out_core.py draws the core and prints its feed lengths; the top netlist is to put a
+       coil_q15 line of each length at the core's input and output, with match_23 and match_out
+       tuned with them.
+     - Not done. The first drawn core (3 by 7 units, ports on the side spines) prints 155.2 um at
+       the input and 151.2 um at the output, the mean drawn path from the port to the output units,
+       which is longer than the plan's feed. The lines are not yet in the top netlist, the matches
+       are not retuned, the macro's benches still simulate the core's schematic, and the S21 at 0.5
+       and 1.5 times the lengths is not recorded (pending row ``pa_out_core_in_macro``).
+   * - R13
+     - The locked trim rows need 65 transients of 2.8 to 4.5 CPU minutes, and the new benches, the
+       faults and the drawn core add more: 300 to 400 CPU minutes against 180.
+     - high
+     - The trim transient starts with the PA on at code 10000 (no power-down operating point) and
+       searches from the second clock; compression levels of 4 ns on a fixed trapezoidal step;
+       the system tone read over 1.5 ns; every deck saves only what it reads and prints its run
+       time, and ``make cputime`` sums it a bench after ``make test``.
+     - CPU_RESULT
    * - R14
      - The pre-driver's beta-helper mirror has 41.7 degrees of phase margin at tt and 31.7 at
        fast_hot, because the helper's emitter pole (about 0.6 pF at 50 uA) sits near the 0.5 GHz
