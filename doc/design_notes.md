@@ -124,3 +124,17 @@ The startup bench ramps VCC and VCCO from 0 V in 1 us with EN high and code 16, 
 | The pre-driver's beta-helper loop had 45 degrees at tt and 34 degrees at fast_hot (loops bench) | the helper's emitter pole (0.6 pF of bus MIM at about 50 uA) sits near the 0.5 GHz crossover | 0.5 pF MIM on the reference node (iref), which took the crossover to 130 to 170 MHz and the margin to 67 degrees at fast_hot; the helper and its MIM then left with R11 |
 | A break at the shunt base read a loop gain of -6e4 at DC, so the regulator looked like positive feedback | the bootstrap reference loop (gain about 40) lies outside that break, so the rest of the circuit is unstable on its own and the Nyquist count changes | the break moved to the top of the sense divider, which every regulator path passes through |
 | The startup transient took over 5 CPU minutes and had not ended | at reltol 1e-4 the VCCO current chattered by 0.2 uA as the output CBs came out of saturation near VCC 1.6 V, and the step fell to about 13 fs | the startup transient runs at reltol 1e-3 (15 to 20 s a corner) |
+
+## Drawn core
+
+layout/pa_out_core.py has KLayout write each PCell variant once (layout/pcells.py) and places and wires them with gdstk. Every unit cell has the CE above its ballasts, the CB above the CE, and the rails across the top: the CB base line on Metal3, the iref line on Metal4, ground on Metal5 (which is also the bottom plate of every MIM), the input bar on TopMetal1 and the collector rail on TopMetal2. The rails stop 1.5 um short of the cell edge, so a row can be split between nets, and the array joins neighbours on the same net. Side spines join the three rows. The figures below come from `signoff run signoff/pa_out_core.toml` and from the kit's KLayout deck run on test arrays while the script was written.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| TM1.b on a two-unit test array | the input bar ran 1.57 um from the input MIM's top plate (1.64 um needed) | bar moved down 0.5 um |
+| LVS: the rows did not reach the spines | the row-end joins ran outward from the cell edge, not from the rail end 1.5 um inside it | joins start at the rail end |
+| The damping resistor of the output CB base could not be drawn | l=0.1u is below the kit's least rppd length of 0.5 um | eight 40 um by 0.5 um bars in parallel, 0.625 ohm against 0.6 ohm |
+| LVS: "the port vcc has no label on a drawn shape" | with the beta helper gone, nothing in the core uses vcc | the port is dropped from pa_out_core and its instances |
+| LVS refuses the core's estimated wire capacitors | ideal capacitors in a drawn cell's schematic | the estimates of the core's port nets move to cells/elmpa47.sp until the macro simulates the extracted core |
+| TM1.a at the replica bypass capacitor | a narrow strap met the MIM top plate at its chamfered corner and left a notch | the strap overlaps the whole corner |
+| The reference unit had no CB, unlike its neighbours | the diode-connected reference needs none | a CB with every terminal on ground keeps the surroundings alike, and LVS drops it as a shorted dummy |
