@@ -27,7 +27,19 @@ XMBS bsw enl gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.6
 
 * pull-up, 11 x reference
 XMUP xup pr vcc vcc sg13_lv_pmos w=5u l=0.5u ng=1 m=22 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMUPC vcas_out vdd xup xup sg13_lv_pmos w=5u l=0.13u ng=1 m=8 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMUPC vcas_out gcas xup xup sg13_lv_pmos w=5u l=0.13u ng=1 m=8 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+
+* middle node hold
+* The MIM keeps xup at its power-down level until the top PMOS conducts, because the cascode
+* would otherwise drain it through its dipped gate.
+XCUP xup gnd cap_cmim w=18u l=18u
+
+* cascode gate, dipped at turn-on
+* The fall of pr pulls gcas about 0.37 V below VDD (fast_cold), so the two pull-up PMOS split VCC
+* while vcas_out is still near 0 V. gcas carries no DC current and sits at VDD in power-down and on.
+XRGC vdd gcas gnd rppd w=0.5u l=100u b=0
+XCGK pr gcas cap_cmim w=20u l=20u
+XCGG gcas gnd cap_cmim w=5u l=5u
 
 * sense divider, taps at 0.7, 0.6 and 0.51
 XRD1 vcas_out ktap gnd rppd w=0.5u l=104u b=0
