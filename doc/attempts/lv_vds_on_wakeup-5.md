@@ -34,17 +34,28 @@ Benches with the cell as committed:
     signoff sim signoff/elmpa47.toml power --corner fast_hot --out build/sim/dip_power_fh
     signoff sim signoff/elmpa47.toml loops --corner slow_hot --out build/sim/dip_loops_sh
     signoff sim signoff/elmpa47.toml loops --corner fast_hot --out build/sim/dip_loops_fh
+    signoff sim signoff/elmpa47.toml loops --corner slow_cold --out build/sim/dip_loops_sc
+    signoff sim signoff/elmpa47.toml loops --corner fast_cold --out build/sim/dip_loops_fc
+    signoff sim signoff/elmpa47.toml loops --corner tt --out build/sim/dip_loops_tt
+    signoff sim -j 1 signoff/elmpa47.toml trim --corner fast_hot --samples 0 --out build/sim/dip_trim_fh
     signoff sim signoff/elmpa47.toml startup --corner tt --out build/sim/dip_startup_tt
     signoff sim signoff/elmpa47.toml startup --corner slow_cold --out build/sim/dip_startup_sc
+    signoff sim -j 1 signoff/elmpa47.toml startup --corner CORNER --samples 0 --out build/sim/dip_startup_XX (fast_hot, fast_cold, slow_hot)
 
 | Bench | Figure |
 |---|---|
 | wakeup, fast_cold | settled in 26.5 ns, worst lv MOS in other cells (1.677 V gate, 1.716 V on) |
 | wakeup, fast_hot | settled in 22.6 ns, worst lv MOS in other cells (1.737 V gate, 1.621 V on) |
 | power, fast_hot | power-down operating point converged, 1.386 uA in power-down at 125 C, worst gate 1.525 V (xmpl2) |
+| trim, fast_hot | power-down operating point converged, code 11, 0.09% after trim, worst lv MOS in other cells (1.737 V gate, 1.621 V on) |
 | loops, slow_hot | cas_bias regulator 64.4 degrees (code 0) and 60.6 degrees (code 31), was 61.8 |
 | loops, fast_hot | cas_bias regulator 71.0 and 70.9 degrees |
-| startup, tt and slow_cold | 0 ns |
+| loops, fast_cold | cas_bias regulator 69.8 degrees at both codes |
+| loops, slow_cold | cas_bias regulator 68.3 and 68.1 degrees |
+| loops, tt | cas_bias regulator 68.5 and 68.3 degrees |
+| startup, every corner | 0 ns |
+
+An operating point of the same block deck with EN high at fast_hot, with the cell before and after, differs by at most 11 uV on every node voltage and 0.2 mK on every self-heating node (gcas at 1.32 V), so the sink and the CE collector voltages of the first cut still hold. The sink and collector runs were not repeated.
 
 ## Result
 
