@@ -1,4 +1,4 @@
-# lv_vds_on_wakeup, attempt 3
+# lv_vds_on_wakeup, attempt 8
 
 The cascode gate line was set to 0.65 VDD, between attempts 1 and 2.
 

@@ -1,4 +1,4 @@
-# lv_vds_on_wakeup, attempt 2
+# lv_vds_on_wakeup, attempt 7
 
 The cascode gate line was lowered to 0.6 VDD, to take the rest of the EN-edge drain-source voltage off the output cascodes.
 

@@ -1,4 +1,4 @@
-# lv_vds_on_wakeup, attempt 1
+# lv_vds_on_wakeup, attempt 6
 
 bias_dac's output cascodes (XMCO, XMCP, XMCD) had their gates on VDD. With the diode-connected mirror references the pins sit near 1.1 V when on and start from 0 V after EN rises, while the cascode sources rise to VDD plus a gate drive as soon as the turn-around conducts. The gates were moved to a line at 0.7 VDD (rppd divider from VDD with a 26 um MIM to ground).
 
