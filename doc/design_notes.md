@@ -124,3 +124,21 @@ The startup bench ramps VCC and VCCO from 0 V in 1 us with EN high and code 16, 
 | The pre-driver's beta-helper loop had 45 degrees at tt and 34 degrees at fast_hot (loops bench) | the helper's emitter pole (0.6 pF of bus MIM at about 50 uA) sits near the 0.5 GHz crossover | 0.5 pF MIM on the reference node (iref), which took the crossover to 130 to 170 MHz and the margin to 67 degrees at fast_hot; the helper and its MIM then left with R11 |
 | A break at the shunt base read a loop gain of -6e4 at DC, so the regulator looked like positive feedback | the bootstrap reference loop (gain about 40) lies outside that break, so the rest of the circuit is unstable on its own and the Nyquist count changes | the break moved to the top of the sense divider, which every regulator path passes through |
 | The startup transient took over 5 CPU minutes and had not ended | at reltol 1e-4 the VCCO current chattered by 0.2 uA as the output CBs came out of saturation near VCC 1.6 V, and the step fell to about 13 fs | the startup transient runs at reltol 1e-3 (15 to 20 s a corner) |
+
+## Drawn core feed
+
+The extraction of pa_out_core gives its capacitance only, so the inductance of the RF feed inside the core goes into the top netlist as two coil_q15 lines (xfeed_in between match_23 and the core input, xfeed_out between the core output and match_out). At 46.8 GHz the core input is only a few ohms real, so every 10 pH of feed (2.9 ohm) matters.
+
+We estimate the inductance per length as a microstrip over the substrate. Heights come from the kit's ITF stack: the bottom of TopMetal1 sits 8.8 um above the substrate (1.34 um above Metal5) and TopMetal2's bottom 15.6 um up. The array has no Metal5 plane, only a 0.6 um ground rail in each unit, so the return is taken at the substrate. For a narrow line (w/h below 1) Wheeler's form gives
+
+    L' = (mu0 / 2 pi) ln(8 h / w_e + w_e / 4 h),   w_e = w + (t / pi)(1 + ln(2 h / t))
+
+| Line | Layer | w (um) | t (um) | h (um) | w_e (um) | L' (pH/um) |
+|---|---|---|---|---|---|---|
+| in row rail | TopMetal1 | 2 | 2 | 8.8 | 4.0 | 0.57 |
+| in spine | TopMetal1 | 4 | 2 | 8.8 | 6.0 | 0.49 |
+| out rail and spine | TopMetal2 | 4 | 3 | 15.6 | 7.2 | 0.57 |
+
+Over a solid Metal5 plane the TopMetal1 rail would be about 0.29 pH/um (wide-line form, w_e/h = 2.1), so 0.55 pH/um for both feeds is on the safe side of the two.
+
+A feed that serves 16 taps is not a line of its mean path length. With equal currents at the taps, the lumped inductance that stores the same energy is L' times the sum of each segment's length weighted by the square of the fraction of the port current it carries. A line fed at one end and tapped uniformly along its length gives a third of its length this way. The drawn feed is a mesh rather than a tree: each net has a spine on both sides of the array, rows 0 and 2 run their rail from one spine to the other, and the middle row's two end units hang on the spines. Solving that mesh as a resistor network (length as resistance, 1/16 of the current out at each output unit's tap, port at the middle of its spine) gives an effective length of 62.1 um at the input and 60.3 um at the output, against the mean paths of 155.2 and 151.2 um that the layout script prints. So the lines are 34 pH (in) and 33 pH (out), about 10 ohm at 46.8 GHz. This neglects the coupling between rails and assumes the taps draw equal currents in phase. The parameter feed_scale in cells/elmpa47.sp multiplies both lines, which is how the sensitivity is run (`make review-r12`).
