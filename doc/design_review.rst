@@ -124,14 +124,17 @@ a run named as a make target is too long for CI and its recorded result is given
        to 50 pH, which capacitance-only extraction does not see: 50 pH takes S21 from 25.8 to 16.9
        dB at tt.
      - high
-     - layout/pa_out_core.py draws the core and prints its feed lengths; the top netlist is to put a
-       coil_q15 line of each length at the core's input and output, with match_23 and match_out
-       tuned with them.
-     - Not done. The first drawn core (3 by 7 units, ports on the side spines) prints 155.2 um at
-       the input and 151.2 um at the output, the mean drawn path from the port to the output units,
-       which is longer than the plan's feed. The lines are not yet in the top netlist, the matches
-       are not retuned, the macro's benches still simulate the core's schematic, and the S21 at 0.5
-       and 1.5 times the lengths is not recorded (pending row ``pa_out_core_in_macro``).
+     - The drawn feed is 0.55 pH/um over an effective 62.1 um (in) and 60.3 um (out), so 34 and
+       33 pH (design notes, "Drawn core feed"). match_23 and match_out were retuned on the
+       extracted core with coil_q15 lines of those values at its ports.
+     - Not in the top netlist yet. With the retuned matches, the extracted core and the lines,
+       the sparams bench gave S21 of 21.9 dB at tt, 21.5 at slow_cold, 15.8 at slow_hot, 16.2 at
+       fast_cold and 12.4 at fast_hot (S11 at most -11.8 dB), and the stability bench met K,
+       delta and the interstage rows at every corner. With both lines at 0.5 and 1.5 times their
+       value S21 was 8.3 and 14.4 dB at tt and 7.3 and 7.9 dB at slow_hot, so the feed must be
+       known to a few pH. The compression bench stops on probes of the core's schematic nodes,
+       which the extracted netlist lacks, so the layout key is not set (pending row
+       ``pa_out_core_in_macro``).
    * - R13
      - The locked trim rows need 65 transients of 2.8 to 4.5 CPU minutes, and the new benches, the
        faults and the drawn core add more: 300 to 400 CPU minutes against 180.

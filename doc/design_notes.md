@@ -127,7 +127,7 @@ The startup bench ramps VCC and VCCO from 0 V in 1 us with EN high and code 16, 
 
 ## Drawn core feed
 
-The extraction of pa_out_core gives its capacitance only, so the inductance of the RF feed inside the core goes into the top netlist as two coil_q15 lines (xfeed_in between match_23 and the core input, xfeed_out between the core output and match_out). At 46.8 GHz the core input is only a few ohms real, so every 10 pH of feed (2.9 ohm) matters.
+The extraction of pa_out_core gives its capacitance only, so the inductance of the RF feed inside the core is to be modelled in the top netlist by two coil_q15 lines, one between match_23 and the core input and one between the core output and match_out. At 46.8 GHz the core input is only a few ohms real, so every 10 pH of feed (2.9 ohm) matters.
 
 We estimate the inductance per length as a microstrip over the substrate. Heights come from the kit's ITF stack: the bottom of TopMetal1 sits 8.8 um above the substrate (1.34 um above Metal5) and TopMetal2's bottom 15.6 um up. The array has no Metal5 plane, only a 0.6 um ground rail in each unit, so the return is taken at the substrate. For a narrow line (w/h below 1) Wheeler's form gives
 
@@ -141,4 +141,31 @@ We estimate the inductance per length as a microstrip over the substrate. Height
 
 Over a solid Metal5 plane the TopMetal1 rail would be about 0.29 pH/um (wide-line form, w_e/h = 2.1), so 0.55 pH/um for both feeds is on the safe side of the two.
 
-A feed that serves 16 taps is not a line of its mean path length. With equal currents at the taps, the lumped inductance that stores the same energy is L' times the sum of each segment's length weighted by the square of the fraction of the port current it carries. A line fed at one end and tapped uniformly along its length gives a third of its length this way. The drawn feed is a mesh rather than a tree: each net has a spine on both sides of the array, rows 0 and 2 run their rail from one spine to the other, and the middle row's two end units hang on the spines. Solving that mesh as a resistor network (length as resistance, 1/16 of the current out at each output unit's tap, port at the middle of its spine) gives an effective length of 62.1 um at the input and 60.3 um at the output, against the mean paths of 155.2 and 151.2 um that the layout script prints. So the lines are 34 pH (in) and 33 pH (out), about 10 ohm at 46.8 GHz. This neglects the coupling between rails and assumes the taps draw equal currents in phase. The parameter feed_scale in cells/elmpa47.sp multiplies both lines, which is how the sensitivity is run (`make review-r12`).
+A feed that serves 16 taps is not a line of its mean path length. With equal currents at the taps, the lumped inductance that stores the same energy is L' times the sum of each segment's length weighted by the square of the fraction of the port current it carries. A line fed at one end and tapped uniformly along its length gives a third of its length this way. The drawn feed is a mesh rather than a tree: each net has a spine on both sides of the array, rows 0 and 2 run their rail from one spine to the other, and the middle row's two end units hang on the spines. Solving that mesh as a resistor network (length as resistance, 1/16 of the current out at each output unit's tap, port at the middle of its spine) gives an effective length of 62.1 um at the input and 60.3 um at the output, against the mean paths of 155.2 and 151.2 um that the layout script prints. So the lines are 34 pH (in) and 33 pH (out), about 10 ohm at 46.8 GHz. This neglects the coupling between rails and assumes the taps draw equal currents in phase. A parameter feed_scale multiplying both lines, set with `--at`, gives the sensitivity.
+
+### Matches for the extracted core
+
+The extracted core does not behave like the schematic with its 20 fF port estimates: with the present match_23 and match_out, the macro's S21 at tt is 11.2 dB on the extracted core with no feed lines and 6.5 dB with them. We retuned the two matches on the extracted core with the 34 and 33 pH lines in place (cap_cmim at about 1.51 fF/um2), first for S21 at tt and then for the lower of slow_hot and tt less 6 dB.
+
+| Element | In cells/ | Retuned |
+|---|---|---|
+| match_23 xl1 (driver tank) | 105 pH | 48 pH |
+| match_23 xc2 (DC block) | 13.36 um, 270 fF | 10.70 um, 173 fF |
+| match_23 xl3 (core input shunt) | 970 pH | 970 pH |
+| match_out xl1 (collector tank) | 66 pH | 37.8 pH |
+| match_out xc2 (DC block) | 7.31 um, 81 fF | 6.93 um, 73 fF |
+| match_out xl3 (pad shunt) | 101 pH | 247 pH |
+
+With these values, the extracted core and the feed lines, `signoff sim signoff/elmpa47.toml BENCH --corner CORNER -j 1` gave:
+
+| Corner | S21 min (dB) | S11 max (dB) | K min | abs(delta) max | Interstage margin (ohm) |
+|---|---|---|---|---|---|
+| tt | 21.9 | -16.2 | 1714 | 0.887 | 8.2 |
+| slow_cold | 21.5 | -13.1 | 5777 | 0.897 | 6.9 |
+| slow_hot | 15.8 | -11.8 | 12509 | 0.897 | 6.9 |
+| fast_cold | 16.2 | -25.6 | 23.8 | 0.867 | 7.0 |
+| fast_hot | 12.4 | -19.9 | 1998 | 0.875 | 7.3 |
+
+S21 is the least over 46.7 to 46.9 GHz, and the stability figures cover codes 0 and 31. With both lines at 0.5 and 1.5 times their value, S21 is 8.3 and 14.4 dB at tt and 7.3 and 7.9 dB at slow_hot. The tuning is that narrow because the core input is only a few ohms real, so the feed inductance must be known to a few pH, which is better than the microstrip estimate above can do. The compression bench at tt ran its transient, and its output files give a P1dB of 8.74 dBm, but the bench stopped on its peak-VCE probes.
+
+These values are not yet in the top netlist, and elmpa47.toml has no layout key for the core. The compression bench probes nodes inside the core's schematic (xdut.xpa.cb_b, and the per-unit b, c and e nets that scripts/stress.py lists), which the flat extracted netlist does not have, and its measurements stop there. The power, trim and wakeup benches include the MOS stress list, which names xdut.xpa.en_b, and were not run with the extracted core. The probes have to follow the extracted net names, or the layout has to label those nets, before the key is set.
