@@ -132,7 +132,8 @@ a run named as a make target is too long for CI and its recorded result is given
        fast_cold and 12.4 at fast_hot (S11 at most -11.8 dB), and the stability bench met K,
        delta and the interstage rows at every corner. With both lines at 0.5 and 1.5 times their
        value S21 was 8.3 and 14.4 dB at tt and 7.3 and 7.9 dB at slow_hot, so the feed must be
-       known to a few pH. The compression bench stops on probes of the core's schematic nodes,
+       known to a few pH. P1dB read from the compression bench's files was 8.74 dBm at tt and
+       5.59 dBm at slow_hot, but the bench stops on probes of the core's schematic nodes,
        which the extracted netlist lacks, so the layout key is not set (pending row
        ``pa_out_core_in_macro``).
    * - R13

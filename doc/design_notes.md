@@ -147,7 +147,7 @@ A feed that serves 16 taps is not a line of its mean path length. With equal cur
 
 The extracted core does not behave like the schematic with its 20 fF port estimates: with the present match_23 and match_out, the macro's S21 at tt is 11.2 dB on the extracted core with no feed lines and 6.5 dB with them. We retuned the two matches on the extracted core with the 34 and 33 pH lines in place (cap_cmim at about 1.51 fF/um2), first for S21 at tt and then for the lower of slow_hot and tt less 6 dB.
 
-| Element | In cells/ | Retuned |
+| Element | Present | Retuned |
 |---|---|---|
 | match_23 xl1 (driver tank) | 105 pH | 48 pH |
 | match_23 xc2 (DC block) | 13.36 um, 270 fF | 10.70 um, 173 fF |
@@ -166,6 +166,6 @@ With these values, the extracted core and the feed lines, `signoff sim signoff/e
 | fast_cold | 16.2 | -25.6 | 23.8 | 0.867 | 7.0 |
 | fast_hot | 12.4 | -19.9 | 1998 | 0.875 | 7.3 |
 
-S21 is the least over 46.7 to 46.9 GHz, and the stability figures cover codes 0 and 31. With both lines at 0.5 and 1.5 times their value, S21 is 8.3 and 14.4 dB at tt and 7.3 and 7.9 dB at slow_hot. The tuning is that narrow because the core input is only a few ohms real, so the feed inductance must be known to a few pH, which is better than the microstrip estimate above can do. The compression bench at tt ran its transient, and its output files give a P1dB of 8.74 dBm, but the bench stopped on its peak-VCE probes.
+S21 is the least over 46.7 to 46.9 GHz, and the stability figures cover codes 0 and 31. With both lines at 0.5 and 1.5 times their value, S21 is 8.3 and 14.4 dB at tt and 7.3 and 7.9 dB at slow_hot. The tuning is that narrow because the core input is only a few ohms real, so the feed inductance must be known to a few pH, which is better than the microstrip estimate above can do. The compression bench ran its transient at tt and slow_hot, and its output files, read with `scripts/rfmeas.py compression`, give a P1dB of 8.74 and 5.59 dBm, but the bench stopped on its peak-VCE probes, so the CE and CB peak-VCE rows of the output stage were not measured.
 
 These values are not yet in the top netlist, and elmpa47.toml has no layout key for the core. The compression bench probes nodes inside the core's schematic (xdut.xpa.cb_b, and the per-unit b, c and e nets that scripts/stress.py lists), which the flat extracted netlist does not have, and its measurements stop there. The power, trim and wakeup benches include the MOS stress list, which names xdut.xpa.en_b, and were not run with the extracted core. The probes have to follow the extracted net names, or the layout has to label those nets, before the key is set.
