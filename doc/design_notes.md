@@ -141,3 +141,18 @@ layout/pa_out_core.py has KLayout write each PCell variant once (layout/pcells.p
 | LVS refuses the core's estimated wire capacitors | ideal capacitors in a drawn cell's schematic | the estimates of the core's port nets move to cells/elmpa47.sp until the macro simulates the extracted core |
 | TM1.a at the replica bypass capacitor | a narrow strap met the MIM top plate at its chamfered corner and left a notch | the strap overlaps the whole corner |
 | The reference unit had no CB, unlike its neighbours | the diode-connected reference needs none | a CB with every terminal on ground keeps the surroundings alike, and LVS drops it as a shorted dummy |
+
+## Trim error under mismatch
+
+The trim sets the replica, not the output stage, so whatever splits the output units from the replica units in a given draw goes straight into the trimmed current. Mismatch sample 8 of the trim bench is such a draw. Its four replica units run 3.4 to 9.8% below the mean of the 16 output units at tt (-3.6 to -10.5% at slow_hot), so the output stage sits 6.1% (tt) to 6.6% (slow_hot) above four times the replica. The search itself is sound. It leaves the replica within one code step of IREF, and the trimmed current is that ratio less half a percent of code step: 5.65% at tt (code 16) and 6.06% at slow_hot (code 27). The other samples we looked at have a ratio within 2.2% of nominal, with a per-unit current sigma of 2.1 to 3.6%. Expect about 1.7% sigma on the ratio with four replica units against sixteen, so sample 8 is a draw near four sigma.
+
+The rest of the loop adds little, as measured on sample 8 against the nominal sample (doc/attempts/iq_trim_mismatch-1.md):
+
+| Part | Error at the summing node | Share of IREF |
+|---|---|---|
+| Follower pair (xq_fsum, xq_fref) | -5 to -7 uA | 0.1% |
+| Divider and switches to the StrongARM | about -6 uA | 0.1% |
+| ihalf from bias_dac | +0.9 to +1.1 uA | 0.02% |
+| Replica in trim mode against normal mode | below 0.001% | |
+
+The StrongARM's own offset could not be read from an operating point. At slow_hot, code 28 left 0.58 mV at its inputs in the keep direction and the bit was dropped, so the chain as a whole ended the search one code low there. That code happens to be the better one for sample 8, because code 28 gives 7.08%. A lower-offset comparator would therefore not rescue this sample. Note also that the core_ratio bench's sample 8 is a different draw from the macro's sample 8. The kit draws mismatch instance by instance as the netlist is read, so the same seed gives other device values in the core-alone deck (+2.8% at tt there). The margin has to come from the replica-to-output match in pa_out_core, for example more replica units or more emitter degeneration per unit.
