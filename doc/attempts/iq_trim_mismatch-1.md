@@ -45,6 +45,8 @@ The unit currents with TRIM low (tt code 16, slow_hot code 27) show where the ra
 | Output units 1 to 16, collector current | mean 1.654 mA, sigma 2.8% | mean 1.668 mA, sigma 3.0% |
 | Replica units 1 to 4, against the output mean | -6.4%, -9.8%, -3.4%, -3.5% | -7.0%, -10.5%, -3.6%, -3.8% |
 
+The same operating point at tt (code 16, TRIM low) for seeds 1, 2, 4, 7 and 9 gives a per-unit sigma of 2.1 to 3.6% and ratios of -2.15% to +0.89%.
+
 At tt the unit VBE runs from 900 to 924 mV at about the same base voltage, while every emitter ballast is within 100.1 to 102.1 ohm, so the spread is in the HBTs.
 
 ## Result
