@@ -144,7 +144,12 @@ a run named as a make target is too long for CI and its recorded result is given
        searches from the second clock; compression levels of 4 ns on a fixed trapezoidal step;
        the system tone read over 1.5 ns; every deck saves only what it reads and prints its run
        time, and ``make cputime`` sums it a bench after ``make test``.
-     - CPU_RESULT
+     - CI run on a clean clone of commit 1af30f5: 148.9 CPU minutes for both configurations
+       (user and system time of every child of each ``signoff run``), against 180; 1,520 s on 8
+       cores. A run: trim 0.9 to 1.8, compression up to 9.5, system up to 5.9, wakeup up to 3.4
+       minutes of ngspice run time, which is wall time and read high while other simulations shared
+       the machine. The compression bench stays above its 5-minute target (R7 kept its levels at
+       4 ns).
    * - R14
      - The pre-driver's beta-helper mirror has 41.7 degrees of phase margin at tt and 31.7 at
        fast_hot, because the helper's emitter pole (about 0.6 pF at 50 uA) sits near the 0.5 GHz
