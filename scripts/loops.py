@@ -8,6 +8,9 @@ import sys
 
 import numpy as np
 
+from rfmeas import MeasureError, read_columns
+from stress import NetlistError, logical_lines
+
 TERMINALS = {
     "npn13g2": "c b e s",
     "npn13g2l": "c b e s",
@@ -26,21 +29,6 @@ class LoopError(Exception):
 
 
 # break insertion
-
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+"):
-            if not lines:
-                raise LoopError(f"continuation with nothing before it: {raw!r}")
-            lines[-1] += " " + line.lstrip()[1:]
-        else:
-            lines.append(line.strip())
-    return lines
-
 
 def read_subcircuits(paths):
     """Each subcircuit's header words and body lines, by lower-case name."""
@@ -243,26 +231,7 @@ def margin(freq, gain):
 
 def read_response(path):
     """Frequency and one complex response from wrdata of a single ac vector."""
-    if not os.path.isfile(path):
-        raise LoopError(f"{path}: missing")
-    rows = []
-    with open(path) as stream:
-        for number, line in enumerate(stream, 1):
-            words = line.split()
-            if not words:
-                continue
-            try:
-                values = [float(word) for word in words]
-            except ValueError:
-                raise LoopError(f"{path}:{number}: not a number row: {line.strip()[:60]}") from None
-            if len(values) != 3:
-                raise LoopError(f"{path}:{number}: {len(values)} columns, expected frequency, real and imaginary")
-            rows.append(values)
-    if len(rows) < 10:
-        raise LoopError(f"{path}: fewer than 10 rows")
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise LoopError(f"{path}: holds nan or inf")
+    table = read_columns(path, 3, least=10)
     freq = table[:, 0]
     if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
         raise LoopError(f"{path}: frequency does not rise from above zero")
@@ -333,6 +302,6 @@ def main(argv):
 if __name__ == "__main__":
     try:
         main(sys.argv[1:])
-    except (LoopError, OSError) as error:
+    except (LoopError, MeasureError, NetlistError, OSError) as error:
         print(f"loops: {error}", file=sys.stderr)
         sys.exit(1)
