@@ -22,9 +22,9 @@ a run named as a make target is too long for CI and its recorded result is given
        HBT instance's area by 10% whatever its Nx, and base ballast alone divides this by only 2.1
        at fast_cold.
      - high
-     - Two separate replica units, each with its own CB; 100 ohm rppd emitter ballast (MIM-bypassed)
-       on every output, replica and reference unit; 2 kohm base ballast.
-     - Row ``replica_match`` of the core's own configuration (core_ratio bench, 12 samples at every corner). With two replica units the worst sample was 5.58% at slow_hot against the 4% row, and 200 ohm of ballast needed more headroom than the reference pin had. With four replica instances (R11) the worst of 12 samples is 3.21% at slow_hot and 2.39 to 2.93% at the other corners. Met on the schematic.
+     - Separate replica units, each with its own CB (two in the first cut, four since R11); 100 ohm
+       rppd emitter ballast on every output, replica and reference unit; 2 kohm base ballast.
+     - Row ``replica_match`` of the core's own configuration (core_ratio bench, 12 samples at every corner). With two replica units the worst sample was 5.58% at slow_hot against the 4% row, and 200 ohm of ballast needed more headroom than the reference pin had. With four replica instances (R11) the worst of 12 samples is 3.21% at slow_hot and 2.39 to 2.93% at the other corners on the schematic, and 3.54% at slow_hot on the extracted layout in the CI run on commit 1af30f5. Met. In the macro's trim bench one draw (sample 8) puts the output stage 6.1 to 6.6% above four times its replica and trims 5.6 to 6.9% off at every corner (row ``iq_trim_mismatch``, pending; doc/attempts/iq_trim_mismatch-1.md).
    * - R2
      - The replica's CB base sits near 1.9 V, above what an lv comparator may see, and a
        high-impedance summing node with 1 pF on IREF settles too slowly for a 160 ns bit slot.
@@ -33,7 +33,7 @@ a run named as a make target is too long for CI and its recorded result is given
        followers down to the StrongARM. The largest lv MOS gate and drain-source voltages are
        printed by the trim, power and wakeup benches.
      - Trim bench at tt with 1 pF on IREF; ``make review-r4`` steps IREF by 0.31%, finer than
-       the 0.5% of the finding. The search ends on the expected code at every corner. The lv MOS limits are not met: gate to terminal up to 1.73 V and conducting drain-source up to 1.71 V on EN edges at the fast corners, and 1.53 V gate to drain in power-down in the cas_bias pull-up at fast_hot (rows lv_* in the configuration, pending). A third PMOS in each bias_dac stack removed its power-down stress; the same change in cas_bias stopped the power-down operating point at fast_hot and was not taken. The trim bench now starts with the PA on, so its lv rows see the search alone: gate to terminal 1.31 V at tt, 1.20 V at slow_cold and 1.41 V at fast_hot (xnand_r of the output latch in trim_cmp), conducting drain-source 1.30, 1.29 and 1.38 V.
+       the 0.5% of the finding. The search ends on the expected code at every corner. The lv MOS rows of our 1.32 V rule are not met (pending). In the first cut gate to terminal reached 1.73 V and conducting drain-source 1.71 V on EN edges; in the CI run on commit 1af30f5 the worst are 1.62 V gate to terminal (fast_hot) and 1.57 V conducting (slow_cold) on EN edges and 1.53 V gate to drain in power-down in the cas_bias pull-up (fast_hot), all below the kit's 1.65 V rating. A third PMOS in each bias_dac stack removed its power-down stress; the same change in cas_bias stopped the power-down operating point at fast_hot and was not taken. The trim bench now starts with the PA on, so its lv rows see the search alone: gate to terminal 1.31 V at tt, 1.20 V at slow_cold and 1.41 V at fast_hot (xnand_r of the output latch in trim_cmp), conducting drain-source 1.30, 1.29 and 1.38 V.
    * - R3
      - fT falls from about 390 GHz at tt to 295 GHz at slow_hot, costing 2.5 to 3.4 dB a stage, so
        an 18 dB tt target leaves slow_hot under 12 dB.
