@@ -39,7 +39,7 @@ a run named as a make target is too long for CI and its recorded result is given
        an 18 dB tt target leaves slow_hot under 12 dB.
      - high
      - tt target raised to 22 dB; stages sized from the tables at tt and slow_hot.
-     - Sparams bench at every corner, which prints the voltage gain a stage. S21 from 16.0 dB (slow_hot) to 30.4 dB (fast_cold), 25.7 dB at tt. Voltage gain a stage at 46.8 GHz, pre-driver with match_12, driver with match_23, output with match_out: -6.2, 1.7 and 17.7 dB at slow_hot; -9.7, 12.7 and 23.6 dB at fast_cold. match_12 drops the pre-driver's surplus gain in coil loss, so the pre-driver reads negative.
+     - Sparams bench at every corner, which prints the voltage gain a stage. S21 from 15.7 dB (slow_hot) to 30.4 dB (fast_cold), 25.6 dB at tt, in the CI run on commit 1af30f5 (16.0, 30.4 and 25.7 dB in the first cut). First-cut voltage gain a stage at 46.8 GHz, pre-driver with match_12, driver with match_23, output with match_out: -6.2, 1.7 and 17.7 dB at slow_hot; -9.7, 12.7 and 23.6 dB at fast_cold. match_12 drops the pre-driver's surplus gain in coil loss, so the pre-driver reads negative.
    * - R4
      - A search that keeps a bit while the replica reads low ends 0 to 1 LSB below the target.
      - medium
