@@ -23,7 +23,7 @@ Failures met while building the macro, each with its cause and the fix. Figures 
 | The power-down operating point did not converge at fast_hot (wakeup, trim and system benches) | the pre-driver CE collector floats between two off HBTs at zero current, with self-heating | rshunt of 1e12 ohm on every node (under 5 nA in all); it still fails for 10 of 60 trim mismatch samples (8 at fast_hot, 2 at tt) |
 | The same, for those samples | as above | a 100 kohm rppd bleed from each pre-driver and driver CE collector to ground (9 uA through the CB when on); fast_hot sample 4, which also stopped in the op-based search, now converges |
 | The power-down operating point still stops for 1 of 12 samples at fast_hot and 3 of 12 at tt, always at the pre-driver CE, in the first 30 ns of the trim deck | not found: the pre-driver sits at zero current with every terminal near 0 V, and the same samples stop with the bleed taken to the CB base instead of ground, and with the first-cut pre-driver mirror (2 of 12 at tt) | open |
-| 7 of 60 trim mismatch runs (tt samples 3, 5, 6, 10, 11 and 12, fast_hot sample 9) stop at the transient's operating point with "timestep too small", after "the temperature limiting function received NaN" | appeared with cas_bias's cascode gate dip (all 60 ended in the run before it); the DC circuit is the same, so the operating-point search takes another path; not found | open: a nodeset of the new gate node at VDD did not help (tt, 12 samples) |
+| 7 of 60 trim mismatch runs (tt samples 3, 5, 6, 10, 11 and 12, fast_hot sample 9) stop at the transient's operating point with "timestep too small", after "the temperature limiting function received NaN" | appeared with cas_bias's cascode gate dip. The kit draws mismatch instance by instance in netlist order, and the dip's new instances in cas_bias shift the draws of every device read after them (bias_dac and trim_cmp; pa_out_core is read first, so sample 8 keeps its draw), so these are other draws, not the same circuits with the dip. With the cell before the dip all 12 tt samples end (6.21% worst, sample 8), so the operating point fails for some draws of the bias blocks; the failing node is not found | open: a nodeset of the new gate node at VDD and `.option noopiter` in the trim deck did not help (tt, 12 samples each) |
 | At the crossing slow_cold_high (ss, VDD 1.32 V, VCC 2.75 V, -40 C) trim_cmp's interface switch xp_sw conducts with 1.64 V on the EN edge, and its divider switch xn_dref with 1.649 V in the power bench | xp_sw was sized for vsw to stay above 1.0 V at VCC 2.25 V, the locked slow_cold supply | open, listed with the crossed corners in doc/design_review.rst |
 | slow_cold trims to code 31 and still leaves the output stage 3.3% low | bias_dac's turn-around runs out of headroom at VCC 2.25 V with the reference pin near 2.0 V | diode-connected mirror references (see below), which leave each pin at least 1.07 V below VCC at slow_cold |
 
