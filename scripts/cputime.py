@@ -71,7 +71,7 @@ def read_record(path):
 
 def report(folders, records):
     total = 0.0
-    lines = [f"{'configuration':<16} {'bench':<14} {'runs':>5} {'longest':>8} {'sum':>8}  (CPU minutes)"]
+    lines = [f"{'configuration':<16} {'bench':<14} {'runs':>5} {'longest':>8} {'sum':>8}  (minutes of ngspice run time)"]
     notes = []
     for folder in folders:
         benches, estimated = collect(folder)
@@ -85,8 +85,15 @@ def report(folders, records):
                 notes.append(f"note: {len(missing)} run(s) of {name} {bench} printed no time, counted from their"
                              f" file times, which include any wait for a core ({missing[0]} first)")
     lines.append(f"{'all benches':<37} {total / 60:>17.2f}")
+    whole = 0.0
     for path in records:
-        lines.append(f"note: {path}: {read_record(path) / 60:.2f} CPU minutes for the whole command")
+        seconds = read_record(path)
+        whole += seconds
+        lines.append(f"note: {path}: {seconds / 60:.2f} CPU minutes for the whole command")
+    if records:
+        # Run time equals CPU time only while every run has a core of its own, so the budget is
+        # judged on the CPU time that the whole commands were charged.
+        lines.append(f"whole commands, CPU minutes: {whole / 60:.2f}")
     return "\n".join(lines + notes), total
 
 

@@ -168,6 +168,17 @@ def test_run_records_the_children(tmp_path):
     assert f"{seconds / 60:.2f} CPU minutes" in shown.stdout
 
 
+def test_whole_commands_are_summed(tmp_path):
+    folder = write_run(tmp_path / "c", "x", "tt", 1).parent.parent.parent
+    first, second = tmp_path / "first.json", tmp_path / "second.json"
+    first.write_text(json.dumps({"cpu_s": 600.0}))
+    second.write_text(json.dumps({"cpu_s": 60.0}))
+    for order in ((first, second), (second, first)):
+        shown = run_script("report", str(folder), "--record", str(order[0]), "--record", str(order[1]))
+        assert shown.returncode == 0, shown.stderr
+        assert "whole commands, CPU minutes: 11.00" in shown.stdout
+
+
 def test_run_passes_the_exit_code(tmp_path):
     result = run_script("run", str(tmp_path / "r.json"), "--", sys.executable, "-c", "raise SystemExit(3)")
     assert result.returncode == 3

@@ -83,7 +83,7 @@ The mismatch row of the trimmed current shows no figure because 7 of its 60 runs
 
 ## CPU time
 
-CPU minutes of every bench run in the CI run above (`make cputime`, which .ci/run prints after `make test`):
+Minutes of ngspice run time of every bench run in the CI run above, as `make cputime` prints them after `make test` in .ci/run:
 
 | Configuration | Bench | Runs | Longest | Sum |
 |---|---|---|---|---|
@@ -99,8 +99,9 @@ CPU minutes of every bench run in the CI run above (`make cputime`, which .ci/ru
 | elmpa47 | wakeup | 15 | 3.44 | 34.25 |
 | pa_out_core | ratio | 60 | 0.02 | 0.72 |
 | all benches | | | | 184.68 |
+| whole commands, CPU | | | | 148.92 |
 
-Each bench row is ngspice's own run time, which is wall-clock time. During this run other simulations shared the machine for about the first 20 minutes, so a run waited for a core now and then and these rows read high. The budget figure is the CPU time that the operating system charged to each whole `signoff run` (user and system time of every child): 147.6 CPU minutes for elmpa47 and 1.3 for pa_out_core, 148.9 in all, against 180. The whole `.ci/run` took 1,520 s on 8 cores; on 2 cores the same work would take about 75 minutes, estimated from the CPU time and not run.
+Each bench row is ngspice's own run time, which is wall-clock time. During this run other simulations shared the machine for about the first 20 minutes, so a run waited for a core now and then and these rows read high. The budget figure is the CPU time that the operating system charged to each whole `signoff run` (user and system time of every child): 147.6 CPU minutes for elmpa47 and 1.3 for pa_out_core, 148.9 in all, against 180. `make cputime` prints that sum last; the run above printed the two records, and the line with their sum was added after it. The whole `.ci/run` took 1,520 s on 8 cores; on 2 cores the same work would take about 75 minutes, estimated from the CPU time and not run.
 
 ## Running it
 
