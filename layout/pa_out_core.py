@@ -144,8 +144,10 @@ def feed_lengths():
     return sum(inputs) / len(inputs), sum(outputs) / len(outputs)
 
 
-def join(cell, layer, x0, x1, y0, y1):
-    box(cell, layer, x0 - RAIL_GAP - 0.5, y0, x1 + RAIL_GAP + 0.5, y1)
+def join_rail(cell, net, edge, y):
+    """Bridges the gap that two neighbouring units leave in a rail at their common edge."""
+    _, layer, y0, y1 = next(rail for rail in RAILS if rail[0] == net)
+    box(cell, layer, edge - RAIL_GAP - 0.5, y + y0, edge + RAIL_GAP + 0.5, y + y1)
 
 
 def array(top, units, devices):
@@ -160,11 +162,11 @@ def array(top, units, devices):
             left, right = kinds[column], kinds[column + 1]
             edge = (column + 1) * UNIT_WIDTH
             if left == right == "O":
-                join(top, TOPMETAL1, edge, edge, y - 3.0, y - 1.0)
+                join_rail(top, "in", edge, y)
             if (left == "O") == (right == "O"):
-                join(top, METAL3, edge, edge, y + 52.9, y + 53.8)
+                join_rail(top, "cb", edge, y)
             if left == right:
-                join(top, TOPMETAL2, edge, edge, y + 57.0, y + 61.0)
+                join_rail(top, "out", edge, y)
 
         # row ends to the spines on both sides
         for x_edge, outward in ((0.0, -1), (width, 1)):
