@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""CPU time of the bench runs of `signoff run`, a bench at a time."""
+"""Run time of the bench runs of `signoff run`, a bench at a time, and the CPU time of whole commands."""
 
 import argparse
 import json
@@ -114,7 +114,7 @@ def run(record, command):
 def main(argv):
     parser = argparse.ArgumentParser()
     commands = parser.add_subparsers(dest="action", required=True)
-    show = commands.add_parser("report", help="CPU minutes of each bench of signoff's run folders")
+    show = commands.add_parser("report", help="minutes of ngspice run time of each bench of signoff's run folders")
     show.add_argument("folders", nargs="+", help="build/signoff/NAME of each configuration")
     show.add_argument("--record", action="append", default=[], help="a record written by run")
     timed = commands.add_parser("run", help="run a command and record its CPU time")
