@@ -30,7 +30,7 @@ The macro's benches still simulate the core's schematic, with estimated wire loa
 
 ## Results
 
-Worst figure of each row over the five corners (tt, slow_cold, slow_hot, fast_cold, fast_hot) and, where a row asks for it, 12 fixed-seed mismatch samples at each. The figures come from one run of `.ci/run` on a clean clone of commit 1af30f5 with an empty HOME (SIGNOFF OPEN for elmpa47, SIGNOFF PASS for pa_out_core); the commits after it changed documents, the reasons in signoff/pending, how scripts/loops.py reads its files (it wrote the same loop copy and printed the same margin from that run's files) and the labels and last line of `make cputime`, not the cells, the layout or the benches. The macro's rows come from the schematic (the core's schematic with estimated wire loads, see above); the core's own row comes from its extracted layout. Rows that are not met stand in signoff/pending with their reasons.
+Worst figure of each row over the five corners (tt, slow_cold, slow_hot, fast_cold, fast_hot) and, where a row asks for it, 12 fixed-seed mismatch samples at each. The figures come from one run of `.ci/run` on a clean clone of commit 1af30f5 with an empty HOME (SIGNOFF OPEN for elmpa47, SIGNOFF PASS for pa_out_core); the commits after it changed documents, the reasons in signoff/pending, how scripts/loops.py reads its files (it wrote the same loop copy and printed the same margin from that run's files) the labels and last line of `make cputime`, and how the layout script joins neighbouring rails (the same polygons and labels; `signoff run signoff/pa_out_core.toml` rerun, PASS, with the layout fault patch rebased and caught), not the cells, the layout or the benches. The macro's rows come from the schematic (the core's schematic with estimated wire loads, see above); the core's own row comes from its extracted layout. Rows that are not met stand in signoff/pending with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
