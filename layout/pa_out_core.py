@@ -50,7 +50,7 @@ def unit_cell(library, devices, kind):
     place(unit, devices["npn"], 12.0, 54.5)
 
     # ballasts
-    place(unit, devices["r_emitter"], 2.5, 45.0)
+    place(unit, devices["r_emitter"], 3.5, 45.0)
     place(unit, devices["r_base"], 17.5, 45.2)
     place(unit, devices["tap"], 0.6, 44.2)
 
@@ -91,7 +91,7 @@ def unit_cell(library, devices, kind):
 
     # ballast and tap to ground (Metal5)
     place(unit, devices["via_m1_m5"], 4.5, 44.72)
-    box(unit, METAL1, 1.4, 44.57, 2.6, 44.87)
+    box(unit, METAL1, 1.4, 44.57, 3.6, 44.87)
     box(unit, METAL5, 4.15, 38.0, 4.85, 45.03)
     box(unit, METAL5, 0.0, 38.0, UNIT_WIDTH, 38.6)
 
@@ -150,12 +150,25 @@ def join_rail(cell, net, edge, y):
     box(cell, layer, edge - RAIL_GAP - 0.5, y + y0, edge + RAIL_GAP + 0.5, y + y1)
 
 
+def unit_labels(top, kind, number, x, y):
+    """Names each unit's inner nets as the schematic does, so that the extracted netlist keeps
+    the probe names of the benches (c1, b1, e1 and rc1, rb1, re1)."""
+    prefix = {"O": "", "R": "r"}[kind]
+    label(top, METAL2, f"{prefix}c{number}", x + 12.0, y + 50.0)
+    label(top, METAL1, f"{prefix}b{number}", x + 15.0, y + 44.86)
+    label(top, METAL2, f"{prefix}e{number}", x + 6.0, y + 46.0)
+
+
 def array(top, units, devices):
     width = len(PATTERN[0]) * UNIT_WIDTH
+    numbers = {"O": 0, "R": 0}
     for row, kinds in enumerate(PATTERN):
         y = row * ROW_PITCH
         for column, kind in enumerate(kinds):
             place(top, units[kind], column * UNIT_WIDTH, y)
+            if kind in numbers:
+                numbers[kind] += 1
+                unit_labels(top, kind, numbers[kind], column * UNIT_WIDTH, y)
 
         # rails between neighbours on the same net
         for column in range(len(kinds) - 1):

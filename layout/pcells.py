@@ -4,7 +4,7 @@ import pya
 
 VARIANTS = {
     "npn": ("npn13G2", {"Nx": 1}),
-    "r_emitter": ("rppd", {"w": "4u", "l": "1.28u", "b": 0}),
+    "r_emitter": ("rppd", {"w": "2u", "l": "1.28u", "b": 0}),
     "r_base": ("rppd", {"w": "0.5u", "l": "3.59u", "b": 0}),
     "c_bypass": ("cmim", {"w": "20u", "l": "20u"}),
     "c_input": ("cmim", {"w": "14u", "l": "14u"}),
