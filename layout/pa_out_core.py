@@ -5,6 +5,7 @@ import subprocess
 import sys
 
 import gdstk
+import numpy as np
 
 # layer, datatype
 METAL1 = (8, 0)
@@ -132,16 +133,86 @@ IN_PORT = ("in", -12.0, ROW_PITCH - 2.0)
 OUT_PORT = ("out", len(PATTERN[0]) * UNIT_WIDTH + 6.0, ROW_PITCH + 59.0)
 
 
-def feed_lengths():
-    """Mean path along the drawn spine and row rail from each port to the output units' taps."""
-    inputs, outputs = [], []
+def effective_length(segments, port, taps):
+    """Length of the line that stores the same energy as a feed mesh whose taps draw equal currents.
+    Segments are (node, node, length). With length as resistance, the power at unit port current is
+    that length."""
+    if not taps:
+        raise ValueError("feed has no taps")
+    neighbours = {}
+    for a, b, length in segments:
+        if length <= 0:
+            raise ValueError(f"segment {a} to {b} has length {length}")
+        neighbours.setdefault(a, []).append(b)
+        neighbours.setdefault(b, []).append(a)
+
+    # only the part reached from the port, because an island would leave the matrix singular
+    reached, frontier = {port}, [port]
+    while frontier:
+        for node in neighbours.get(frontier.pop(), []):
+            if node not in reached:
+                reached.add(node)
+                frontier.append(node)
+    missing = [tap for tap in taps if tap not in reached]
+    if missing:
+        raise ValueError(f"taps not connected to the port {port}: {missing}")
+
+    # nodal equations with the port as reference
+    nodes = [node for node in reached if node != port]
+    index = {node: number for number, node in enumerate(nodes)}
+    conductance = np.zeros((len(nodes), len(nodes)))
+    for a, b, length in segments:
+        for near, far in ((a, b), (b, a)):
+            if near in index:
+                conductance[index[near], index[near]] += 1.0 / length
+                if far in index:
+                    conductance[index[near], index[far]] -= 1.0 / length
+    current = np.zeros(len(nodes))
+    for tap in taps:
+        if tap != port:
+            current[index[tap]] -= 1.0 / len(taps)
+    voltage = dict(zip(nodes, np.linalg.solve(conductance, current)))
+    voltage[port] = 0.0
+
+    return sum((voltage[a] - voltage[b]) ** 2 / length for a, b, length in segments if a in reached)
+
+
+def feed_network(port, tap_x):
+    """Spines and row rails of one feed as drawn by array(), with nodes at (x, y) on the centre lines."""
+    net, port_x, port_y = port
+    _, _, y0, y1 = next(rail for rail in RAILS if rail[0] == net)
+    inner, outer = SPINE[net]
+    width = len(PATTERN[0]) * UNIT_WIDTH
+    spines = ((inner + outer) / 2, width - (inner + outer) / 2)
+    segments, taps = [], []
+
+    # row rails, broken wherever a unit other than an output unit sits
     for row, kinds in enumerate(PATTERN):
-        for column, kind in enumerate(kinds):
-            if kind != "O":
-                continue
-            inputs.append(abs(row * ROW_PITCH - 2.0 - IN_PORT[2]) + column * UNIT_WIDTH + 10.0 - IN_PORT[1])
-            outputs.append(abs(row * ROW_PITCH + 59.0 - OUT_PORT[2]) + OUT_PORT[1] - column * UNIT_WIDTH - 12.0)
-    return sum(inputs) / len(inputs), sum(outputs) / len(outputs)
+        y = row * ROW_PITCH + (y0 + y1) / 2
+        points = [(-1, spines[0])]
+        points += [(column, column * UNIT_WIDTH + tap_x) for column, kind in enumerate(kinds) if kind == "O"]
+        points.append((len(kinds), spines[1]))
+        taps += [(x, y) for _, x in points[1:-1]]
+        for (left, x_left), (right, x_right) in zip(points, points[1:]):
+            if right == left + 1:
+                segments.append(((x_left, y), (x_right, y), x_right - x_left))
+
+    # spines, split at the port if it lands between rows
+    rows = {row * ROW_PITCH + (y0 + y1) / 2 for row in range(len(PATTERN))}
+    for x in spines:
+        heights = sorted(rows | {port_y} if x == port_x and min(rows) < port_y < max(rows) else rows)
+        segments += [((x, low), (x, high), high - low) for low, high in zip(heights, heights[1:])]
+    return segments, (port_x, port_y), taps
+
+
+def feed_lengths():
+    """Effective and mean lengths of the in and out feeds, from each port to the output units' taps."""
+    lengths = []
+    for port, tap_x in ((IN_PORT, 10.0), (OUT_PORT, 12.0)):
+        segments, node, taps = feed_network(port, tap_x)
+        mean = sum(abs(x - node[0]) + abs(y - node[1]) for x, y in taps) / len(taps)
+        lengths.append((effective_length(segments, node, taps), mean))
+    return lengths
 
 
 def join_rail(cell, net, edge, y):
@@ -336,9 +407,9 @@ def main():
     label(top, TOPMETAL2, "rep", 1.5 * UNIT_WIDTH, ROW_PITCH + 59.0)
     library.write_gds(args.output)
     print(f"pa_out_core array: {width:.1f} x {height:.1f} um")
-    feed_in, feed_out = feed_lengths()
-    print(f"feed_in_um = {feed_in:.1f}")
-    print(f"feed_out_um = {feed_out:.1f}")
+    for net, (effective, mean) in zip(("in", "out"), feed_lengths()):
+        print(f"feed_{net}_um = {effective:.1f}")
+        print(f"feed_{net}_mean_um = {mean:.1f}")
 
 
 if __name__ == "__main__":

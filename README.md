@@ -24,6 +24,7 @@ pa_out_core is drawn by layout/pa_out_core.py: the kit's PCells (npn13G2, rppd, 
 |---|---|---|
 | Area | 49,784 um2 (196 x 254 um) | `signoff run signoff/pa_out_core.toml` in the CI run below |
 | DRC (kit KLayout deck) and LVS (Magic and Netgen) | clean, match | the same run |
+| Input and output feed, effective length of the drawn mesh | 62.1 and 60.3 um | layout/pa_out_core.py |
 | Input and output feed, mean drawn path to the output units | 155.2 and 151.2 um | layout/pa_out_core.py |
 
 The macro's benches still simulate the core's schematic, with estimated wire loads at its ports in cells/elmpa47.sp. The feed is longer than the plan's, and the lines that model it in the top netlist, the retuned matches and the layout key in elmpa47.toml come next (R12, pending row pa_out_core_in_macro).

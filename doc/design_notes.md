@@ -160,7 +160,7 @@ We estimate the inductance per length as a microstrip over the substrate. Height
 
 Over a solid Metal5 plane the TopMetal1 rail would be about 0.29 pH/um (wide-line form, w_e/h = 2.1), so 0.55 pH/um for both feeds is on the safe side of the two.
 
-A feed that serves 16 taps is not a line of its mean path length. With equal currents at the taps, the lumped inductance that stores the same energy is L' times the sum of each segment's length weighted by the square of the fraction of the port current it carries. A line fed at one end and tapped uniformly along its length gives a third of its length this way. The drawn feed is a mesh rather than a tree: each net has a spine on both sides of the array, rows 0 and 2 run their rail from one spine to the other, and the middle row's two end units hang on the spines. Solving that mesh as a resistor network (length as resistance, 1/16 of the current out at each output unit's tap, port at the middle of its spine) gives an effective length of 62.1 um at the input and 60.3 um at the output, against the mean paths of 155.2 and 151.2 um that the layout script prints. So the lines are 34 pH (in) and 33 pH (out), about 10 ohm at 46.8 GHz. This neglects the coupling between rails and assumes the taps draw equal currents in phase. A parameter feed_scale multiplying both lines, set with `--at`, gives the sensitivity.
+A feed that serves 16 taps is not a line of its mean path length. With equal currents at the taps, the lumped inductance that stores the same energy is L' times the sum of each segment's length weighted by the square of the fraction of the port current it carries. A line fed at one end and tapped uniformly along its length gives a third of its length this way. The drawn feed is a mesh rather than a tree: each net has a spine on both sides of the array, rows 0 and 2 run their rail from one spine to the other, and the middle row's two end units hang on the spines. The layout script builds that mesh from the geometry it draws and solves it as a resistor network, with length as resistance and 1/16 of the port current leaving at each output unit's tap. Its nodes sit on the rail and spine centre lines at the taps (the input capacitor's top plate for in, the CB collector for out), the row ends and the port, which is on the middle row's junction with its spine. It prints an effective length of 62.1 um at the input (feed_in_um) and 60.3 um at the output (feed_out_um), and the mean paths of 155.2 and 151.2 um for comparison. So the lines are 34 pH (in) and 33 pH (out), about 10 ohm at 46.8 GHz. This neglects the coupling between rails and assumes the taps draw equal currents in phase. A parameter feed_scale multiplying both lines, set with `--at`, gives the sensitivity.
 
 ### Matches for the extracted core
 
