@@ -1,4 +1,8 @@
 * elmpa47 top level
+
+* Core feed inductance, 0.55 pH/um on the effective lengths that layout/pa_out_core.py prints
+* (doc/design_notes.md, Drawn core feed). A bench can scale it with --at feed_scale.
+.param feed_scale=1
 .subckt elmpa47 RFIN RFOUT VCC VCCO VDD GND EN TRIM CODE4 CODE3 CODE2 CODE1 CODE0 IREF IBIAS CMP_CLK CMP_OUT
 
 * rf chain
@@ -7,7 +11,9 @@ Xpre b1 c1 vcas1 iref1 VCC GND stage_pre
 Xm12 c1 b2 VCC GND match_12
 Xdrv b2 c2 vcas2 iref2 VCC GND stage_drv
 Xm23 c2 b3 VCC GND match_23
-Xpa b3 c3 rep vcas3 iref3 VDD EN GND pa_out_core
+Xfeed_in b3 core_in coil_q15 l={feed_scale*0.55p*62.1}
+Xpa core_in core_out rep vcas3 iref3 VDD EN GND pa_out_core
+Xfeed_out core_out c3 coil_q15 l={feed_scale*0.55p*60.3}
 Xmout c3 RFOUT VCCO GND match_out
 
 * bias
@@ -17,11 +23,4 @@ Xdac IBIAS CODE4 CODE3 CODE2 CODE1 CODE0 EN iref3 iref1 iref2 ihalf VCC VDD GND 
 * trim
 Xcmp rep IREF ihalf TRIM CMP_CLK CMP_OUT VCC VDD EN GND trim_cmp
 
-* estimated wire capacitance of the core's ports
-* pa_out_core is drawn, so its schematic carries no ideal capacitor for LVS; these stand in for its
-* wiring until the macro simulates the extracted core.
-cw_in3 b3 GND 20f
-cw_out3 c3 GND 20f
-cw_rep rep GND 20f
-cw_iref3 iref3 GND 80f
 .ends elmpa47
