@@ -6,7 +6,8 @@
 * CE and CB each npn13G2 Nx=1 at 1.5625 mA (24.8 mA/um2), hbt_tables CE Nx=1 J=24: fmax 433 GHz tt,
 * 289 GHz slow_hot, within 2% of the peak (J=36 tt, J=30 slow_hot). We stay below the peak density
 * because the collector current near compression swings to twice its rest value and must stay under 3 mA.
-* rppd 100 ohm emitter ballast per unit (w=4u l=1.28u), 0.6 pF bypass (5.7 ohm at 46.8 GHz)
+* rppd 200 ohm emitter ballast per unit (w=2u l=1.28u), 0.6 pF bypass (5.7 ohm at 46.8 GHz)
+* 200 ohm rather than 100: the unit VBE spread divided by 310 mV of drop sets the replica match
 * rppd 2 kohm base ballast per unit (w=0.5u l=3.59u), 0.3 pF input coupling per unit
 xce1 c1 b1 e1 gnd npn13G2 Nx=1
 xcb1 out cb_b c1 gnd npn13G2 Nx=1
