@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 HEADLINE := sparams power wakeup system
 
-.PHONY: all build test unit signoff cputime tables clean review-r4 review-r7 review-crossed layout-png
+.PHONY: all build test unit signoff cputime tables clean review-r4 review-r7 review-r12 review-crossed layout-png
 
 all: build
 	@for bench in $(HEADLINE); do \
@@ -98,6 +98,14 @@ review-r7: build
 	          f"{values[1] - values[0]:+.3f} dB", "agrees" if abs(values[1] - values[0]) <= 0.1 else "DISAGREES")' \
 	    $$corner $(foreach level,$(R7_LEVELS),build/review-r7/$$corner-$(level).log); \
 	done
+
+# S21 with the core's feed lines at half and one and a half times their drawn inductance
+R12_SCALES := 0.5,1,1.5
+
+review-r12: build
+	$(SIGNOFF) sim signoff/elmpa47.toml sparams --corner tt,slow_hot --samples 0 --at feed_scale=$(R12_SCALES) -j 2 \
+	  --out build/review-r12 > build/review-r12.log 2>&1 || echo "sparams: a row is missed at some feed scale"
+	@grep '^sparams' build/review-r12.log
 
 # Crossed corners, once outside CI: each short bench at slow and cold with the high supply, fast and
 # hot with the low supply, and passives against transistors. Results in doc/design_review.rst.

@@ -34,6 +34,8 @@ Each of the three mirror references is now a diode-connected unit: the pin curre
 | Failure | Cause | Fix |
 |---|---|---|
 | The replica matched the output units to 5.6% at the worst of 12 samples (slow_hot) | two replica instances at 100 ohm of emitter ballast | four replica instances, each with its own CB; 3.2% at slow_hot, 2.4 to 2.9% elsewhere (core_ratio, 12 samples, every corner) |
+| Mismatch sample 8 of the macro trimmed 5.6 to 6.9% off at every corner | its four replica units ran 3 to 10% below the output mean, a VBE spread that 156 mV of ballast drop divided down too little | 200 ohm of emitter ballast in every core unit, 3.58% at slow_hot (doc/attempts/iq_trim_mismatch-2.md) |
+| With 200 ohm of ballast, S21 fell by 1.8 dB and P1dB by 0.7 dB at slow_hot on the schematic | the CE emitters sit 156 mV higher, so the CE runs at about 0.6 V collector-emitter, near quasi-saturation | not mended in the core. Raising vcas_out by 140 mV (XRD3 154 um) gave the S21 back at slow_hot (15.6 dB on the extracted core) but cut P1dB to 4.48 dBm, because the regulator drooped 88 mV at full drive, so vcas_out stayed where it was |
 | Reference pins at 1.96 to 2.07 V at slow_cold | helper VBE, unit VBE and ballast in series | diode-connected references without helper or reference CB; VCC less pin is at least 1.07 V at slow_cold (refpins bench) |
 | At slow_cold and code 31 the output current reaches the 10% band only 94 ns after EN rises (53 ns at the trimmed code) | the output current creeps up by several percent over microseconds after EN, which the op-based settled value includes; the cause was not found (in a wake-up run with more nodes saved, the turn-around, hold and cascode gate lines settle within 200 ns while the reference emitter current keeps rising) | open, recorded only; the locked row is judged at the trimmed code |
 | The wake-up transient stopped at the EN edge at fast_hot (timestep too small in the pre-driver CE) | the full pre-driver and driver kicks, now driving the diode-connected references directly | stage kicks at half their area (XCKP 5 um, XCKD 6.7 um square) |
