@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 from rfmeas import MeasureError, read_columns
-from stress import NetlistError, logical_lines
+from stress import NetlistError, subcircuit_bodies
 
 TERMINALS = {
     "npn13g2": "c b e s",
@@ -29,28 +29,6 @@ class LoopError(Exception):
 
 
 # break insertion
-
-def read_subcircuits(paths):
-    """Each subcircuit's header words and body lines, by lower-case name."""
-    subcircuits = {}
-    for path in paths:
-        current = None
-        with open(path) as stream:
-            text = stream.read()
-        for line in logical_lines(text):
-            words = line.split()
-            keyword = words[0].lower()
-            if keyword == ".subckt":
-                if len(words) < 2:
-                    raise LoopError(f"{path}: .subckt without a name")
-                current = {"header": words, "body": []}
-                subcircuits[words[1].lower()] = current
-            elif keyword == ".ends":
-                current = None
-            elif current is not None:
-                current["body"].append(line)
-    return subcircuits
-
 
 def split_instance(line):
     """Words of an X line, the index of each node word and the index of the model word."""
@@ -286,7 +264,7 @@ def main(argv):
         paths = sorted(glob.glob(options.cells))
         if not paths:
             raise LoopError(f"no files match {options.cells}")
-        subcircuits = read_subcircuits(paths)
+        subcircuits = subcircuit_bodies(paths)
         breaks = [parse_break(text) for text in options.breaks]
         lines, probes = loop_copy(subcircuits, options.top.lower(), breaks, options.instance.lower(),
                                   options.frequencies)

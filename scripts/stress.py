@@ -32,27 +32,42 @@ def logical_lines(text):
     return lines
 
 
-def read_subcircuits(paths):
+def subcircuit_bodies(paths):
+    """Each subcircuit's header words and body lines, by lower-case name, with case kept."""
     subcircuits = {}
     for path in paths:
         current = None
         with open(path) as stream:
             text = stream.read()
         for line in logical_lines(text):
-            words = line.lower().split()
-            if words[0] == ".subckt":
+            words = line.split()
+            keyword = words[0].lower()
+            if keyword == ".subckt":
                 if len(words) < 2:
                     raise NetlistError(f"{path}: .subckt without a name")
-                ports = [word for word in words[2:] if "=" not in word]
-                current = {"ports": ports, "instances": []}
-                subcircuits[words[1]] = current
-            elif words[0] == ".ends":
+                current = {"path": path, "header": words, "body": []}
+                subcircuits[words[1].lower()] = current
+            elif keyword == ".ends":
                 current = None
-            elif current is not None and words[0].startswith("x"):
-                plain = [word for word in words[1:] if "=" not in word]
-                if len(plain) < 2:
-                    raise NetlistError(f"{path}: instance without nodes: {line}")
-                current["instances"].append((words[0], plain[:-1], plain[-1]))
+            elif current is not None:
+                current["body"].append(line)
+    return subcircuits
+
+
+def read_subcircuits(paths):
+    subcircuits = {}
+    for name, definition in subcircuit_bodies(paths).items():
+        ports = [word for word in definition["header"][2:] if "=" not in word]
+        instances = []
+        for line in definition["body"]:
+            words = line.lower().split()
+            if not words[0].startswith("x"):
+                continue
+            plain = [word for word in words[1:] if "=" not in word]
+            if len(plain) < 2:
+                raise NetlistError(f"{definition['path']}: instance without nodes: {line}")
+            instances.append((words[0], plain[:-1], plain[-1]))
+        subcircuits[name] = {"ports": [port.lower() for port in ports], "instances": instances}
     return subcircuits
 
 
