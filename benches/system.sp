@@ -4,8 +4,10 @@ system: gain at 46.8 GHz after the controller's own trim, from a transient
 .include benches/trim_sequence.sp
 
 * -30 dBm available from a 50 ohm source, on once the search has ended
-.param tone_amp=20m
-Vsrc src 0 dc 0 sin(0 {tone_amp} 46.8G {58*t_clk})
+* The tone's amplitude ramps up over 0.2 ns. Started at full slope, it stopped the trapezoidal
+* step on the extracted core's small wiring capacitors (timestep too small at the replica CB).
+.param tone_amp=20m tone_start={58*t_clk}
+Bsrc src 0 V = tone_amp*sin(2*pi*46.8G*(time-tone_start))*(time > tone_start)*min(1, (time-tone_start)/0.2n)
 Rsrc src RFIN 50
 Rload RFOUT 0 50
 

@@ -32,8 +32,9 @@ def logical_lines(text):
     return lines
 
 
-def subcircuit_bodies(paths):
-    """Each subcircuit's header words and body lines, by lower-case name, with case kept."""
+def subcircuit_bodies(paths, outside=None):
+    """Each subcircuit's header words and body lines, by lower-case name, with case kept. Lines
+    outside every subcircuit go to the list outside, where one is given."""
     subcircuits = {}
     for path in paths:
         current = None
@@ -51,6 +52,8 @@ def subcircuit_bodies(paths):
                 current = None
             elif current is not None:
                 current["body"].append(line)
+            elif outside is not None:
+                outside.append(line)
     return subcircuits
 
 

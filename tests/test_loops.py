@@ -139,6 +139,7 @@ def test_break_in_ngspice_gives_the_known_loop(tmp_path):
     text = output.read_text()
     assert "r3 loop_a n3 1k" in text
     assert ".subckt loop_top_loops n1 gnd" in text
+    assert text.index(".param r_load=1k") < text.index(".subckt")
     deck = tmp_path / "deck.sp"
     deck.write_text(f"loop test\n.include {output}\nxdut n1 0 loop_top_loops\n.end\n")
     simulated = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=60)
