@@ -164,30 +164,52 @@ A feed that serves 16 taps is not a line of its mean path length. With equal cur
 
 ### Matches for the extracted core
 
-The extracted core does not behave like the schematic with its 20 fF port estimates: with the present match_23 and match_out, the macro's S21 at tt is 11.2 dB on the extracted core with no feed lines and 6.5 dB with them. We retuned the two matches on the extracted core with the 34 and 33 pH lines in place (cap_cmim at about 1.51 fF/um2), first for S21 at tt and then for the lower of slow_hot and tt less 6 dB.
+The extracted core does not behave like the schematic with its 20 fF port estimates. With the matches of the schematic design, S21 at tt was 11.2 dB on the extracted core without feed lines and 6.5 dB with them. A first retune of match_23 and match_out on the extracted core with the 34 and 33 pH lines in place brought tt back to 22 dB, but once the core's emitter ballast went from 100 to 200 ohm it left 14.6 dB at slow_hot and 12.6 dB at fast_hot. The present values raise the least S21 over the five corners to 17.4 dB, keep S11 below -10 dB at every corner and put a lighter load on the output collectors than before.
 
-| Element | Present | Retuned |
+| Element | First retune | Now |
 |---|---|---|
-| match_23 xl1 (driver tank) | 105 pH | 48 pH |
-| match_23 xc2 (DC block) | 13.36 um, 270 fF | 10.70 um, 173 fF |
+| match_23 xl1 (driver tank) | 48 pH | 176 pH |
+| match_23 xc2 (DC block) | 10.70 um, 173 fF | 5.81 um, 52 fF |
 | match_23 xl3 (core input shunt) | 970 pH | 970 pH |
-| match_out xl1 (collector tank) | 66 pH | 37.8 pH |
-| match_out xc2 (DC block) | 7.31 um, 81 fF | 6.93 um, 73 fF |
-| match_out xl3 (pad shunt) | 101 pH | 247 pH |
+| match_out xl1 (collector tank) | 37.8 pH | 82 pH |
+| match_out xc2 (DC block) | 6.93 um, 73 fF | 22 um, 730 fF |
+| match_out xl3 (pad shunt) | 247 pH | 247 pH |
 
-With these values, the extracted core and the feed lines, `signoff sim signoff/elmpa47.toml BENCH --corner CORNER -j 1` gave:
+The capacitances are at tt. cap_cmim gives 1.5 fF/um2 and 40 aF/um of edge, 10% more at the slow corners and 10% less at the fast ones.
 
-| Corner | S21 min (dB) | S11 max (dB) | K min | abs(delta) max | Interstage margin (ohm) |
-|---|---|---|---|---|---|
-| tt | 21.9 | -16.2 | 1714 | 0.887 | 8.2 |
-| slow_cold | 21.5 | -13.1 | 5777 | 0.897 | 6.9 |
-| slow_hot | 15.8 | -11.8 | 12509 | 0.897 | 6.9 |
-| fast_cold | 16.2 | -25.6 | 23.8 | 0.867 | 7.0 |
-| fast_hot | 12.4 | -19.9 | 1998 | 0.875 | 7.3 |
+We tuned on a composed model rather than on bench runs. ngspice gives the S-parameters of the trimmed macro at each corner with match_12, match_23 and match_out replaced by their DC feeds and with AC ports at c1, b2, c2, b3 and c3. The three networks are then put back in numpy as coil_q15 and cap_cmim elements, which takes well under a second a corner. Once the DC drop of the feed coils was included, the composed S21 came within 0.1 dB of the sparams bench.
 
-S21 is the least over 46.7 to 46.9 GHz, and the stability figures cover codes 0 and 31. With both lines at 0.5 and 1.5 times their value, S21 is 8.3 and 14.4 dB at tt and 7.3 and 7.9 dB at slow_hot. The tuning is that narrow because the core input is only a few ohms real, so the feed inductance must be known to a few pH, which is better than the microstrip estimate above can do. The compression bench ran its transient at tt and slow_hot, and its output files, read with `scripts/rfmeas.py compression`, give a P1dB of 8.74 and 5.59 dBm, but the bench stopped on its peak-VCE probes, so the CE and CB peak-VCE rows of the output stage were not measured.
+Most of the new gain comes from the driver. The larger tank coil and the smaller DC block lift the core input, only a few ohms real, to about 400 ohm at the driver collector at slow_hot, against about 110 ohm with the first retune. The driver then gives more voltage gain for the same power into the core, and its swing stays small (about 0.2 V peak at the output P1dB at slow_hot). At match_out the DC block is now nearly a short, and xl1, xl3 and the feed line set the load. The core sees about 8 + j25 ohm at its output port, which is 85 ohm in parallel at the collectors against 98.5 ohm before, so P1dB at slow_hot rose from 5.65 to 6.63 dBm. S21 grows only slowly with the load. At slow_hot, copies of the compression deck with other match_out values read 6.50 dBm with a 30 um block (89 ohm, 0.06 dB more S21 in the model) and 6.97 dBm with a 15 um block (78 ohm, 0.15 dB less), and we kept the middle.
 
-These values are not yet in the top netlist, and elmpa47.toml has no layout key for the core. The compression bench probes nodes inside the core's schematic (xdut.xpa.cb_b, and the per-unit b, c and e nets that scripts/stress.py lists), which the flat extracted netlist does not have, and its measurements stop there. The power, trim and wakeup benches include the MOS stress list, which names xdut.xpa.en_b, and were not run with the extracted core. The probes have to follow the extracted net names, or the layout has to label those nets, before the key is set.
+match_12 was left alone. Freed in the model, it reaches over 35 dB at slow_hot, but only by removing the coil loss that sets the pre-driver load line (see "RF chain"), which would bring back the low P1dB at tt.
+
+All figures below are on the extracted core with the feed lines at their estimated values, from these commands:
+
+| Figures | Command |
+|---|---|
+| S21 min, S11 max | `signoff sim signoff/elmpa47.toml sparams --corner tt,slow_cold,slow_hot,fast_cold,fast_hot -j 2` |
+| K min, abs(delta) max, interstage margin | `signoff sim signoff/elmpa47.toml stability --corner tt,slow_cold,slow_hot,fast_cold,fast_hot -j 2` |
+| P1dB, peak VCE | `signoff sim signoff/elmpa47.toml compression --corner tt,slow_hot -j 2` |
+| S21 against feed_scale | `signoff sim signoff/elmpa47.toml sparams --corner tt,slow_hot --at feed_scale=0.5,1.5 -j 2` |
+
+| Corner | S21 min (dB) | S11 max (dB) | K min | abs(delta) max | Interstage margin (ohm) | P1dB (dBm) |
+|---|---|---|---|---|---|---|
+| tt | 25.74 | -16.24 | 3370 | 0.888 | 8.26 | 9.53 |
+| slow_cold | 21.87 | -13.09 | 5830 | 0.897 | 6.96 | not run |
+| slow_hot | 17.38 | -11.81 | 9199 | 0.897 | 6.96 | 6.63 |
+| fast_cold | 20.94 | -25.61 | 1671 | 0.868 | 9.56 | not run |
+| fast_hot | 17.39 | -19.89 | 2516 | 0.877 | 9.68 | not run |
+
+S21 is the least over 46.7 to 46.9 GHz, and the stability figures are the worst of codes 0 and 31. The compression bench also measures the output stage's peak-VCE rows on the extracted core: 1.05 V on the CE (slow_hot) and 3.12 V on the CB (tt). S11 is set by match_in and the pre-driver and did not move.
+
+The retune is also far less sensitive to the feed inductance than the first one. With both lines scaled by feed_scale, S21 min is:
+
+| feed_scale | tt, first retune (dB) | tt, now (dB) | slow_hot, first retune (dB) | slow_hot, now (dB) |
+|---|---|---|---|---|
+| 0.5 | 8.40 | 22.08 | 7.33 | 19.71 |
+| 1.5 | 14.09 | 23.32 | 7.17 | 13.92 |
+
+The first-retune column was run with the 200 ohm ballast. S21 now stays above the 12 dB limit from half to one and a half times the estimated feed, so the microstrip estimate above is close enough. The weak end is a longer feed at slow_hot.
 
 ## Trim error under mismatch
 
