@@ -189,19 +189,19 @@ All figures below are on the extracted core with the feed lines at their estimat
 |---|---|
 | S21 min, S11 max | `signoff sim signoff/elmpa47.toml sparams --corner tt,slow_cold,slow_hot,fast_cold,fast_hot -j 2` |
 | K min, abs(delta) max, interstage margin | `signoff sim signoff/elmpa47.toml stability --corner tt,slow_cold,slow_hot,fast_cold,fast_hot -j 2` |
-| P1dB, peak VCE | `signoff sim signoff/elmpa47.toml compression --corner tt,slow_hot -j 2` |
+| P1dB, peak VCE | `signoff sim signoff/elmpa47.toml compression --corner tt,slow_hot -j 2` and `signoff sim signoff/elmpa47.toml compression --corner slow_cold,fast_cold,fast_hot -j 2` |
 | Function gain | `signoff sim signoff/elmpa47.toml system --corner slow_hot,fast_hot -j 2` |
 | S21 against feed_scale | `signoff sim signoff/elmpa47.toml sparams --corner tt,slow_hot --at feed_scale=0.5,1.5 -j 2` |
 
 | Corner | S21 min (dB) | S11 max (dB) | K min | abs(delta) max | Interstage margin (ohm) | P1dB (dBm) | Function gain (dB) |
 |---|---|---|---|---|---|---|---|
 | tt | 25.74 | -16.24 | 3370 | 0.888 | 8.26 | 9.53 | not run |
-| slow_cold | 21.87 | -13.09 | 5830 | 0.897 | 6.96 | not run | not run |
+| slow_cold | 21.87 | -13.09 | 5830 | 0.897 | 6.96 | 7.99 | not run |
 | slow_hot | 17.38 | -11.81 | 9199 | 0.897 | 6.96 | 6.63 | 17.52 |
-| fast_cold | 20.94 | -25.61 | 1671 | 0.868 | 9.56 | not run | not run |
-| fast_hot | 17.39 | -19.89 | 2516 | 0.877 | 9.68 | not run | 18.17 |
+| fast_cold | 20.94 | -25.61 | 1671 | 0.868 | 9.56 | 11.32 | not run |
+| fast_hot | 17.39 | -19.89 | 2516 | 0.877 | 9.68 | 9.34 | 18.17 |
 
-S21 is the least over 46.7 to 46.9 GHz, the stability figures are the worst of codes 0 and 31, and the function gain is the system bench's transient gain at 46.8 GHz after its own trim. The compression bench now also reads its peak-VCE rows with the extracted core. The highest CE is the pre-driver's at 1.05 V (slow_hot) and the highest CB is in the core at 3.12 V (tt). S11 is set by match_in and the pre-driver and did not move.
+S21 is the least over 46.7 to 46.9 GHz, the stability figures are the worst of codes 0 and 31, and the function gain is the system bench's transient gain at 46.8 GHz after its own trim. The compression bench now also reads its peak-VCE rows with the extracted core. The highest CE is the pre-driver's at 1.05 V (slow_hot) and the highest CB is in the core at 3.54 V (fast_cold). S11 is set by match_in and the pre-driver and did not move.
 
 The retune is also far less sensitive to the feed inductance than the first one. With both lines scaled by feed_scale, S21 min is:
 
