@@ -179,7 +179,7 @@ The capacitances are at tt. cap_cmim gives 1.5 fF/um2 and 40 aF/um of edge, 10% 
 
 We tuned on a composed model rather than on bench runs. ngspice gives the S-parameters of the trimmed macro at each corner with match_12, match_23 and match_out replaced by their DC feeds and with AC ports at c1, b2, c2, b3 and c3. The three networks are then put back in numpy as coil_q15 and cap_cmim elements, which takes well under a second a corner. Once the DC drop of the feed coils was included, the composed S21 came within 0.1 dB of the sparams bench.
 
-Most of the new gain comes from the driver. The larger tank coil and the smaller DC block lift the core input, only a few ohms real, to about 400 ohm at the driver collector at slow_hot, against about 110 ohm with the first retune. The driver then gives more voltage gain for the same power into the core, and its swing stays small (about 0.2 V peak at the output P1dB at slow_hot). At match_out the DC block is now nearly a short, and xl1, xl3 and the feed line set the load. The core sees about 8 + j25 ohm at its output port, which is 85 ohm in parallel at the collectors against 98.5 ohm before, so P1dB at slow_hot rose from 5.65 to 6.63 dBm. S21 grows only slowly with the load. At slow_hot, copies of the compression deck with other match_out values read 6.50 dBm with a 30 um block (89 ohm, 0.06 dB more S21 in the model) and 6.97 dBm with a 15 um block (78 ohm, 0.15 dB less), and we kept the middle.
+Most of the new gain comes from the driver. The larger tank coil and the smaller DC block lift the core input, only a few ohms real, to about 400 ohm at the driver collector at slow_hot, against about 110 ohm with the first retune. The driver then gives more voltage gain for the same power into the core, and its swing stays small (about 0.2 V peak at the output P1dB at slow_hot). At match_out the DC block is now nearly a short, and xl1, xl3 and the feed line set the load. The core sees about 8 + j25 ohm at its output port, which is 85 ohm in parallel at the collectors against 98.5 ohm before, so P1dB at slow_hot rose from 5.65 to 6.63 dBm. S21 grows only slowly with the load. At slow_hot, copies of the compression deck with other match_out values read 6.50 dBm with a 30 um block (89 ohm, 0.07 dB more S21 in the model) and 6.97 dBm with a 15 um block (78 ohm, 0.15 dB less), and we kept the middle.
 
 match_12 was left alone. Freed in the model, it reaches over 35 dB at slow_hot, but only by removing the coil loss that sets the pre-driver load line (see "RF chain"), which would bring back the low P1dB at tt.
 
@@ -190,15 +190,15 @@ All figures below are on the extracted core with the feed lines at their estimat
 | S21 min, S11 max | `signoff sim signoff/elmpa47.toml sparams --corner tt,slow_cold,slow_hot,fast_cold,fast_hot -j 2` |
 | K min, abs(delta) max, interstage margin | `signoff sim signoff/elmpa47.toml stability --corner tt,slow_cold,slow_hot,fast_cold,fast_hot -j 2` |
 | P1dB, peak VCE | `signoff sim signoff/elmpa47.toml compression --corner tt,slow_hot -j 2` and `signoff sim signoff/elmpa47.toml compression --corner slow_cold,fast_cold,fast_hot -j 2` |
-| Function gain | `signoff sim signoff/elmpa47.toml system --corner slow_hot,fast_hot -j 2` |
+| Function gain | `signoff sim signoff/elmpa47.toml system --corner slow_hot,fast_hot -j 2` and `signoff sim signoff/elmpa47.toml system --corner tt,slow_cold,fast_cold -j 2` |
 | S21 against feed_scale | `signoff sim signoff/elmpa47.toml sparams --corner tt,slow_hot --at feed_scale=0.5,1.5 -j 2` |
 
 | Corner | S21 min (dB) | S11 max (dB) | K min | abs(delta) max | Interstage margin (ohm) | P1dB (dBm) | Function gain (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 25.74 | -16.24 | 3370 | 0.888 | 8.26 | 9.53 | not run |
-| slow_cold | 21.87 | -13.09 | 5830 | 0.897 | 6.96 | 7.99 | not run |
+| tt | 25.74 | -16.24 | 3370 | 0.888 | 8.26 | 9.53 | 26.19 |
+| slow_cold | 21.87 | -13.09 | 5830 | 0.897 | 6.96 | 7.99 | 21.99 |
 | slow_hot | 17.38 | -11.81 | 9199 | 0.897 | 6.96 | 6.63 | 17.52 |
-| fast_cold | 20.94 | -25.61 | 1671 | 0.868 | 9.56 | 11.32 | not run |
+| fast_cold | 20.94 | -25.61 | 1671 | 0.868 | 9.56 | 11.32 | 21.71 |
 | fast_hot | 17.39 | -19.89 | 2516 | 0.877 | 9.68 | 9.34 | 18.17 |
 
 S21 is the least over 46.7 to 46.9 GHz, the stability figures are the worst of codes 0 and 31, and the function gain is the system bench's transient gain at 46.8 GHz after its own trim. The compression bench now also reads its peak-VCE rows with the extracted core. The highest CE is the pre-driver's at 1.05 V (slow_hot) and the highest CB is in the core at 3.54 V (fast_cold). S11 is set by match_in and the pre-driver and did not move.
