@@ -127,15 +127,14 @@ a run named as a make target is too long for CI and its recorded result is given
      - The drawn feed is 0.55 pH/um over an effective 62.1 um (in) and 60.3 um (out), so 34 and
        33 pH (design notes, "Drawn core feed"). match_23 and match_out were retuned on the
        extracted core with coil_q15 lines of those values at its ports.
-     - Not in the top netlist yet. With the retuned matches, the extracted core and the lines,
-       the sparams bench gave S21 of 21.9 dB at tt, 21.5 at slow_cold, 15.8 at slow_hot, 16.2 at
-       fast_cold and 12.4 at fast_hot (S11 at most -11.8 dB), and the stability bench met K,
-       delta and the interstage rows at every corner. With both lines at 0.5 and 1.5 times their
-       value S21 was 8.3 and 14.4 dB at tt and 7.3 and 7.9 dB at slow_hot, so the feed must be
-       known to a few pH. P1dB read from the compression bench's files was 8.74 dBm at tt and
-       5.59 dBm at slow_hot, but the bench stops on probes of the core's schematic nodes,
-       which the extracted netlist lacks, so the layout key is not set (pending row
-       ``pa_out_core_in_macro``).
+     - The core's layout key is set in signoff/elmpa47.toml, so every macro bench simulates the
+       extracted core, with coil_q15 feed lines of 34 and 33 pH in cells/elmpa47.sp and inner
+       nets labelled in the layout so that the benches' probes keep their names. match_23 and
+       match_out were retuned over the five corners (design notes, "Matches for the extracted
+       core"). ``make review-r12`` (sparams with both lines at 0.5, 1 and 1.5 times their value)
+       gave S21 of 22.1, 25.7 and 23.3 dB at tt and 19.7, 17.4 and 13.9 dB at slow_hot, all above
+       the 12 dB row. The inductance is an estimate from a microstrip formula, and no EM solver
+       was run. The CI run's figures are in the README.
    * - R13
      - The locked trim rows need 65 transients of 2.8 to 4.5 CPU minutes, and the new benches, the
        faults and the drawn core add more: 300 to 400 CPU minutes against 180.
