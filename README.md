@@ -27,7 +27,7 @@ pa_out_core is drawn by layout/pa_out_core.py: the kit's PCells (npn13G2, rppd, 
 | Input and output feed, effective length of the drawn mesh | 62.1 and 60.3 um | layout/pa_out_core.py |
 | Input and output feed, mean drawn path to the output units | 155.2 and 151.2 um | layout/pa_out_core.py |
 
-The macro's benches still simulate the core's schematic, with estimated wire loads at its ports in cells/elmpa47.sp. The feed is longer than the plan's, and the lines that model it in the top netlist, the retuned matches and the layout key in elmpa47.toml come next (R12, pending row pa_out_core_in_macro).
+Every macro bench simulates the extracted core (the `[[cell]]` layout key in signoff/elmpa47.toml). Magic extracts capacitance only, so the feed inductance is modelled in cells/elmpa47.sp by two coil_q15 lines of 0.55 pH/um over the effective lengths (34 and 33 pH), and match_23 and match_out are tuned with them. `make review-r12` gave S21 of 22.1 and 23.3 dB at tt and 19.7 and 13.9 dB at slow_hot with both lines at 0.5 and 1.5 times their value (25.7 and 17.4 dB at their value). The layout labels every unit's inner nets with the schematic's names, so the benches' probes find them in the extracted netlist.
 
 ## Results
 
