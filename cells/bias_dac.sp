@@ -15,20 +15,45 @@ XNE5 kicky enl gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 m=2 as=0.68p ad=0.68p ps=4
 XPE5 kicky enl vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=2 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * late pull-down enable, a few ns after en falls
+* enbd rises through about 130 kohm from enb into the pull-down gates. A weak PMOS here conducted
+* with its drain kicked below ground by the falling EN edge.
 XNE4 enbd en gnd gnd sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
-XPE4 enbd en vdd vdd sg13_lv_pmos w=0.15u l=1.5u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XRE4 enb enbd gnd rppd w=0.5u l=250u b=0
+
+* code input filters
+* The kit buffers on the code pins switch in about 0.1 ns and overshoot the rails by up to 50 mV.
+* 20 kohm and 0.15 pF keep the overshoot off the gates and slow each edge to about 3 ns. With
+* 60 kohm and 54 fF the filtered nodes were lifted 6 mV past VDD by the switches' gate capacitance
+* as the bias bus moved after EN rose.
+XRF4 code4 c4f gnd rppd w=0.5u l=38.5u b=0
+XCF4 c4f gnd cap_cmim w=10u l=10u
+XRF3 code3 c3f gnd rppd w=0.5u l=38.5u b=0
+XCF3 c3f gnd cap_cmim w=10u l=10u
+XRF2 code2 c2f gnd rppd w=0.5u l=38.5u b=0
+XCF2 c2f gnd cap_cmim w=10u l=10u
+XRF1 code1 c1f gnd rppd w=0.5u l=38.5u b=0
+XCF1 c1f gnd cap_cmim w=10u l=10u
+XRF0 code0 c0f gnd rppd w=0.5u l=38.5u b=0
+XCF0 c0f gnd cap_cmim w=10u l=10u
+
+* code inverter supply, 0.88 VDD
+* On VDD the inverters still kicked cb up to 1.6 mV past it with the NMOS conducting, however slow
+* the input edge. 20 uA through the divider.
+XRVT vdd vcr gnd rppd w=0.5u l=15.4u b=0
+XRVB vcr gnd gnd rppd w=0.5u l=113u b=0
+XCVR vcr gnd cap_cmim w=20u l=20u
 
 * code inverters
-XNC4 cb4 code4 gnd gnd sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
-XPC4 cb4 code4 vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
-XNC3 cb3 code3 gnd gnd sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
-XPC3 cb3 code3 vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
-XNC2 cb2 code2 gnd gnd sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
-XPC2 cb2 code2 vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
-XNC1 cb1 code1 gnd gnd sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
-XPC1 cb1 code1 vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
-XNC0 cb0 code0 gnd gnd sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
-XPC0 cb0 code0 vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+XNC4 cb4 c4f gnd gnd sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+XPC4 cb4 c4f vcr vcr sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+XNC3 cb3 c3f gnd gnd sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+XPC3 cb3 c3f vcr vcr sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+XNC2 cb2 c2f gnd gnd sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+XPC2 cb2 c2f vcr vcr sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+XNC1 cb1 c1f gnd gnd sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+XPC1 cb1 c1f vcr vcr sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+XNC0 cb0 c0f gnd gnd sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+XPC0 cb0 c0f vcr vcr sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
 
 * IBIAS diode, 20 units of 0.189u so a 0.2u unit carries 1/20 of the output LSB
 XMN1 ibias ibias sn1 gnd sg13_lv_nmos w=0.189u l=2u ng=1 m=20 as=0.06426p ad=0.06426p ps=1.058u pd=1.058u
@@ -46,15 +71,15 @@ XCKD kicky ydrv cap_cmim w=6.7u l=6.7u
 XMZ1 ibias enb gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * bit gate switches
-XMS4 ibias code4 g4 gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMS4 ibias c4f g4 gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMR4 g4 cb4 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMS3 ibias code3 g3 gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMS3 ibias c3f g3 gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMR3 g3 cb3 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMS2 ibias code2 g2 gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMS2 ibias c2f g2 gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMR2 g2 cb2 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMS1 ibias code1 g1 gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMS1 ibias c1f g1 gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMR1 g1 cb1 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMS0 ibias code0 g0 gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMS0 ibias c0f g0 gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMR0 g0 cb0 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * output DAC, 66 fixed units and 5 binary bits, weak inversion, 5% above the diode
@@ -125,10 +150,15 @@ XRYO vcc yout gnd rppd w=0.5u l=192u b=0
 XRYP vcc ypre gnd rppd w=0.5u l=962u b=0
 XRYD vcc ydrv gnd rppd w=0.5u l=962u b=0
 
-* cascode gate line, 0.65 VDD
+* cascode gate line, 0.65 VDD while on and VDD in power-down
+* With the line at 0.65 VDD in power-down the node under each middle device sat near 0.8 V, 1.62 V
+* below the hold line at fast_hot. The divider foot opens in power-down. XCKG from enb drops the
+* line by about 0.35 VDD as EN rises, before the turn-around conducts, and lifts it as EN falls.
 XRCGT vdd vcg gnd rppd w=0.5u l=67.2u b=0
-XRCGB vcg gnd gnd rppd w=0.5u l=124.8u b=0
+XRCGB vcg cgf gnd rppd w=0.5u l=124.8u b=0
+XMCGF cgf enl gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCCG vcg gnd cap_cmim w=26u l=26u
+XCKG enb vcg cap_cmim w=22u l=22u
 
 * output cascodes
 XMCO iref_out vcg xout xout sg13_lv_pmos w=5u l=0.13u ng=1 m=40 as=1.7p ad=1.7p ps=10.68u pd=10.68u
@@ -136,11 +166,13 @@ XMCP iref_pre vcg xpre xpre sg13_lv_pmos w=2u l=0.13u ng=1 m=11 as=0.68p ad=0.68
 XMCD iref_drv vcg xdrv xdrv sg13_lv_pmos w=2u l=0.13u ng=1 m=22 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * output pull-downs, stacked for pins up to 2 V
-XMKO1 iref_out vdd kout gnd sg13_lv_nmos w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* The upper gates sit on the cascode gate line, which is at VDD in power-down and dips as EN
+* rises. On VDD they saw 1.36 V to their sources, which the falling enable kicks below ground.
+XMKO1 iref_out vcg kout gnd sg13_lv_nmos w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMKO2 kout enbd gnd gnd sg13_lv_nmos w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMKP1 iref_pre vdd kpre gnd sg13_lv_nmos w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMKP1 iref_pre vcg kpre gnd sg13_lv_nmos w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMKP2 kpre enbd gnd gnd sg13_lv_nmos w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMKD1 iref_drv vdd kdrv gnd sg13_lv_nmos w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMKD1 iref_drv vcg kdrv gnd sg13_lv_nmos w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMKD2 kdrv enbd gnd gnd sg13_lv_nmos w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * estimated wire capacitance

@@ -7,15 +7,15 @@ Xpre b1 c1 vcas1 iref1 VCC GND stage_pre
 Xm12 c1 b2 VCC GND match_12
 Xdrv b2 c2 vcas2 iref2 VCC GND stage_drv
 Xm23 c2 b3 VCC GND match_23
-Xpa b3 c3 rep vcas3 iref3 VDD EN GND pa_out_core
+Xpa b3 c3 rep vcas3 iref3 VDD en_f GND pa_out_core
 Xmout c3 RFOUT VCCO GND match_out
 
 * bias
-Xcas vcas1 vcas2 vcas3 VCC VDD EN GND cas_bias
-Xdac IBIAS CODE4 CODE3 CODE2 CODE1 CODE0 EN iref3 iref1 iref2 ihalf VCC VDD GND bias_dac
+Xcas vcas1 vcas2 vcas3 VCC VDD en_f GND cas_bias
+Xdac IBIAS CODE4 CODE3 CODE2 CODE1 CODE0 en_f iref3 iref1 iref2 ihalf VCC VDD GND bias_dac
 
 * trim
-Xcmp rep IREF ihalf TRIM CMP_CLK CMP_OUT VCC VDD EN GND trim_cmp
+Xcmp rep IREF ihalf TRIM CMP_CLK CMP_OUT VCC VDD en_f GND trim_cmp
 
 * estimated wire capacitance of the core's ports
 * pa_out_core is drawn, so its schematic carries no ideal capacitor for LVS; these stand in for its
@@ -24,4 +24,13 @@ cw_in3 b3 GND 20f
 cw_out3 c3 GND 20f
 cw_rep rep GND 20f
 cw_iref3 iref3 GND 80f
+
+* enable filter
+* 10 kohm and 0.1 pF slow the EN edges to about 1 ns. The first gate of every cell kicked its
+* output up to 50 mV past a rail on the kit buffer's 0.1 ns edge while the opposite device
+* conducted. The devices sit last, so the mismatch draws of the cells above keep their order.
+Xenr EN en_f GND rppd w=0.5u l=19.2u b=0
+Xenc en_f GND cap_cmim w=8u l=8u
+* The shunt holds en_f 2% below VDD, so kicks from the first gates back into it stay below VDD.
+Xens en_f GND GND rppd w=0.5u l=960u b=0
 .ends elmpa47

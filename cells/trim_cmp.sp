@@ -3,16 +3,16 @@
 .subckt trim_cmp rep iref ihalf trim cmp_clk cmp_out vcc vdd en gnd
 
 * control logic
-xinv_en1 enb en vdd gnd trim_cmp_inv
+xinv_en1 enb en vdl gnd trim_cmp_inv
 xinv_en2 enp enb vdd gnd trim_cmp_inv
-xinv_trim trimb trim vdd gnd trim_cmp_inv
-xnand_a drvan en trim vdd gnd trim_cmp_nand
-xinv_a drva drvan vdd gnd trim_cmp_inv
-xnand_b drvbn en trimb vdd gnd trim_cmp_nand
-xinv_b drvb drvbn vdd gnd trim_cmp_inv
+xinv_trim trimb trimf vdl gnd trim_cmp_inv
+xnand_a drvan en trimf vdl gnd trim_cmp_nand
+xinv_a drva drvan vdl gnd trim_cmp_inv
+xnand_b drvbn en trimb vdl gnd trim_cmp_nand
+xinv_b drvb drvbn vdl gnd trim_cmp_inv
 * Strobe gated by en, so no kickback reaches the inputs while they are held at VDD.
-xnand_clk clkb cmp_clk enp vdd gnd trim_cmp_nand
-xinv_clk clkp clkb vdd gnd trim_cmp_inv
+xnand_clk clkb clkf enpl vdl gnd trim_cmp_nand
+xinv_clk clkp clkb vdl gnd trim_cmp_inv
 
 * interface supply switch
 * The PMOS gate is pulled down by one VBE only, so its oxide sees 0.9 V at most.
@@ -39,11 +39,12 @@ xr_bsa vcc bsa gnd rppd w=0.5u l=6.3u
 xr_bsb iref bsb gnd rppd w=0.5u l=6.3u
 
 * base pull-downs
-* 90 to 280 uA into 3.3 kohm turns the unused side off by 0.3 to 0.9 V
+* 60 uA (slow_cold) to 200 uA (fast_cold) into 1.6 kohm from vdl turns the unused side off by
+* 0.27 to 0.8 V
 xq_pda bsa drva epda gnd npn13G2 Nx=1
-xr_epda epda gnd gnd rppd w=1u l=9.5u
+xr_epda epda gnd gnd rppd w=1u l=4.4u
 xq_pdb bsb drvb epdb gnd npn13G2 Nx=1
-xr_epdb epdb gnd gnd rppd w=1u l=9.5u
+xr_epdb epdb gnd gnd rppd w=1u l=4.4u
 
 * summing node and half-LSB reference
 * IREF enters the summing node directly, so the load carries only the difference current
@@ -89,25 +90,54 @@ xn_inp pa inp tail gnd sg13_lv_nmos w=8u l=0.5u ng=4 ad=1.36e-12 as=2.04e-12 pd=
 xn_inn pb inn tail gnd sg13_lv_nmos w=8u l=0.5u ng=4 ad=1.36e-12 as=2.04e-12 pd=9.36u ps=14.04u
 xn_xa outa outb pa gnd sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2.68u
 xn_xb outb outa pb gnd sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2.68u
-xp_xa outa outb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2.68u
-xp_xb outb outa vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2.68u
-xp_rsa outa clkp vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17e-12 as=0.17e-12 pd=1.68u ps=1.68u
-xp_rsb outb clkp vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17e-12 as=0.17e-12 pd=1.68u ps=1.68u
-xp_rpa pa clkp vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17e-12 as=0.17e-12 pd=1.68u ps=1.68u
-xp_rpb pb clkp vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17e-12 as=0.17e-12 pd=1.68u ps=1.68u
+xp_xa outa outb vdl vdl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2.68u
+xp_xb outb outa vdl vdl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2.68u
+xp_rsa outa clkp vdl vdl sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17e-12 as=0.17e-12 pd=1.68u ps=1.68u
+xp_rsb outb clkp vdl vdl sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17e-12 as=0.17e-12 pd=1.68u ps=1.68u
+xp_rpa pa clkp vdl vdl sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17e-12 as=0.17e-12 pd=1.68u ps=1.68u
+xp_rpb pb clkp vdl vdl sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17e-12 as=0.17e-12 pd=1.68u ps=1.68u
 
 * output latch
 * Equal inverter loads on outa and outb, because a latch gate loaded directly gives a
 * state-dependent capacitance and about 10 mV of hysteresis.
-xinv_sa seta outa vdd gnd trim_cmp_inv
-xinv_sb setb outb vdd gnd trim_cmp_inv
-xinv_sa2 setan seta vdd gnd trim_cmp_inv
-xinv_sb2 setbn setb vdd gnd trim_cmp_inv
+xinv_sa seta outa vdl gnd trim_cmp_inv
+xinv_sb setb outb vdl gnd trim_cmp_inv
+xinv_sa2 setan seta vdl gnd trim_cmp_inv
+xinv_sb2 setbn setb vdl gnd trim_cmp_inv
 * outa falls when inp is above inn, which sets the latch: replica below IREF.
-xnand_s q setan qb vdd gnd trim_cmp_nand
-xnand_r qb setbn q vdd gnd trim_cmp_nand
-xinv_q1 qn q vdd gnd trim_cmp_inv
-xinv_q2 cmp_out qn vdd gnd trim_cmp_inv
+xnand_s q setan qb vdl gnd trim_cmp_nand
+xnand_r qb setbn q vdl gnd trim_cmp_nand
+xinv_q1 qn q vdl gnd trim_cmp_inv
+xinv_q2 cmp_out qn vdl gnd trim_cmp_inv
+
+* logic supply, 0.88 VDD
+* Every gate except the enp inverter runs from vdl. On VDD a gate kicked its output past 1.32 V
+* when it switched (q and qb by 117 mV, outa and outb by 64 mV at fast_cold), and a node resting
+* at VDD read past it with any coupling. 20 uA through the divider, and the MIM carries the
+* switching charge.
+xr_vdlt vdd vdl gnd rppd w=0.5u l=15.4u
+xr_vdlb vdl gnd gnd rppd w=0.5u l=113u
+xc_vdl vdl gnd cap_cmim w=40u l=40u
+
+* input filters and edge loads
+* 10 kohm and 0.1 pF on each pin, and 0.2 pF on every control node, give edges of about 1 ns.
+* With the kit buffers' 0.1 ns edges each gate kicked its output up to 80 mV past a rail while the
+* opposite device already conducted.
+xr_ftrim trim trimf gnd rppd w=0.5u l=19.2u
+xc_ftrim trimf gnd cap_cmim w=8u l=8u
+xr_fclk cmp_clk clkf gnd rppd w=0.5u l=19.2u
+xc_fclk clkf gnd cap_cmim w=8u l=8u
+xc_enb enb gnd cap_cmim w=11.5u l=11.5u
+xc_trimb trimb gnd cap_cmim w=11.5u l=11.5u
+xc_drvan drvan gnd cap_cmim w=20u l=20u
+xc_drvbn drvbn gnd cap_cmim w=20u l=20u
+xc_clkb clkb gnd cap_cmim w=11.5u l=11.5u
+xc_clkp clkp gnd cap_cmim w=11.5u l=11.5u
+
+* strobe enable on vdl
+* enp stays on VDD for the input holds and the supply switch base, and a strobe on it kicked it
+* past VDD through the clock NAND.
+xinv_en3 enpl enb vdl gnd trim_cmp_inv
 .ends trim_cmp
 
 .subckt trim_cmp_inv y a vdd gnd

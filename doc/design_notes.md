@@ -26,6 +26,8 @@ Failures met while building the macro, each with its cause and the fix. Figures 
 | 7 of 60 trim mismatch runs (tt samples 3, 5, 6, 10, 11 and 12, fast_hot sample 9) stop at the transient's operating point with "timestep too small", after "the temperature limiting function received NaN" | appeared with cas_bias's cascode gate dip. The kit draws mismatch instance by instance in netlist order, and the dip's new instances in cas_bias shift the draws of every device read after them (bias_dac and trim_cmp; pa_out_core is read first, so sample 8 keeps its draw), so these are other draws, not the same circuits with the dip. With the cell before the dip all 12 tt samples end (6.21% worst, sample 8), so the operating point fails for some draws of the bias blocks; the failing node is not found | open: a nodeset of the new gate node at VDD and `.option noopiter` in the trim deck did not help (tt, 12 samples each) |
 | At the crossing slow_cold_high (ss, VDD 1.32 V, VCC 2.75 V, -40 C) trim_cmp's interface switch xp_sw conducts with 1.64 V on the EN edge, and its divider switch xn_dref with 1.649 V in the power bench | xp_sw was sized for vsw to stay above 1.0 V at VCC 2.25 V, the locked slow_cold supply | open, listed with the crossed corners in doc/design_review.rst |
 | slow_cold trims to code 31 and still leaves the output stage 3.3% low | bias_dac's turn-around runs out of headroom at VCC 2.25 V with the reference pin near 2.0 V | diode-connected mirror references (see below), which leave each pin at least 1.07 V below VCC at slow_cold |
+| The first gate on EN in every cell conducted with its output up to 50 mV past a rail (lv_vds_on_power 1.376 V at fast_cold) | the kit buffer on EN switches in about 0.1 ns, and each gate's input edge couples into its output through the gate-drain capacitance before the opposite device takes over | EN reaches the cells through 10 kohm and 0.1 pF (an edge of about 1 ns), and 500 kohm to ground holds the filtered node (en_f) 2% below VDD, so kicks back from the gates stay below VDD |
+| Gates that run from VDD read 0.5 to 2 mV past 1.32 V at the fast corners however slow their input edges are (1.3206 V at 3 ns, 1.32006 V at 13 ns) | a node that rests at its supply is lifted by any coupling, and the limit equals VDD at the fast corners | trim_cmp's logic and bias_dac's code inverters run from 0.88 VDD. bias_dac's and cas_bias's enable buffers, trim_cmp's enp inverter and pa_out_core's enable inverter still run from VDD, and enl must, because it sets the DAC units' drain voltage (open, doc/attempts/lv_vds_on_power-3.md) |
 
 ## Mirror references and replica
 
@@ -62,7 +64,7 @@ The DAC is an lv NMOS mirror from IBIAS, 66 fixed units and five binary bits, wi
 
 npn cascodes, based on the enable buffer, hold the NMOS drains at VDD - VBE and stand the VCC-side swing. With their bases at ground in power-down no VCC current reaches the DAC. The PMOS turn-around mirrors run at about 3 uA/um with Vdsat near 0.2 V. The output side is 1:22 rather than 1:20, because the diode-connected reference in pa_out_core also carries the base currents of the other 20 units, and the extra 10% keeps the search near mid-range at every corner.
 
-Each VCC stack has three PMOS. In power-down the top device is off with its gate at VCC, and in a two-device stack its drain fell to about VDD, 1.5 V below the gate at fast_hot. The middle devices sit on a hold line a few tenths below VCC (VCC - VBE - 0.2 V while on), so the node under the top device stays near VCC. The hold line's sink is a saturated npn with its base shorted in power-down, so its diode carries no current then. A MIM to ground keeps the middle gates from coupling the line up towards VCC as the stack drains after EN falls, and a kick moves it most of the way on the rising edge. The output cascode gates sit on a line at 0.65 VDD. With the gates on VDD each cascode conducted with 1.7 V across it while its pin was still low after EN rose, and the lower line keeps xout near 1.2 V while still holding the middle drains up in power-down.
+Each VCC stack has three PMOS. In power-down the top device is off with its gate at VCC, and in a two-device stack its drain fell to about VDD, 1.5 V below the gate at fast_hot. The middle devices sit on a hold line a few tenths below VCC (VCC - VBE - 0.2 V while on), so the node under the top device stays near VCC. The hold line's sink is a saturated npn with its base shorted in power-down, so its diode carries no current then. A MIM to ground keeps the middle gates from coupling the line up towards VCC as the stack drains after EN falls, and a kick moves it most of the way on the rising edge. The output cascode gates sit on a line at 0.65 VDD while the DAC is on. With the gates on VDD each cascode conducted with 1.7 V across it while its pin was still low after EN rose, and the lower line keeps xout near 1.2 V. In power-down the line's divider foot opens and the line rests at VDD, which holds xout near 1.25 V under the middle devices. A MIM from enb moves the line between the two levels on the EN edges, ahead of the mirror kicks.
 
 IBIAS alone needs about 20 ns to lift the 0.5 pF gate bus, and the reference about 15 ns to pull the 2.5 pF mirror gate down, so MIM kicks driven from the EN edge move each line most of the way, sized to stop short of the settled value at every corner. The bus kick's driver falls slowly, so the falling EN edge cannot pull the gate bus below ground. On the falling edge the output-stage mirror drags each pin down within about 1 ns, so the pull-downs wait a few ns and never conduct with the pin still high. rppd bleeds hold each mirror gate line at VCC in power-down with no current left in them.
 
@@ -76,6 +78,10 @@ IBIAS alone needs about 20 ns to lift the 0.5 pF gate bus, and the reference abo
 | The middle device squeezed the mirrors (iref_out 10% low at fast_hot) | hold line at exactly VCC - VBE | 15 kohm below the diode |
 | The hold line floated 0.14 V below VCC in power-down | its sink leaked too little with the emitter open | a saturated npn switch with its emitter on ground, a 1 pF MIM and a kick from the enable edge |
 | The untrimmed output at code 16 sat at -18% at slow_cold, near the edge of the trim range | turn-around headroom at VCC 2.25 V | units scaled 5% above the diode |
+| The late pull-down enable PMOS (XPE4) conducted with 1.41 V at fast_cold as EN fell | the NMOS's channel charge and the PMOS gate capacitance pulled enbd 90 mV below ground on the 0.1 ns EN edge | 130 kohm of rppd from enb in its place (XRE4) |
+| The middle devices (XMMO, XMMP, XMMD) saw 1.62 V gate to drain in power-down at fast_hot | xout settled just below the 0.65 VDD cascode line, at 0.80 V, with the hold line at 2.43 V | the cascode line rests at VDD in power-down (foot switch XMCGF) and a 0.7 pF MIM from enb (XCKG) drops it as EN rises |
+| The pin pull-down cascodes (XMKO1, XMKP1, XMKD1) saw 1.36 V gate to source as EN rose (fast_hot) | gates on VDD while the falling enable kicked their sources 45 mV below ground | gates on the cascode line, which is at VDD in power-down and dips as EN rises |
+| The code inverters conducted with their outputs up to 90 mV past VDD (XNC3 1.41 V at fast_cold) | the code pins switch in 0.1 ns through kit buffers | 20 kohm and 0.15 pF on each code pin (also for the switches XMS), and the inverters run from a 0.88 VDD divider (vcr) |
 
 ## cas_bias
 
@@ -111,6 +117,9 @@ In a macro run at fast_hot the regulator sank 0.5 mA pushed into vcas_out with a
 | Interface supply switch too weak at W = 10 um (vsw 0.15 V above VCC), too leaky at 16 um (gate-drain 1.35 V at slow_cold) | sizing | W = 40 um |
 | Timestep too small with IREF applied and EN low | the interface has no path for IREF while off | the production-test sequence keeps PA_ON high until IREF is removed; the cell itself does not accept IREF while EN is low |
 | A plain common-base device holding IREF does not fit at VCC 2.25 V | the steering base must sit within about 50 mV of VCC to keep rep near 1.3 to 1.4 V | the IREF pin is the steering collector node, loaded by rppd and clamped by npn diodes |
+| q and qb reached 1.437 V at fast_cold during the search | the edge of one latch NAND couples into the other's output through the gate-drain capacitance while that output's PMOS turn off | the latch runs from a 0.88 VDD divider (vdl) with a 2.4 pF MIM |
+| The StrongARM outputs reached 1.384 V when the strobe rose | the reset PMOS turn off before the tail conducts, so nothing holds outa and outb against the strobe's coupling | the StrongARM PMOS run from vdl |
+| The control gates kicked their outputs up to 80 mV past a rail | the 0.1 ns pin edges and minimum gates with almost no load | 10 kohm and 0.1 pF on TRIM and CMP_CLK, 0.2 to 0.6 pF on each control node, and every gate but the enp inverter on vdl. The strobe NAND has its own enable (enpl), and the base pull-down emitter resistors went from 3.3 to 1.6 kohm to keep their slow_cold current from the lower supply |
 
 ## Bias loops and start-up
 
