@@ -1,6 +1,6 @@
 * elmpa47 bias current DAC with VCC turn-around
 
-.subckt bias_dac ibias code4 code3 code2 code1 code0 en iref_out iref_pre iref_drv ihalf vcc vdd gnd
+.subckt bias_dac ibias code4 code3 code2 code1 code0 en iref_out iref_pre iref_drv ihalf vcc vdd vhold gnd
 
 * enable buffers
 XNE1 enb en gnd gnd sg13_lv_nmos w=0.74u l=0.13u ng=1 m=2 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
@@ -127,7 +127,7 @@ XMMO xout vhold aout aout sg13_lv_pmos w=5u l=0.13u ng=1 m=60 as=1.7p ad=1.7p ps
 XMMP xpre vhold apre apre sg13_lv_pmos w=2u l=0.13u ng=1 m=16 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMMD xdrv vhold adrv adrv sg13_lv_pmos w=2u l=0.13u ng=1 m=32 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* hold line, about VCC - VBE - 0.2 V while on
+* hold line, about VCC - VBE - 0.2 V while on, shared with cas_bias's pull-up stacks
 XQHD vcc vcc hdiode gnd npn13G2 Nx=1
 XRHD hdiode vhold gnd rppd w=0.5u l=28.9u b=0
 XRHS vhold hsw gnd rppd w=0.5u l=192u b=0

@@ -89,7 +89,7 @@ cas_bias is a shunt regulator. A PMOS mirror pulls vcas_out up with 11 times the
 
 The reference has two shares. 40 uA come from VCC through rref and an npn switch that runs saturated from a 20 kohm base feed, so that share is set by VCC and rref alone. In power-down the switch base is shorted, so it stands VCC as BVCES, not as an open-base device. Another 15 uA come from an emitter follower on the 0.7 tap. This bootstrap share grows at slow_hot, where the CB base current is largest, and its own emitter switch breaks the loop when EN falls. Note that the bootstrap loop alone has a gain of about 40, so the regulator is only stable with its main loop closed. The loops bench therefore breaks the regulator at the top of the sense divider, which both loops pass through.
 
-The pull-up cascode has its gate on its own node (gcas), which rppd holds at VDD. When EN rises, vcas_out is still at 0 V, and with the gate on VDD the cascode would carry the whole of VCC less one VSG. A 0.6 pF MIM from the pull-up gate (pr) pulls gcas down by about 0.37 V (fast_cold) while pr falls, and gcas comes back with a time constant near 40 ns, by which time vcas_out is well above 1 V. For example, at fast_cold the middle node (xup) peaks at 1.38 V while vcas_out is at 20 mV, so the cascode takes 1.37 V and the top PMOS 1.37 V. A 0.5 pF MIM on xup holds it at its power-down level until the top PMOS conducts. Note that gcas carries no DC current, so it sits exactly at VDD in power-down and on, and the operating points are unchanged.
+Each pull-up stack (the regulator pull-up and the pair load mirror's output) has three PMOS, like bias_dac's. The middle device's gate is on bias_dac's hold line, which sits near VCC in power-down, so the node under the top device stays within a few tenths of VCC (2.08 V at fast_cold) while the node above the cascode stays near VDD. While on, the middle device carries the pull-up current with about 0.27 V across it (fast_cold). The pull-up cascode has its gate on its own node (gcas), which rppd holds at VDD. When EN rises, vcas_out is still at 0 V, and with the gate on VDD the cascode would carry the whole of VCC less one VSG. A 0.6 pF MIM from the pull-up gate (pr) pulls gcas down by about 0.37 V (fast_cold) while pr falls, and gcas comes back with a time constant near 40 ns, by which time vcas_out is well above 1 V. For example, at fast_cold the middle node (xup) peaks at 1.38 V while vcas_out is at 20 mV, so the cascode takes 1.37 V and the top and middle PMOS share the other 1.36 V. A 0.5 pF MIM on xup holds it at its power-down level until the top PMOS conducts. Note that gcas carries no DC current, so it sits exactly at VDD in power-down and on, and the operating points are unchanged.
 
 The NMOS cascode keeps the base current of an npn cascode off the high-impedance gate node. Its gate sits on the 0.6 tap, which keeps gate-drain at 0.4 vcas_out and gate-source under 1.32 V in every mode, and the shunt VCE near 0.6 V. The gate MIM and the diode to the 0.6 tap hold the gate down during start-up while the pair is still off. The diode sits below 0.5 V forward in regulation.
 
@@ -101,11 +101,12 @@ In a macro run at fast_hot the regulator sank 0.5 mA pushed into vcas_out with a
 | vcas shifted 16 to 47 mV under load | the base current of an npn cascode loaded a high-impedance gate node | lv NMOS cascode |
 | That NMOS cascode saw 1.32 to 1.49 V gate to bulk at slow_cold | gate on the 0.7 divider tap | gate moved to the 0.6 tap |
 | Start-up stalled near 1.3 V for over 100 ns | the Miller MIM pulled the gate up while the pair was still off | gate MIM and a diode clamp to the 0.6 tap (a clamp to the 0.51 tap conducted in regulation) |
-| The same three-device stack in cas_bias stopped the power-down operating point at fast_hot | the floating hold line of the pull-up | not taken: cas_bias keeps its two-device stacks, whose top PMOS still sees up to 1.53 V in power-down (pending) |
+| The same three-device stack in cas_bias stopped the power-down operating point at fast_hot | the floating hold line of the pull-up | not taken then. The stacks now take their middle gate from bias_dac's hold line (below) |
 | In a block deck, a CB device with a floating base and a resistive emitter latched in avalanche (vcas 1.4 V, 22 mA) with EN low | open-base avalanche | bench only; the stages' CB bases are never left floating in the macro |
-| The top PMOS of each pull-up stack (xmup, xmpl2) sees 1.49 to 1.53 V gate to drain in power-down at fast_hot | with vcas_out and the gate node at 0 V, the cascode's own leakage holds the middle node near its gate voltage (1.26 V against VDD 1.32 V), and two oxides cannot split 2.75 V at 1.32 V each | open, see doc/attempts/lv_gate_power-1.md to -3.md |
+| The top PMOS of each pull-up stack (xmup, xmpl2) sees 1.49 to 1.53 V gate to drain in power-down at fast_hot | with vcas_out and the gate node at 0 V, the cascode's own leakage holds the middle node near its gate voltage (1.26 V against VDD 1.32 V), and two oxides cannot split 2.75 V at 1.32 V each | not removed by doc/attempts/lv_gate_power-1.md to -3.md, then fixed by a middle device (below) |
 | The pull-up cascode (xmupc) conducted with 1.71 V drain-source (fast_cold) and 1.58 V (fast_hot) for a few ns after EN rose, past the kit's 1.65 V rating at fast_cold | vcas_out starts from 0 V with about 3.6 pF of CB bypass on it, while the cascode source sat at VDD plus its VSG | the cascode gate dips about 0.37 V while the pull-up turns on (1.37 V at fast_cold, 1.28 V at fast_hot, doc/attempts/lv_vds_on_wakeup-5.md). A pre-bias of vcas_out from VDD was not taken, because vcas_out then overshot to 2.5 V at fast_cold and the shunt's NMOS cascode took 1.65 V instead (-1 to -3) |
 | A dip of the cascode gate driven from the enable edge put the top PMOS at 1.67 V | the dip came before the pull-up gate fell, so the cascode drained xup to 1.09 V | dip driven from the pull-up gate, and a MIM that holds xup until the top PMOS conducts (-4) |
+| The top PMOS of each pull-up stack saw 1.49 to 1.53 V gate to drain in power-down at fast_hot | two oxides cannot split 2.75 V at 1.32 V each with the stack's bottom at ground, and a hold line of cas_bias's own stopped the power-down operating point | a middle PMOS in each stack (XMUM, XMPL2M) on bias_dac's hold line, which is a port of both cells now: 1.3318 V at fast_hot in the power bench, set by trim_cmp, and the slow_cold wake-up 69.6 ns instead of 60.6 ns (doc/attempts/lv_gate_wakeup-3.md) |
 
 ## trim_cmp and controller
 
