@@ -1,6 +1,6 @@
 * elmpa47 bias current DAC with VCC turn-around
 
-.subckt bias_dac ibias code4 code3 code2 code1 code0 en iref_out iref_pre iref_drv ihalf vcc vdd vhold gnd
+.subckt bias_dac ibias code4 code3 code2 code1 code0 en iref_out iref_pre iref_drv ihalf vcc vdd vholdc gnd
 
 * enable buffers
 XNE1 enb en gnd gnd sg13_lv_nmos w=0.74u l=0.13u ng=1 m=2 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
@@ -127,10 +127,13 @@ XMMO xout vhold aout aout sg13_lv_pmos w=5u l=0.13u ng=1 m=60 as=1.7p ad=1.7p ps
 XMMP xpre vhold apre apre sg13_lv_pmos w=2u l=0.13u ng=1 m=16 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMMD xdrv vhold adrv adrv sg13_lv_pmos w=2u l=0.13u ng=1 m=32 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* hold line, about VCC - VBE - 0.2 V while on, shared with cas_bias's pull-up stacks
+* hold line, about VCC - VBE - 0.2 V while on
+* cas_bias's pull-up stacks take a tap 0.3 V lower while on, because on vhold itself their middle
+* devices squeezed the top devices to 0.25 V at slow_hot. Both lines sit near VCC in power-down.
 XQHD vcc vcc hdiode gnd npn13G2 Nx=1
 XRHD hdiode vhold gnd rppd w=0.5u l=28.9u b=0
-XRHS vhold hsw gnd rppd w=0.5u l=192u b=0
+XRHT vhold vholdc gnd rppd w=0.5u l=44u b=0
+XRHS vholdc hsw gnd rppd w=0.5u l=148u b=0
 XQHS hsw qhb gnd gnd npn13G2 Nx=1
 XRHB enl qhb gnd rppd w=0.5u l=38.5u b=0
 XMZH qhb enb gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -1,6 +1,6 @@
 * elmpa47 cascode base bias, shunt regulator
 
-.subckt cas_bias vcas_pre vcas_drv vcas_out vcc vdd en vhold gnd
+.subckt cas_bias vcas_pre vcas_drv vcas_out vcc vdd en vholdc gnd
 
 * enable buffers
 XNE1 enb en gnd gnd sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
@@ -27,10 +27,10 @@ XMBS bsw enl gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.6
 
 * pull-up, 11 x reference
 XMUP xtop pr vcc vcc sg13_lv_pmos w=5u l=0.5u ng=1 m=22 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-* Middle device on bias_dac's hold line, wide for a small drop while on. In power-down the line
-* sits near VCC, so xtop stays within 1.32 V of the top gate. With two devices the middle node
-* sat near VDD, 1.53 V below the top gate at fast_hot.
-XMUM xup vhold xtop xtop sg13_lv_pmos w=5u l=0.13u ng=1 m=22 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* Middle device on a tap of bias_dac's hold line, wide for a small drop while on. In power-down
+* the tap sits near VCC, so xtop stays within 1.32 V of the top gate. With two devices the middle
+* node sat near VDD, 1.53 V below the top gate at fast_hot.
+XMUM xup vholdc xtop xtop sg13_lv_pmos w=5u l=0.13u ng=1 m=22 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMUPC vcas_out gcas xup xup sg13_lv_pmos w=5u l=0.13u ng=1 m=8 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * middle node hold
@@ -61,7 +61,7 @@ XMTS tsw enl gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.6
 * pair load mirror
 XMPL1 pl pl vcc vcc sg13_lv_pmos w=2u l=0.5u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPL2 xplt pl vcc vcc sg13_lv_pmos w=2u l=0.5u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPL2M xpl vhold xplt xplt sg13_lv_pmos w=2u l=0.13u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPL2M xpl vholdc xplt xplt sg13_lv_pmos w=2u l=0.13u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPL2C gate vdd xpl xpl sg13_lv_pmos w=2u l=0.13u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * shunt stage

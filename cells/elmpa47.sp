@@ -11,8 +11,8 @@ Xpa b3 c3 rep vcas3 iref3 VDD en_f GND pa_out_core
 Xmout c3 RFOUT VCCO GND match_out
 
 * bias
-Xcas vcas1 vcas2 vcas3 VCC VDD en_f vhold GND cas_bias
-Xdac IBIAS CODE4 CODE3 CODE2 CODE1 CODE0 en_f iref3 iref1 iref2 ihalf VCC VDD vhold GND bias_dac
+Xcas vcas1 vcas2 vcas3 VCC VDD en_f vholdc GND cas_bias
+Xdac IBIAS CODE4 CODE3 CODE2 CODE1 CODE0 en_f iref3 iref1 iref2 ihalf VCC VDD vholdc GND bias_dac
 
 * trim
 Xcmp rep IREF ihalf TRIM CMP_CLK CMP_OUT VCC VDD en_f GND trim_cmp

@@ -64,7 +64,7 @@ The DAC is an lv NMOS mirror from IBIAS, 66 fixed units and five binary bits, wi
 
 npn cascodes, based on the enable buffer, hold the NMOS drains at VDD - VBE and stand the VCC-side swing. With their bases at ground in power-down no VCC current reaches the DAC. The PMOS turn-around mirrors run at about 3 uA/um with Vdsat near 0.2 V. The output side is 1:22 rather than 1:20, because the diode-connected reference in pa_out_core also carries the base currents of the other 20 units, and the extra 10% keeps the search near mid-range at every corner.
 
-Each VCC stack has three PMOS. In power-down the top device is off with its gate at VCC, and in a two-device stack its drain fell to about VDD, 1.5 V below the gate at fast_hot. The middle devices sit on a hold line a few tenths below VCC (VCC - VBE - 0.2 V while on), so the node under the top device stays near VCC. The hold line's sink is a saturated npn with its base shorted in power-down, so its diode carries no current then. A MIM to ground keeps the middle gates from coupling the line up towards VCC as the stack drains after EN falls, and a kick moves it most of the way on the rising edge. The output cascode gates sit on a line at 0.65 VDD while the DAC is on. With the gates on VDD each cascode conducted with 1.7 V across it while its pin was still low after EN rose, and the lower line keeps xout near 1.2 V. In power-down the line's divider foot opens and the line rests at VDD, which holds xout near 1.25 V under the middle devices. A MIM from enb moves the line between the two levels on the EN edges, ahead of the mirror kicks.
+Each VCC stack has three PMOS. In power-down the top device is off with its gate at VCC, and in a two-device stack its drain fell to about VDD, 1.5 V below the gate at fast_hot. The middle devices sit on a hold line a few tenths below VCC (VCC - VBE - 0.2 V while on), so the node under the top device stays near VCC. The hold line's sink is a saturated npn with its base shorted in power-down, so its diode carries no current then. A MIM to ground keeps the middle gates from coupling the line up towards VCC as the stack drains after EN falls, and a kick moves it most of the way on the rising edge. cas_bias's pull-up stacks take their middle gates from a tap 0.3 V further down the same chain (vholdc), which carries no current in power-down and so sits at the hold line's level there. The output cascode gates sit on a line at 0.65 VDD while the DAC is on. With the gates on VDD each cascode conducted with 1.7 V across it while its pin was still low after EN rose, and the lower line keeps xout near 1.2 V. In power-down the line's divider foot opens and the line rests at VDD, which holds xout near 1.25 V under the middle devices. A MIM from enb moves the line between the two levels on the EN edges, ahead of the mirror kicks.
 
 IBIAS alone needs about 20 ns to lift the 0.5 pF gate bus, and the reference about 15 ns to pull the 2.5 pF mirror gate down, so MIM kicks driven from the EN edge move each line most of the way, sized to stop short of the settled value at every corner. The bus kick's driver falls slowly, so the falling EN edge cannot pull the gate bus below ground. On the falling edge the output-stage mirror drags each pin down within about 1 ns, so the pull-downs wait a few ns and never conduct with the pin still high. rppd bleeds hold each mirror gate line at VCC in power-down with no current left in them.
 
@@ -89,7 +89,7 @@ cas_bias is a shunt regulator. A PMOS mirror pulls vcas_out up with 11 times the
 
 The reference has two shares. 40 uA come from VCC through rref and an npn switch that runs saturated from a 20 kohm base feed, so that share is set by VCC and rref alone. In power-down the switch base is shorted, so it stands VCC as BVCES, not as an open-base device. Another 15 uA come from an emitter follower on the 0.7 tap. This bootstrap share grows at slow_hot, where the CB base current is largest, and its own emitter switch breaks the loop when EN falls. Note that the bootstrap loop alone has a gain of about 40, so the regulator is only stable with its main loop closed. The loops bench therefore breaks the regulator at the top of the sense divider, which both loops pass through.
 
-Each pull-up stack (the regulator pull-up and the pair load mirror's output) has three PMOS, like bias_dac's. The middle device's gate is on bias_dac's hold line, which sits near VCC in power-down, so the node under the top device stays within a few tenths of VCC (2.08 V at fast_cold) while the node above the cascode stays near VDD. While on, the middle device carries the pull-up current with about 0.27 V across it (fast_cold). The pull-up cascode has its gate on its own node (gcas), which rppd holds at VDD. When EN rises, vcas_out is still at 0 V, and with the gate on VDD the cascode would carry the whole of VCC less one VSG. A 0.6 pF MIM from the pull-up gate (pr) pulls gcas down by about 0.37 V (fast_cold) while pr falls, and gcas comes back with a time constant near 40 ns, by which time vcas_out is well above 1 V. For example, at fast_cold the middle node (xup) peaks at 1.38 V while vcas_out is at 20 mV, so the cascode takes 1.37 V and the top and middle PMOS share the other 1.36 V. A 0.5 pF MIM on xup holds it at its power-down level until the top PMOS conducts. Note that gcas carries no DC current, so it sits exactly at VDD in power-down and on, and the operating points are unchanged.
+Each pull-up stack (the regulator pull-up and the pair load mirror's output) has three PMOS, like bias_dac's. The middle device's gate is on a tap of bias_dac's hold line (vholdc), which sits near VCC in power-down, so the node under the top device stays within a few tenths of VCC (2.08 V at fast_cold) while the node above the cascode stays near VDD. While on, the tap is 0.3 V below the hold line, which leaves 0.35 V across the pull-up's top device and 0.51 V across the mirror's at slow_hot. On the hold line itself they had 0.25 V, the pair balanced 46 mV higher on the sense tap, and vcas_out rose by 95 mV. The pull-up cascode has its gate on its own node (gcas), which rppd holds at VDD. When EN rises, vcas_out is still at 0 V, and with the gate on VDD the cascode would carry the whole of VCC less one VSG. A 0.6 pF MIM from the pull-up gate (pr) pulls gcas down by about 0.37 V (fast_cold) while pr falls, and gcas comes back with a time constant near 40 ns, by which time vcas_out is well above 1 V. For example, at fast_cold the middle node (xup) peaks at 1.38 V while vcas_out is at 20 mV, so the cascode takes 1.37 V and the top and middle PMOS share the other 1.36 V. A 0.5 pF MIM on xup holds it at its power-down level until the top PMOS conducts. Note that gcas carries no DC current, so it sits exactly at VDD in power-down and on, and the operating points are unchanged.
 
 The NMOS cascode keeps the base current of an npn cascode off the high-impedance gate node. Its gate sits on the 0.6 tap, which keeps gate-drain at 0.4 vcas_out and gate-source under 1.32 V in every mode, and the shunt VCE near 0.6 V. The gate MIM and the diode to the 0.6 tap hold the gate down during start-up while the pair is still off. The diode sits below 0.5 V forward in regulation.
 
@@ -106,7 +106,7 @@ In a macro run at fast_hot the regulator sank 0.5 mA pushed into vcas_out with a
 | The top PMOS of each pull-up stack (xmup, xmpl2) sees 1.49 to 1.53 V gate to drain in power-down at fast_hot | with vcas_out and the gate node at 0 V, the cascode's own leakage holds the middle node near its gate voltage (1.26 V against VDD 1.32 V), and two oxides cannot split 2.75 V at 1.32 V each | not removed by doc/attempts/lv_gate_power-1.md to -3.md, then fixed by a middle device (below) |
 | The pull-up cascode (xmupc) conducted with 1.71 V drain-source (fast_cold) and 1.58 V (fast_hot) for a few ns after EN rose, past the kit's 1.65 V rating at fast_cold | vcas_out starts from 0 V with about 3.6 pF of CB bypass on it, while the cascode source sat at VDD plus its VSG | the cascode gate dips about 0.37 V while the pull-up turns on (1.37 V at fast_cold, 1.28 V at fast_hot, doc/attempts/lv_vds_on_wakeup-5.md). A pre-bias of vcas_out from VDD was not taken, because vcas_out then overshot to 2.5 V at fast_cold and the shunt's NMOS cascode took 1.65 V instead (-1 to -3) |
 | A dip of the cascode gate driven from the enable edge put the top PMOS at 1.67 V | the dip came before the pull-up gate fell, so the cascode drained xup to 1.09 V | dip driven from the pull-up gate, and a MIM that holds xup until the top PMOS conducts (-4) |
-| The top PMOS of each pull-up stack saw 1.49 to 1.53 V gate to drain in power-down at fast_hot | two oxides cannot split 2.75 V at 1.32 V each with the stack's bottom at ground, and a hold line of cas_bias's own stopped the power-down operating point | a middle PMOS in each stack (XMUM, XMPL2M) on bias_dac's hold line, which is a port of both cells now: 1.3318 V at fast_hot in the power bench, set by trim_cmp, and the slow_cold wake-up 69.6 ns instead of 60.6 ns (doc/attempts/lv_gate_wakeup-3.md) |
+| The top PMOS of each pull-up stack saw 1.49 to 1.53 V gate to drain in power-down at fast_hot | two oxides cannot split 2.75 V at 1.32 V each with the stack's bottom at ground, and a hold line of cas_bias's own stopped the power-down operating point | a middle PMOS in each stack (XMUM, XMPL2M) on a tap of bias_dac's hold line (vholdc), a port of both cells: 1.3318 V at fast_hot in the power bench, set by trim_cmp (doc/attempts/lv_gate_wakeup-3.md) |
 
 ## trim_cmp and controller
 

@@ -32,3 +32,5 @@ Second run (build/sim/e_trim_fc), because the first left the base pull-down inve
 Taken, not met, and the row stops here after three attempts. trim_cmp's own nodes no longer pass 1.32 V. What is left is 0.3 to 1.1 mV on nodes that rest at VDD because they must: the filtered TRIM, CMP_CLK and code pins (trimf, clkf, c0f to c4f, driven from the bench's VDD buffers), enp, and bias_dac's enable nodes (enb, kick) on VDD. A gate on such a node reads VDD plus whatever couples into it, and the limit equals VDD at the fast corners. A pin divider like the one on EN would take the filtered pins off, and bias_dac's enable buffers would need the same kind of supply, but enl must stay at VDD because it sets the DAC units' drain voltage at slow_cold.
 
 With the code filters later changed to 20 kohm and 0.15 pF (lv_gate_wakeup-2), the same bench read 1.3210 V at fast_cold (build/sim/v_trim_fc).
+
+In the committed cells, which also carry lv_gate_wakeup-3, the row reads 1.3210 V at fast_cold and 1.3209 V at fast_hot (build/sim/i_trim_fc, build/sim/i_trim_fh), and 1.163 V at slow_cold.

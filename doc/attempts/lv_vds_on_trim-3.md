@@ -20,3 +20,14 @@ In the first run only the base pull-down inverters, still on VDD, were past 1.32
 Met at fast_cold, 1.2031 V on the schematic, with the same trimmed code and error as before. The worst conducting device is now cas_bias's shunt cascode xmk in regulation, and the worst logic device is the TRIM NAND's lower NMOS at 1.194 V.
 
 With the code filters later changed to 20 kohm and 0.15 pF (lv_gate_wakeup-2), the same bench read 1.2032 V at fast_cold with code 8 and 0.753 % (build/sim/v_trim_fc).
+
+The row in the committed cells, which also carry lv_gate_wakeup-3 (build/sim/i_trim_* and, for tt and slow_hot, build/sim/h_trim_* with the middle gates on the hold line itself):
+
+| Corner | lv_vds_on_max_v | iq_error_pct | code_final |
+|---|---|---|---|
+| fast_cold | 1.2036 V | 0.754 % | 8 |
+| fast_hot | 1.1539 V | 0.145 % | 6 |
+| slow_cold | 1.2898 V | 1.368 % | 24 |
+| tt | 1.1909 V | 0.161 % | 11 |
+| slow_hot | 1.2140 V | 0.442 % | 21 |
+
