@@ -156,7 +156,7 @@ XRYD vcc ydrv gnd rppd w=0.5u l=962u b=0
 * cascode gate line, 0.65 VDD while on and VDD in power-down
 * With the line at 0.65 VDD in power-down the node under each middle device sat near 0.8 V, 1.62 V
 * below the hold line at fast_hot. The divider foot opens in power-down. XCKG from enb drops the
-* line by about 0.35 VDD as EN rises, before the turn-around conducts, and lifts it as EN falls.
+* line by about 0.3 VDD as EN rises, before the turn-around conducts, and lifts it as EN falls.
 XRCGT vdd vcg gnd rppd w=0.5u l=67.2u b=0
 XRCGB vcg cgf gnd rppd w=0.5u l=124.8u b=0
 XMCGF cgf enl gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -9,7 +9,7 @@ xout must stay above the hold line less 1.32 V (1.11 V at fast_hot) and the casc
 In cells/bias_dac.sp:
 
 - An NMOS switch (XMCGF, gate enl) opens the foot of the vcg divider in power-down, so vcg rests at VDD and the divider draws nothing then.
-- A 22 um MIM (XCKG, about 0.7 pF) from enb to vcg. enb is the first node to fall when EN rises, and the MIM against the line's own 1 pF MIM and the cascode gates moves vcg down by about 0.35 VDD, to 0.65 VDD, before the mirror gates are kicked. On the falling edge the same MIM lifts vcg back to VDD.
+- A 22 um MIM (XCKG, about 0.7 pF) from enb to vcg. enb is the first node to fall when EN rises, and the MIM against the line's own 1 pF MIM and the cascode gates moves vcg down by about 0.3 VDD (to 0.89 V at fast_hot in build/sim/c_wake_fh) before the mirror gates are kicked. The divider then brings it to 0.65 VDD over some 60 ns. On the falling edge the same MIM lifts vcg back to VDD.
 
 ## Run
 
