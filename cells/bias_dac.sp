@@ -103,7 +103,10 @@ XMMP xpre vhold apre apre sg13_lv_pmos w=2u l=0.13u ng=1 m=16 as=0.68p ad=0.68p 
 XMMD xdrv vhold adrv adrv sg13_lv_pmos w=2u l=0.13u ng=1 m=32 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * hold line, about VCC - VBE - 0.2 V while on
-XQHD vcc vcc hdiode gnd npn13G2 Nx=1
+* The diode has base and collector on VCC. The operating-point search pulls its emitter towards
+* ground, and its self-heating then stopped the search in some mismatch draws. It dissipates about
+* 10 uW, so it runs without self-heating.
+XQHD vcc vcc hdiode gnd npn13G2 Nx=1 selft=0
 XRHD hdiode vhold gnd rppd w=0.5u l=28.9u b=0
 XRHS vhold hsw gnd rppd w=0.5u l=192u b=0
 XQHS hsw qhb gnd gnd npn13G2 Nx=1

@@ -22,7 +22,9 @@ xinv_clk clkp clkb vdd gnd trim_cmp_inv
 xp_sw vsw gsw vcc vcc sg13_lv_pmos w=40u l=0.13u ng=8 ad=6.8e-12 as=7.65e-12 pd=48u ps=54u
 * 50 kohm pull-up, 30 to 90 uA pull-down
 xr_gsw vcc gsw gnd rppd w=0.5u l=96u
-xq_gclamp vcc vcc gsw gnd npn13G2 Nx=1
+* No self-heating on the clamp, for the same reason as bias_dac's XQHD. It also has base and
+* collector on VCC, and dissipates about 30 uW.
+xq_gclamp vcc vcc gsw gnd npn13G2 Nx=1 selft=0
 xq_gsw gsw enp egsw gnd npn13G2 Nx=1
 xr_egsw egsw gnd gnd rppd w=0.5u l=14.5u
 
