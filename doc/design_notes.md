@@ -23,7 +23,7 @@ Failures met while building the macro, each with its cause and the fix. Figures 
 | The power-down operating point did not converge at fast_hot (wakeup, trim and system benches) | the pre-driver CE collector floats between two off HBTs at zero current, with self-heating | rshunt of 1e12 ohm on every node (under 5 nA in all); it still fails for 10 of 60 trim mismatch samples (8 at fast_hot, 2 at tt) |
 | The same, for those samples | as above | a 100 kohm rppd bleed from each pre-driver and driver CE collector to ground (9 uA through the CB when on); fast_hot sample 4, which also stopped in the op-based search, now converges |
 | The power-down operating point still stops for 1 of 12 samples at fast_hot and 3 of 12 at tt, always at the pre-driver CE, in the first 30 ns of the trim deck | not found: the pre-driver sits at zero current with every terminal near 0 V, and the same samples stop with the bleed taken to the CB base instead of ground, and with the first-cut pre-driver mirror (2 of 12 at tt) | open |
-| 7 of 60 trim mismatch runs (tt samples 3, 5, 6, 10, 11 and 12, fast_hot sample 9) stop at the transient's operating point with "timestep too small", after "the temperature limiting function received NaN" | appeared with cas_bias's cascode gate dip. The kit draws mismatch instance by instance in netlist order, and the dip's new instances in cas_bias shift the draws of every device read after them (bias_dac and trim_cmp; pa_out_core is read first, so sample 8 keeps its draw), so these are other draws, not the same circuits with the dip. With the cell before the dip all 12 tt samples end (6.21% worst, sample 8), so the operating point fails for some draws of the bias blocks; the failing node is not found | open: a nodeset of the new gate node at VDD and `.option noopiter` in the trim deck did not help (tt, 12 samples each) |
+| 7 of 60 trim mismatch runs (tt samples 3, 5, 6, 10, 11 and 12, fast_hot sample 9) stopped at the transient's operating point with "timestep too small", after "the temperature limiting function received NaN" | the operating-point search, not the circuit's own operating point. ngspice's gmin stepping starts with 10 mS on every node, which pulls the emitters of the two HBT diodes with base and collector on VCC (bias_dac's XQHD and trim_cmp's xq_gclamp) to about 0.3 V. Each then runs at over 2 V VBE, and their self-heating ended the search for some draws of bias_dac and trim_cmp. The cascode gate dip only moved those draws | no self-heating on XQHD and xq_gclamp (see Trim error under mismatch) |
 | At the crossing slow_cold_high (ss, VDD 1.32 V, VCC 2.75 V, -40 C) trim_cmp's interface switch xp_sw conducts with 1.64 V on the EN edge, and its divider switch xn_dref with 1.649 V in the power bench | xp_sw was sized for vsw to stay above 1.0 V at VCC 2.25 V, the locked slow_cold supply | open, listed with the crossed corners in doc/design_review.rst |
 | slow_cold trims to code 31 and still leaves the output stage 3.3% low | bias_dac's turn-around runs out of headroom at VCC 2.25 V with the reference pin near 2.0 V | diode-connected mirror references (see below), which leave each pin at least 1.07 V below VCC at slow_cold |
 
@@ -50,6 +50,7 @@ Each of the three mirror references is now a diode-connected unit: the pin curre
 | The trim bench took over 10 CPU minutes and stopped with timestep too small at the EN edge | ngspice cuts trtol to 1 whenever XSPICE devices are present | `set xtrtol=7` in the d_cosim benches |
 | The compression bench's lowest level read 1.17 dB below its own ac gain at slow_hot (15.13 against 16.30 dB), and the system bench 1.55 dB below S21, while tt agreed within 0.2 dB | the integration rule warps frequency: gear at 0.5 ps, like the trapezoidal rule at 1 ps, shows the tanks a tone 0.7% above 46.8 GHz, and at slow_hot the gain falls about 1.3 dB a percent above the band centre (S21 is 16.30 dB at 46.8 GHz and 16.04 dB at the band edge). Block runs at slow_hot, lowest level: gear 0.5 ps -1.15 dB, gear 0.25 ps -0.28 dB, trapezoidal 1 ps -0.96 dB, trapezoidal 0.25 ps -0.08 dB. Interpolating the record onto a grid before the Fourier sum cost another 0.06 dB at 1 ps | the tone record runs by the trapezoidal rule at a fixed step h (1.25 ps), with the source at atan(pi f h)/(pi h) so that the rule maps it onto 46.8 GHz, and the tone is read by a trapezoidal Fourier sum on the simulator's own points: -0.02 dB in the block run (1 ps) and 0.020 dB at slow_hot in the bench, row tone_gain |
 | The trim bench took 2.8 to 4.5 CPU minutes a run (7.0 at tt on this machine) and started from an operating point in power-down, where 10 of 60 mismatch runs stopped | 1760 ns at a 0.2 ns step limit, most of it before the search; the power-down operating point has nodes that float at zero current | the transient starts from the PA on at code 10000 (a bench hold on EN and CODE4 through kit OR cells until the controller has them), the untrimmed figure is the transient's own operating point, the search starts at the second clock, the step limit is 2 ns and only the read nodes are saved: 53 s at tt and slow_cold, and all 12 fast_hot mismatch samples ended (53 s each) |
+| Once past its operating point, fast_hot mismatch sample 9 stopped 0.14 ns after done, as TRIM fell (trouble in the replica CE) | the tester current followed TRIM's 50 ps edge, while the compare side still carried the replica current until the VCC side turned on. The pin fell 0.6 V and pulled the replica CBs 0.5 V into saturation (rep 1.17 V against 1.66 V on their bases in sample 1) | the tester current follows TRIM through a 0.5 ns lag and the clamp takes it meanwhile, so the pin stays above 2.46 V and rep above 1.39 V (fast_hot samples 1 and 9) |
 | A separate op ahead of the transient left the controller dead ("This VVP simulation has already run and can not be reused") | d_cosim starts Icarus once a deck | no analysis ahead of the transient in the d_cosim benches |
 | The trim bench's ideal IREF source drove the pin to 3.1 V, above VCC, while TRIM was low (380 to 420 ns and 1550 to 1630 ns) | the source ran on a fixed schedule around the search, and the interface has no path for IREF with TRIM low | the tester source is scaled by the TRIM pin and clamped by a diode to a rail at VCC: the pin stays below VCC + 18 mV (fast_hot) throughout |
 | After the frequency warp was found, the system bench still read 14.53 dB at slow_hot with gear (ac gain 16.30 dB at its code, 20), and took 5.2 CPU minutes | gear's warp at the time steps that its error control picks for the tone (about 0.6 ps); d_cosim allows one analysis a deck, so the tone cannot get its own fixed-step run | the system bench runs by the trapezoidal rule with XSPICE's own trtol of 1, which picks shorter steps for the tone, and reads the tone from 0.5 to 2 ns after it starts: 16.13 dB (-0.17 dB) at slow_hot, the same to 0.002 dB in any 1 ns window from 1 to 4 ns. A fixed-step tone run needs a second ngspice run with the trimmed code restored, that is a command bench |
@@ -203,3 +204,30 @@ The rest of the loop adds little, as measured on sample 8 against the nominal sa
 | Replica in trim mode against normal mode | below 0.001% | |
 
 The StrongARM's own offset could not be read from an operating point. At slow_hot, code 28 left 0.58 mV at its inputs in the keep direction and the bit was dropped, so the chain as a whole ended the search one code low there. That code happens to be the better one for sample 8, because code 28 gives 7.08%. A lower-offset comparator would therefore not rescue this sample. Note also that the core_ratio bench's sample 8 is a different draw from the macro's sample 8. The kit draws mismatch instance by instance as the netlist is read, so the same seed gives other device values in the core-alone deck (+2.8% at tt there). The margin has to come from the replica-to-output match in pa_out_core, for example more replica units or more emitter degeneration per unit.
+
+### Runs that stopped at the operating point
+
+Until the fix below, 7 of the 60 runs stopped before the transient began (tt samples 3, 5, 6, 10, 11 and 12, fast_hot sample 9). The circuit has an ordinary operating point in those draws, and a DC sweep of VCC from 0 to 2.5 V converges at every step for tt sample 5. What failed was ngspice's search for it. Direct Newton fails in every run of this deck, including the ones that end, and the search goes on with gmin stepping, whose first step puts 10 mS on every node. That pulls the emitters of bias_dac's XQHD (top of the hold line) and trim_cmp's xq_gclamp (gate clamp of the interface switch) to about 0.3 V. Both have base and collector on VCC, so each then sits at more than 2 V VBE with 11 kK/W of thermal resistance, and in some draws the step ran off to NaN. With 100 ohm on every node they are the two hottest HBTs in the macro (9.8 and 8.7 K, against 4.3 K for the pre-driver CB).
+
+Both devices now run without self-heating (selft=0). In operation they dissipate about 30 and 10 uW and warm by 0.33 and 0.14 K at tt, so the thermal node only mattered to the search. With both changed, all six tt draws converge in an operating-point copy of the deck. In a copy that also reset the comparator latch (below), either device alone was enough for the five draws that still failed there, while removing self-heating from the saturated switches (cas_bias XQSW, bias_dac XQHS), from the ihalf cascode XQCH or from the reference-side clamps and follower of trim_cmp was not enough. No instance was added or removed, so every sample keeps its draw. Note that "the temperature limiting function received NaN" is printed by the runs that end as well, so it says nothing on its own.
+
+Past the operating point, fast_hot sample 9 stopped again as TRIM fell at the end of the search, which the tester change in the Benches table mends. The comparator's set-reset latch also holds either state at this operating point, because CMP_CLK is low and neither set nor reset is active, so some draws start with CMP_OUT high and others low. The controller reads CMP_OUT only after a strobe, so we left it.
+
+Trimmed error of each sample, `signoff sim signoff/elmpa47.toml trim --corner CORNER --samples 12 -j 2` on the schematic:
+
+| Sample | tt | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| 1 | 0.07 (11) | 1.40 (24) | 0.16 (21) | 0.37 (7) | 1.21 (7) |
+| 2 | 2.78 (8) | 1.17 (20) | 2.49 (17) | 1.46 (6) | 1.78 (4) |
+| 3 | 1.90 (8) | 1.69 (18) | 1.44 (17) | 0.83 (4) | 1.92 (3) |
+| 4 | 0.54 (13) | 0.65 (28) | 0.18 (24) | 0.64 (9) | 0.79 (9) |
+| 5 | 0.93 (11) | 1.74 (22) | 1.02 (21) | 1.85 (8) | 2.47 (7) |
+| 6 | 2.46 (7) | 1.74 (16) | 1.81 (15) | 2.09 (4) | 1.46 (1) |
+| 7 | 1.02 (11) | 2.33 (24) | 0.54 (20) | 0.59 (7) | 1.04 (6) |
+| 8 | 5.65 (16) | 6.94 (31) | 6.06 (27) | 5.59 (12) | 5.60 (11) |
+| 9 | 0.57 (7) | 1.16 (17) | 0.60 (16) | 0.62 (4) | 1.97 (3) |
+| 10 | 0.61 (10) | 1.06 (20) | 1.15 (19) | 0.73 (6) | 0.36 (5) |
+| 11 | 1.49 (11) | 1.35 (22) | 1.73 (20) | 1.57 (7) | 1.06 (6) |
+| 12 | 1.61 (11) | 0.18 (24) | 1.66 (21) | 1.35 (7) | 0.36 (7) |
+
+Each entry is iq_error_pct in percent with the final code in parentheses. All 60 runs now end. The six tt runs that ended before read the same to 0.001%, and the worst at slow_cold and slow_hot are the figures recorded before the change. Sample 8 is still the only draw above 2.8%, so the row is missed at 6.94% (slow_cold, code 31) for the replica reason above.
