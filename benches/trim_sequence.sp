@@ -15,11 +15,11 @@ Vzero zero_a 0 0
 * tester reference current
 * The tester sources IREF only while TRIM is high, from 2 ns after the search starts, and its
 * compliance ends at VCC: a clamp to a rail at VCC takes whatever the pin cannot sink.
-* The current follows TRIM through a 0.5 ns lag, so the clamp holds the pin while it falls. When it
+* The current follows TRIM through a 2 ns lag, so the clamp holds the pin while it falls. When it
 * stopped with the 50 ps TRIM edge, the pin fell 0.6 V and drove the replica CBs 0.5 V into saturation.
 Vramp ramp 0 pwl(0 0 {1.5*t_clk+2n} 0 {1.5*t_clk+12n} 1)
 Etester tester_in 0 TRIM 0 1
-Rtester tester_in tester_on 500
+Rtester tester_in tester_on 2k
 Ctester tester_on 0 1p
 Biref 0 IREF i = {iref_ma*1m} * v(ramp) * max(0, min(1, v(tester_on)/{vdd}))
 Vrail rail 0 {vcc}

@@ -50,7 +50,7 @@ Each of the three mirror references is now a diode-connected unit: the pin curre
 | The trim bench took over 10 CPU minutes and stopped with timestep too small at the EN edge | ngspice cuts trtol to 1 whenever XSPICE devices are present | `set xtrtol=7` in the d_cosim benches |
 | The compression bench's lowest level read 1.17 dB below its own ac gain at slow_hot (15.13 against 16.30 dB), and the system bench 1.55 dB below S21, while tt agreed within 0.2 dB | the integration rule warps frequency: gear at 0.5 ps, like the trapezoidal rule at 1 ps, shows the tanks a tone 0.7% above 46.8 GHz, and at slow_hot the gain falls about 1.3 dB a percent above the band centre (S21 is 16.30 dB at 46.8 GHz and 16.04 dB at the band edge). Block runs at slow_hot, lowest level: gear 0.5 ps -1.15 dB, gear 0.25 ps -0.28 dB, trapezoidal 1 ps -0.96 dB, trapezoidal 0.25 ps -0.08 dB. Interpolating the record onto a grid before the Fourier sum cost another 0.06 dB at 1 ps | the tone record runs by the trapezoidal rule at a fixed step h (1.25 ps), with the source at atan(pi f h)/(pi h) so that the rule maps it onto 46.8 GHz, and the tone is read by a trapezoidal Fourier sum on the simulator's own points: -0.02 dB in the block run (1 ps) and 0.020 dB at slow_hot in the bench, row tone_gain |
 | The trim bench took 2.8 to 4.5 CPU minutes a run (7.0 at tt on this machine) and started from an operating point in power-down, where 10 of 60 mismatch runs stopped | 1760 ns at a 0.2 ns step limit, most of it before the search; the power-down operating point has nodes that float at zero current | the transient starts from the PA on at code 10000 (a bench hold on EN and CODE4 through kit OR cells until the controller has them), the untrimmed figure is the transient's own operating point, the search starts at the second clock, the step limit is 2 ns and only the read nodes are saved: 53 s at tt and slow_cold, and all 12 fast_hot mismatch samples ended (53 s each) |
-| Once past its operating point, fast_hot mismatch sample 9 stopped 0.14 ns after done, as TRIM fell (trouble in the replica CE) | the tester current followed TRIM's 50 ps edge, while the compare side still carried the replica current until the VCC side turned on. The pin fell 0.6 V and pulled the replica CBs 0.5 V into saturation (rep 1.17 V against 1.66 V on their bases in sample 1) | the tester current follows TRIM through a 0.5 ns lag and the clamp takes it meanwhile, so the pin stays above 2.46 V and rep above 1.39 V (fast_hot samples 1 and 9) |
+| Once past its operating point, fast_hot mismatch sample 9 stopped 0.14 ns after done, as TRIM fell (trouble in the replica CE) | the tester current followed TRIM's 50 ps edge, while the compare side still carried the replica current until the VCC side turned on. The pin fell 0.6 V and pulled the replica CBs 0.5 V into saturation (rep 1.17 V against 1.66 V on their bases in sample 1) | the tester current follows TRIM through a 2 ns lag and the clamp takes it meanwhile, so the pin stays above 2.46 V and rep above 1.44 V (fast_hot samples 1 and 9). With a 0.5 ns lag the trim runs also ended, but the system bench then stopped at tt when its tone started (timestep too small in cas_bias's saturated switch XQSW). It ended with the lag alone and with the cell change of the row above alone, so that stop hangs on small changes anywhere in the macro. The system gain reads 25.812 dB at tt in every case |
 | A separate op ahead of the transient left the controller dead ("This VVP simulation has already run and can not be reused") | d_cosim starts Icarus once a deck | no analysis ahead of the transient in the d_cosim benches |
 | The trim bench's ideal IREF source drove the pin to 3.1 V, above VCC, while TRIM was low (380 to 420 ns and 1550 to 1630 ns) | the source ran on a fixed schedule around the search, and the interface has no path for IREF with TRIM low | the tester source is scaled by the TRIM pin and clamped by a diode to a rail at VCC: the pin stays below VCC + 18 mV (fast_hot) throughout |
 | After the frequency warp was found, the system bench still read 14.53 dB at slow_hot with gear (ac gain 16.30 dB at its code, 20), and took 5.2 CPU minutes | gear's warp at the time steps that its error control picks for the tone (about 0.6 ps); d_cosim allows one analysis a deck, so the tone cannot get its own fixed-step run | the system bench runs by the trapezoidal rule with XSPICE's own trtol of 1, which picks shorter steps for the tone, and reads the tone from 0.5 to 2 ns after it starts: 16.13 dB (-0.17 dB) at slow_hot, the same to 0.002 dB in any 1 ns window from 1 to 4 ns. A fixed-step tone run needs a second ngspice run with the trimmed code restored, that is a command bench |
@@ -213,7 +213,9 @@ Both devices now run without self-heating (selft=0). In operation they dissipate
 
 Past the operating point, fast_hot sample 9 stopped again as TRIM fell at the end of the search, which the tester change in the Benches table mends. The comparator's set-reset latch also holds either state at this operating point, because CMP_CLK is low and neither set nor reset is active, so some draws start with CMP_OUT high and others low. The controller reads CMP_OUT only after a strobe, so we left it.
 
-Trimmed error of each sample, `signoff sim signoff/elmpa47.toml trim --corner CORNER --samples 12 -j 2` on the schematic:
+The change has a cost that is still open. With it, the system bench stops at fast_cold in the middle of the search, 0.2 ns after a clock edge, with timestep too small in cas_bias's saturated switch XQSW (at 320 ns with the 2 ns tester lag, at 730 ns without it). The cells before the change end there with or without the lag (code 8), and taking self-heating off XQSW as well did not help (a stop at 470 ns). XQSW sits at VCE 11 mV and the system bench runs by the trapezoidal rule at trtol 1, so this looks like a weak spot of that bench that any small change can expose, as the 0.5 ns lag did at tt. The other four system corners end with gains of 25.812 (tt), 22.766 (slow_cold), 15.822 (slow_hot) and 24.109 dB (fast_hot).
+
+Trimmed error of each sample, `signoff sim signoff/elmpa47.toml trim --corner CORNER --samples 12 -j 2` on the schematic (tt and fast_hot with the 2 ns tester lag, the other corners with the 0.5 ns lag):
 
 | Sample | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
