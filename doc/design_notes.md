@@ -215,7 +215,7 @@ Past the operating point, fast_hot sample 9 stopped again as TRIM fell at the en
 
 The change has a cost that is still open. With it, the system bench stops at fast_cold in the middle of the search, 0.2 ns after a clock edge, with timestep too small in cas_bias's saturated switch XQSW (at 320 ns with the 2 ns tester lag, at 730 ns without it). The cells before the change end there with or without the lag (code 8), and taking self-heating off XQSW as well did not help (a stop at 470 ns). XQSW sits at VCE 11 mV and the system bench runs by the trapezoidal rule at trtol 1, so this looks like a weak spot of that bench that any small change can expose, as the 0.5 ns lag did at tt. The other four system corners end with gains of 25.812 (tt), 22.766 (slow_cold), 15.822 (slow_hot) and 24.109 dB (fast_hot).
 
-Trimmed error of each sample, `signoff sim signoff/elmpa47.toml trim --corner CORNER --samples 12 -j 2` on the schematic (tt and fast_hot with the 2 ns tester lag, the other corners with the 0.5 ns lag):
+Trimmed error of each sample, `signoff sim signoff/elmpa47.toml trim --corner CORNER --samples 12 -j 2` on the schematic, with the 2 ns tester lag (the 0.5 ns lag gave the same figures):
 
 | Sample | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
