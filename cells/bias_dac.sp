@@ -130,7 +130,10 @@ XMMD xdrv vhold adrv adrv sg13_lv_pmos w=2u l=0.13u ng=1 m=32 as=0.68p ad=0.68p 
 * hold line, about VCC - VBE - 0.2 V while on
 * cas_bias's pull-up stacks take a tap 0.3 V lower while on, because on vhold itself their middle
 * devices squeezed the top devices to 0.25 V at slow_hot. Both lines sit near VCC in power-down.
-XQHD vcc vcc hdiode gnd npn13G2 Nx=1
+* The diode has base and collector on VCC. The operating-point search pulls its emitter towards
+* ground, and its self-heating then stopped the search in some mismatch draws. It dissipates about
+* 10 uW, so it runs without self-heating.
+XQHD vcc vcc hdiode gnd npn13G2 Nx=1 selft=0
 XRHD hdiode vhold gnd rppd w=0.5u l=28.9u b=0
 XRHT vhold vholdc gnd rppd w=0.5u l=44u b=0
 XRHS vholdc hsw gnd rppd w=0.5u l=148u b=0
