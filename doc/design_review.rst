@@ -182,8 +182,11 @@ Crossed corners
 ---------------
 
 Each short bench of the macro was run once, outside CI, at four crossings that the specification's
-ranges allow (``make review-crossed``, configuration review/crossed.toml, schematic, no mismatch, on
-the cells of commit 1af30f5 before the trim-error analysis). The locked corners stay as they are.
+ranges allow (``make review-crossed``, configuration review/crossed.toml, no mismatch). The runs
+below are on commit 441fbd1, with the extracted core, the retuned matches and the lv MOS work, and
+before the trim operating-point fix, which only turns off self-heating in two diodes. The first
+pass, on the schematic core of commit 1af30f5, found the same kinds of misses. The locked corners
+stay as they are.
 
 .. list-table::
    :header-rows: 1
@@ -194,27 +197,30 @@ the cells of commit 1af30f5 before the trim-error analysis). The locked corners 
      - Result
    * - slow_cold_high
      - ss MOS, wcs hbt, res and cap; VDD 1.32 V, VCC 2.75 V; -40 C
-     - S21 22.9 dB, S11 -12.9 dB, wake-up 27.1 ns, peak 1.56 mA an emitter, pin headroom 1.53 V,
-       loop margin 69.2 degrees, start-up 0 ns. DC power 129.6 mW (the 120 mW limit is set at
-       typical only). The lv MOS come closest to the kit's 1.65 V rating here: trim_cmp's interface
-       supply switch xp_sw conducts with 1.64 V and sees 1.61 V gate to terminal on the EN edge,
-       because its sizing assumed VCC 2.25 V at the cold end, and trim_cmp's divider switch xn_dref
-       conducts with 1.65 V (1.649 V) in the power bench. Listed, not mended.
+     - S21 22.2 dB, S11 -12.9 dB, wake-up 32.6 ns, peak 1.56 mA an emitter, pin headroom 1.31 V,
+       loop margin 69.1 degrees, start-up 0 ns. DC power 129.8 mW (the 120 mW limit is set at
+       typical only). The lv MOS come closest to the kit's 1.65 V rating here. In the wake-up
+       bench trim_cmp's interface supply switch xp_sw conducts with 1.59 V and sees 1.61 V gate to
+       terminal on the EN edge, because its sizing assumed VCC 2.25 V at the cold end. In the power
+       bench bias_dac's output cascode xmco conducts with 1.61 V. Listed, not mended.
    * - fast_hot_low
      - ff MOS, bcs hbt, res and cap; VDD 1.08 V, VCC 2.25 V; 125 C
-     - S21 24.4 dB, S11 -20.8 dB, wake-up 22.6 ns, power-down current 1.40 uA, pin headroom 1.23
-       V, loop margin 67.1 degrees, start-up 0 ns; every lv MOS at or below 1.32 V. Met.
+     - S21 18.0 dB, S11 -20.8 dB, wake-up 25.8 ns, power-down current 1.39 uA, pin headroom 1.05
+       V, loop margin 66.7 degrees, start-up 0 ns; every lv MOS at or below 1.32 V. Met.
    * - passives_slow
      - ff MOS, bcs hbt, wcs res and cap; typical supplies; 27 C
-     - S21 30.0 dB, S11 -13.7 dB, wake-up 25.2 ns, loop margin 69.2 degrees, start-up 0 ns. DC power
-       123.0 mW, above the 120 mW that the specification sets at typical, because the wcs resistors
-       and the fast MOS together raise the bias currents outside the trimmed output stage. cas_bias's
-       shunt cascode xmk conducts with 1.39 V on the EN edge. Listed.
+     - S21 28.4 dB, S11 -13.8 dB, wake-up 30.0 ns, pin headroom 1.14 V, loop margin 68.9 degrees,
+       start-up 0 ns. DC power 122.9 mW, above the 120 mW that the specification sets at typical,
+       because the wcs resistors and the fast MOS together raise the bias currents outside the
+       trimmed output stage. cas_bias's shunt cascode xmk conducts with 1.33 V on the EN edge.
+       Listed.
    * - passives_fast
      - ss MOS, wcs hbt, bcs res and cap; typical supplies; 27 C
-     - S21 18.5 dB, S11 -19.6 dB, wake-up 25.0 ns, DC power 113.5 mW, pin headroom 1.37 V, loop
-       margin 67.5 degrees, start-up 0 ns. xmk conducts with 1.49 V on the EN edge. Listed.
+     - S21 15.1 dB, S11 -19.6 dB, wake-up 28.9 ns, DC power 113.6 mW, pin headroom 1.20 V, loop
+       margin 66.9 degrees, start-up 0 ns. xmk conducts with 1.49 V on the EN edge, and bias_dac's
+       output cascode xmcp with 1.43 V in the power bench. Listed.
 
-No block stopped working at a crossing. What failed is listed above: the lv MOS figures against our
-1.32 V rule and, at slow_cold_high, within 10 mV of the kit's rating; and the DC power above 120 mW at
-two crossings, where the specification sets no limit.
+No block stopped working at a crossing, and no lv MOS passed the kit's 1.65 V rating. What failed
+is listed above: the lv MOS figures against our 1.32 V rule, with 1.61 V at slow_cold_high as the
+closest to the rating, and the DC power above 120 mW at two crossings, where the specification sets
+no limit.
