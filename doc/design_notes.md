@@ -59,6 +59,7 @@ Each of the three mirror references is now a diode-connected unit: the pin curre
 | The trim bench's ideal IREF source drove the pin to 3.1 V, above VCC, while TRIM was low (380 to 420 ns and 1550 to 1630 ns) | the source ran on a fixed schedule around the search, and the interface has no path for IREF with TRIM low | the tester source is scaled by the TRIM pin and clamped by a diode to a rail at VCC: the pin stays below VCC + 18 mV (fast_hot) throughout |
 | After the frequency warp was found, the system bench still read 14.53 dB at slow_hot with gear (ac gain 16.30 dB at its code, 20), and took 5.2 CPU minutes | gear's warp at the time steps that its error control picks for the tone (about 0.6 ps); d_cosim allows one analysis a deck, so the tone cannot get its own fixed-step run | the system bench runs by the trapezoidal rule with XSPICE's own trtol of 1, which picks shorter steps for the tone, and reads the tone from 0.5 to 2 ns after it starts: 16.13 dB (-0.17 dB) at slow_hot, the same to 0.002 dB in any 1 ns window from 1 to 4 ns. A fixed-step tone run needs a second ngspice run with the trimmed code restored, that is a command bench |
 | Each bench that set the code at DC spent about 35 s reloading the circuit | optrim set each bit by alterparam and reset, and a reset reloads the kit's models | optrim alters the code sources in place |
+| With the extracted core, the system bench stopped at slow_hot as its tone started (timestep too small in a replica CB) | the tone started at full slope, and the trapezoidal rule rang on the core's small wiring capacitors | the tone's amplitude ramps up over 0.2 ns: 14.73 dB at slow_hot with the matches of the time |
 | The stability bench's probe copy could drift from cells/elmpa47.sp | it rebuilt the top netlist's wiring by hand | the AC probes drive the macro's own interstage nodes (xdut.b1 to xdut.c3) |
 
 ## bias_dac
@@ -248,7 +249,7 @@ Both devices now run without self-heating (selft=0). In operation they dissipate
 
 Past the operating point, fast_hot sample 9 stopped again as TRIM fell at the end of the search, which the tester change in the Benches table mends. The comparator's set-reset latch also holds either state at this operating point, because CMP_CLK is low and neither set nor reset is active, so some draws start with CMP_OUT high and others low. The controller reads CMP_OUT only after a strobe, so we left it.
 
-The change has a cost that is still open. With it, the system bench stops at fast_cold in the middle of the search, 0.2 ns after a clock edge, with timestep too small in cas_bias's saturated switch XQSW (at 320 ns with the 2 ns tester lag, at 730 ns without it). The cells before the change end there with or without the lag (code 8), and taking self-heating off XQSW as well did not help (a stop at 470 ns). XQSW sits at VCE 11 mV and the system bench runs by the trapezoidal rule at trtol 1, so this looks like a weak spot of that bench that any small change can expose, as the 0.5 ns lag did at tt. The other four system corners end with gains of 25.812 (tt), 22.766 (slow_cold), 15.822 (slow_hot) and 24.109 dB (fast_hot).
+With the change, the system bench stopped at fast_cold in the middle of the search, always at the end of a clock edge, with timestep too small in cas_bias's saturated switch XQSW or a replica CB. A higher iteration limit (itl4 40 and 100), a step limit of 0.5 or 0.1 ns, damping of the trapezoidal rule (xmu 0.49 stopped, xmu 0.45 ended but read 2.7 dB low at tt) and a 0.2 pF MIM on XQSW's base did not mend it. The cause was the bench's tester clamp, a diode with a 15 mV knee (n 0.02) on IREF. With a 0.15 V knee (n 0.2) the fast_cold run ends at 21.67 dB, and tt and slow_hot read as before (26.20 and 17.42 dB, `signoff sim signoff/elmpa47.toml system --corner fast_cold,tt,slow_hot -j 3`). The pin now goes up to 111 mV above VCC at the end of the search (fast_cold), against 18 mV.
 
 Trimmed error of each sample, `signoff sim signoff/elmpa47.toml trim --corner CORNER --samples 12 -j 2` on the schematic, with the 2 ns tester lag (the 0.5 ns lag gave the same figures):
 
