@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 
 import pytest
@@ -72,3 +73,16 @@ def test_drawn_feeds_are_shorter_than_their_mean_paths():
     # dissipates less (Thomson's principle), so the mean path is an upper bound
     for effective, mean in feed_lengths():
         assert 0 < effective < mean
+
+
+def test_top_netlist_lines_follow_the_drawn_feed():
+    with open(os.path.join(HERE, "..", "cells", "elmpa47.sp")) as stream:
+        netlist = stream.read()
+    lines = {}
+    for name in ("in", "out"):
+        found = re.search(rf"^Xfeed_{name} .*l={{feed_scale\*0\.55p\*([0-9.]+)}}", netlist, re.MULTILINE)
+        assert found, f"no Xfeed_{name} line in cells/elmpa47.sp"
+        lines[name] = float(found[1])
+    (drawn_in, _), (drawn_out, _) = feed_lengths()
+    assert lines["in"] == pytest.approx(drawn_in, abs=0.05)
+    assert lines["out"] == pytest.approx(drawn_out, abs=0.05)
