@@ -1,6 +1,9 @@
 system: gain at 46.8 GHz after the controller's own trim, from a transient
 .include cells/elmpa47.sp
 .include benches/harness.sp
+* A 40 mV clamp knee. With the trim bench's 15 mV knee the trapezoidal steps stopped at fast_cold
+* at the end of a clock edge, and with this knee the trim bench's gear steps stopped in one draw.
+.param clamp_n=0.05
 .include benches/trim_sequence.sp
 
 * -30 dBm available from a 50 ohm source, on once the search has ended

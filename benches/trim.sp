@@ -1,6 +1,8 @@
 trim: output-stage quiescent current before and after the controller's search
 .include cells/elmpa47.sp
 .include benches/harness.sp
+* tester clamp with a 15 mV knee at the tester current
+.param clamp_n=0.02
 .include benches/trim_sequence.sp
 Rin RFIN 0 50
 Rout RFOUT 0 50

@@ -24,9 +24,8 @@ Ctester tester_on 0 1p
 Biref 0 IREF i = {iref_ma*1m} * v(ramp) * max(0, min(1, v(tester_on)/{vdd}))
 Vrail rail 0 {vcc}
 Dclamp IREF rail clamp
-* The clamp's knee is about 40 mV wide at the tester current (n 0.05). A 15 mV knee (n 0.02)
-* stopped the system bench's trapezoidal steps at fast_cold at the end of a clock edge.
-.model clamp d(is=1e-15 n=0.05 eg=0 xti=0)
+* The bench that includes this file sets the clamp's emission coefficient (clamp_n) ahead of it.
+.model clamp d(is=1e-15 n={clamp_n} eg=0 xti=0)
 Cref IREF 0 1p
 
 * comparator output through a kit cell into the controller

@@ -249,7 +249,7 @@ Both devices now run without self-heating (selft=0). In operation they dissipate
 
 Past the operating point, fast_hot sample 9 stopped again as TRIM fell at the end of the search, which the tester change in the Benches table mends. The comparator's set-reset latch also holds either state at this operating point, because CMP_CLK is low and neither set nor reset is active, so some draws start with CMP_OUT high and others low. The controller reads CMP_OUT only after a strobe, so we left it.
 
-With the change, the system bench stopped at fast_cold in the middle of the search, always at the end of a clock edge, with timestep too small in cas_bias's saturated switch XQSW or a replica CB. A higher iteration limit (itl4 40 and 100), a step limit of 0.5 or 0.1 ns, damping of the trapezoidal rule (xmu 0.49 stopped, xmu 0.45 ended but read 2.7 dB low at tt) and a 0.2 pF MIM on XQSW's base did not mend it. The stop went with the bench's tester clamp, a diode with a 15 mV knee (n 0.02) on IREF. With a 0.15 V knee (n 0.2) the fast_cold run ended at 21.67 dB, but the nominal trim run at fast_hot then stopped in the pre-driver CE, and with n 0.1 the system run stopped at fast_cold again. The stops move with small changes, so we read them as a weakness of long XSPICE transients on this macro rather than of one device. With n 0.05 (a knee of about 40 mV) every system and nominal trim corner ends: `signoff sim signoff/elmpa47.toml system --corner tt,slow_cold,slow_hot,fast_cold,fast_hot -j 3` gave 26.20, 22.00, 17.43, 21.67 and 18.18 dB, and the trim bench's pin went up to 28 to 50 mV above VCC, against 18 mV with the sharp clamp.
+With the change, the system bench stopped at fast_cold in the middle of the search, always at the end of a clock edge, with timestep too small in cas_bias's saturated switch XQSW or a replica CB. A higher iteration limit (itl4 40 and 100), a step limit of 0.5 or 0.1 ns, damping of the trapezoidal rule (xmu 0.49 stopped, xmu 0.45 ended but read 2.7 dB low at tt) and a 0.2 pF MIM on XQSW's base did not mend it. The stop went with the bench's tester clamp, a diode with a 15 mV knee (n 0.02) on IREF. With a 0.15 V knee (n 0.2) the fast_cold run ended at 21.67 dB, but the nominal trim run at fast_hot then stopped in the pre-driver CE, and with n 0.1 the system run stopped at fast_cold again. The stops move with small changes, so we read them as a weakness of long XSPICE transients on this macro rather than of one device. With n 0.05 (a knee of about 40 mV) every system corner ends: `signoff sim signoff/elmpa47.toml system --corner tt,slow_cold,slow_hot,fast_cold,fast_hot -j 3` gave 26.20, 22.00, 17.43, 21.67 and 18.18 dB. In the CI run on commit 13c9b1a, though, the same knee stopped the trim bench's gear steps in slow_hot sample 1, 39 ns into the run, as the tester current ramped in. The sharp knee ends all 60 trim runs (`signoff sim signoff/elmpa47.toml trim --corner slow_cold,slow_hot,fast_cold,fast_hot --samples 12 -j 7`, and tt with 12 samples), so each bench now sets its own knee: n 0.02 for the trim bench and n 0.05 for the system bench.
 
 Trimmed error of each sample, `signoff sim signoff/elmpa47.toml trim --corner CORNER --samples 12 -j 2` on the schematic, with the 2 ns tester lag (the 0.5 ns lag gave the same figures):
 
