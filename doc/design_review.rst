@@ -22,9 +22,10 @@ a run named as a make target is too long for CI and its recorded result is given
        HBT instance's area by 10% whatever its Nx, and base ballast alone divides this by only 2.1
        at fast_cold.
      - high
-     - Separate replica units, each with its own CB (two in the first cut, four since R11); 100 ohm
-       rppd emitter ballast on every output, replica and reference unit; 2 kohm base ballast.
-     - Row ``replica_match`` of the core's own configuration (core_ratio bench, 12 samples at every corner). With two replica units the worst sample was 5.58% at slow_hot against the 4% row, and 200 ohm of ballast needed more headroom than the reference pin had. With four replica instances (R11) the worst of 12 samples is 3.21% at slow_hot and 2.39 to 2.93% at the other corners on the schematic, and 3.54% at slow_hot on the extracted layout in the CI run on commit 1af30f5. Met. In the macro's trim bench one draw (sample 8) puts the output stage 6.1 to 6.6% above four times its replica and trims 5.6 to 6.9% off at every corner (row ``iq_trim_mismatch``, pending; doc/attempts/iq_trim_mismatch-1.md).
+     - Separate replica units, each with its own CB (two in the first cut, four since R11); 200
+       ohm rppd emitter ballast (100 ohm until the trim error under mismatch was found) on every
+       output, replica and reference unit; 2 kohm base ballast.
+     - Row ``replica_match`` of the core's own configuration (core_ratio bench, 12 samples at every corner). With two replica units the worst sample was 5.58% at slow_hot against the 4% row. With four replica instances (R11) and 100 ohm the worst was 3.54% on the extracted layout, but in the macro's trim bench one draw (sample 8) put the output stage 6.1 to 6.6% above four times its replica and trimmed 5.6 to 6.9% off (doc/attempts/iq_trim_mismatch-1.md). With 200 ohm of ballast, in the CI run on commit b0dbec9, the core's row reads 2.32% (slow_hot sample 6) on the extracted layout, and all 60 trim runs end with at most 2.91% (slow_cold sample 9). Met.
    * - R2
      - The replica's CB base sits near 1.9 V, above what an lv comparator may see, and a
        high-impedance summing node with 1 pF on IREF settles too slowly for a 160 ns bit slot.
@@ -33,13 +34,13 @@ a run named as a make target is too long for CI and its recorded result is given
        followers down to the StrongARM. The largest lv MOS gate and drain-source voltages are
        printed by the trim, power and wakeup benches.
      - Trim bench at tt with 1 pF on IREF; ``make review-r4`` steps IREF by 0.31%, finer than
-       the 0.5% of the finding. The search ends on the expected code at every corner. The lv MOS rows of our 1.32 V rule are not met (pending). In the first cut gate to terminal reached 1.73 V and conducting drain-source 1.71 V on EN edges; in the CI run on commit 1af30f5 the worst are 1.62 V gate to terminal (fast_hot) and 1.57 V conducting (slow_cold) on EN edges and 1.53 V gate to drain in power-down in the cas_bias pull-up (fast_hot), all below the kit's 1.65 V rating. A third PMOS in each bias_dac stack removed its power-down stress; the same change in cas_bias stopped the power-down operating point at fast_hot and was not taken. The trim bench now starts with the PA on, so its lv rows see the search alone: gate to terminal 1.31 V at tt, 1.20 V at slow_cold and 1.41 V at fast_hot (xnand_r of the output latch in trim_cmp), conducting drain-source 1.30, 1.29 and 1.38 V.
+       the 0.5% of the finding. The search ends on the expected code at every corner. The lv MOS rows of our 1.32 V rule are not met (pending). In the first cut gate to terminal reached 1.73 V and conducting drain-source 1.71 V on EN edges. In the CI run on commit b0dbec9 the worst are 1.54 V gate to terminal and 1.52 V conducting drain-source (slow_cold, trim_cmp's interface switch on the EN edge), all below the kit's 1.65 V rating. Three-device pull-up stacks in cas_bias took the power-down stress from 1.53 to 1.33 V, and the trim search's conducting drain-source row is met (1.29 V at slow_cold) since the comparator logic runs from a 0.88 VDD supply.
    * - R3
      - fT falls from about 390 GHz at tt to 295 GHz at slow_hot, costing 2.5 to 3.4 dB a stage, so
        an 18 dB tt target leaves slow_hot under 12 dB.
      - high
      - tt target raised to 22 dB; stages sized from the tables at tt and slow_hot.
-     - Sparams bench at every corner, which prints the voltage gain a stage. S21 from 15.7 dB (slow_hot) to 30.4 dB (fast_cold), 25.6 dB at tt, in the CI run on commit 1af30f5 (16.0, 30.4 and 25.7 dB in the first cut). First-cut voltage gain a stage at 46.8 GHz, pre-driver with match_12, driver with match_23, output with match_out: -6.2, 1.7 and 17.7 dB at slow_hot; -9.7, 12.7 and 23.6 dB at fast_cold. match_12 drops the pre-driver's surplus gain in coil loss, so the pre-driver reads negative.
+     - Sparams bench at every corner, which prints the voltage gain a stage. S21 from 17.4 dB (slow_hot) to 25.7 dB (tt) with the extracted core, in the CI run on commit b0dbec9 (15.7 dB at slow_hot on the schematic core of commit 1af30f5, 16.0 dB in the first cut). First-cut voltage gain a stage at 46.8 GHz, pre-driver with match_12, driver with match_23, output with match_out: -6.2, 1.7 and 17.7 dB at slow_hot; -9.7, 12.7 and 23.6 dB at fast_cold. match_12 drops the pre-driver's surplus gain in coil loss, so the pre-driver reads negative.
    * - R4
      - A search that keeps a bit while the replica reads low ends 0 to 1 LSB below the target.
      - medium
@@ -131,9 +132,9 @@ a run named as a make target is too long for CI and its recorded result is given
        extracted core, with coil_q15 feed lines of 34 and 33 pH in cells/elmpa47.sp and inner
        nets labelled in the layout so that the benches' probes keep their names. match_23 and
        match_out were retuned over the five corners (design notes, "Matches for the extracted
-       core"). ``make review-r12`` (sparams with both lines at 0.5, 1 and 1.5 times their value)
-       gave S21 of 22.1, 25.7 and 23.3 dB at tt and 19.7, 17.4 and 13.9 dB at slow_hot, all above
-       the 12 dB row. The inductance is an estimate from a microstrip formula, and no EM solver
+       core"). ``make review-r12`` on commit b0dbec9 (sparams with both lines at 0.5, 1 and 1.5 times
+       their value) gave S21 of 22.1, 25.7 and 23.3 dB at tt and 19.7, 17.4 and 13.9 dB at
+       slow_hot, all above the 12 dB row. The inductance is an estimate from a microstrip formula, and no EM solver
        was run. The CI run's figures are in the README.
    * - R13
      - The locked trim rows need 65 transients of 2.8 to 4.5 CPU minutes, and the new benches, the
@@ -143,12 +144,11 @@ a run named as a make target is too long for CI and its recorded result is given
        searches from the second clock; compression levels of 4 ns on a fixed trapezoidal step;
        the system tone read over 1.5 ns; every deck saves only what it reads and prints its run
        time, and ``make cputime`` sums it a bench after ``make test``.
-     - CI run on a clean clone of commit 1af30f5: 148.9 CPU minutes for both configurations
-       (user and system time of every child of each ``signoff run``), against 180; 1,520 s on 8
-       cores. A run: trim 0.9 to 1.8, compression up to 9.5, system up to 5.9, wakeup up to 3.4
-       minutes of ngspice run time, which is wall time and read high while other simulations shared
-       the machine. The compression bench stays above its 5-minute target (R7 kept its levels at
-       4 ns).
+     - CI run on a clean clone of commit b0dbec9: 103.9 CPU minutes for both configurations
+       (user and system time of every child of each ``signoff run``), against 180; 910 s on 8
+       cores with nothing else running. A run: trim up to 0.9, compression up to 4.3, system up
+       to 2.9 and wakeup up to 1.6 minutes of ngspice run time. The compression bench is inside
+       its 5-minute target.
    * - R14
      - The pre-driver's beta-helper mirror has 41.7 degrees of phase margin at tt and 31.7 at
        fast_hot, because the helper's emitter pole (about 0.6 pF at 50 uA) sits near the 0.5 GHz

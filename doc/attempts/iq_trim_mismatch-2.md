@@ -25,4 +25,4 @@ The CE emitters sit 156 mV higher, so the CE collector-emitter voltage is that m
 
 ## Result
 
-Met at slow_hot. The whole row is judged in the CI run over every corner and sample.
+Met. In the CI run on commit b0dbec9, with the extracted core and every other change of that commit, all 60 runs end and the worst is 2.91% at slow_cold sample 9. The macro gained instances in the same series of commits (enable and code filters, pull-up stack devices), and the kit draws mismatch instance by instance as the netlist is read, so sample 8 is no longer the draw that attempt 1 examined. It now reads 0.05 to 0.85%. The slow_hot run above, on the same draws as attempt 1, is the one that shows the effect of the ballast.
