@@ -239,7 +239,7 @@ The rest of the loop adds little, as measured on sample 8 against the nominal sa
 | ihalf from bias_dac | +0.9 to +1.1 uA | 0.02% |
 | Replica in trim mode against normal mode | below 0.001% | |
 
-The StrongARM's own offset could not be read from an operating point. At slow_hot, code 28 left 0.58 mV at its inputs in the keep direction and the bit was dropped, so the chain as a whole ended the search one code low there. That code happens to be the better one for sample 8, because code 28 gives 7.08%. A lower-offset comparator would therefore not rescue this sample. Note also that the core_ratio bench's sample 8 is a different draw from the macro's sample 8. The kit draws mismatch instance by instance as the netlist is read, so the same seed gives other device values in the core-alone deck (+2.8% at tt there). The margin has to come from the replica-to-output match in pa_out_core, for example more replica units or more emitter degeneration per unit.
+The StrongARM's own offset could not be read from an operating point. At slow_hot, code 28 left 0.58 mV at its inputs in the keep direction and the bit was dropped, so the chain as a whole ended the search one code low there. That code happens to be the better one for sample 8, because code 28 gives 7.08%. A lower-offset comparator would therefore not rescue this sample. Note also that the core_ratio bench's sample 8 is a different draw from the macro's sample 8. The kit draws mismatch instance by instance as the netlist is read, so the same seed gives other device values in the core-alone deck (+2.8% at tt there). The margin has to come from the replica-to-output match in pa_out_core, for example more replica units or more emitter degeneration per unit. We took the second. Every core unit now has 200 ohm of emitter ballast, which took sample 8 from 6.06 to 3.58% at slow_hot on the same draw (doc/attempts/iq_trim_mismatch-2.md), and the CI run on commit b0dbec9 ended all 60 runs within 2.91%.
 
 ### Runs that stopped at the operating point
 
