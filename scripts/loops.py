@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 from rfmeas import MeasureError, read_columns
-from stress import NetlistError, subcircuit_bodies
+from stress import NetlistError, split_instance, subcircuit_bodies
 
 TERMINALS = {
     "npn13g2": "c b e s",
@@ -29,15 +29,6 @@ class LoopError(Exception):
 
 
 # break insertion
-
-def split_instance(line):
-    """Words of an X line, the index of each node word and the index of the model word."""
-    words = line.split()
-    plain = [index for index, word in enumerate(words[1:], 1) if "=" not in word]
-    if len(plain) < 2:
-        raise LoopError(f"instance without nodes: {line}")
-    return words, plain[:-1], plain[-1]
-
 
 def parse_break(text):
     parts = text.split(".")

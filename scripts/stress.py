@@ -57,19 +57,25 @@ def subcircuit_bodies(paths, outside=None):
     return subcircuits
 
 
+def split_instance(line, where=""):
+    """Words of an X line, the index of each node word and the index of the model word."""
+    words = line.split()
+    plain = [index for index, word in enumerate(words[1:], 1) if "=" not in word]
+    if len(plain) < 2:
+        raise NetlistError(f"{where}instance without nodes: {line}")
+    return words, plain[:-1], plain[-1]
+
+
 def read_subcircuits(paths):
     subcircuits = {}
     for name, definition in subcircuit_bodies(paths).items():
         ports = [word for word in definition["header"][2:] if "=" not in word]
         instances = []
         for line in definition["body"]:
-            words = line.lower().split()
-            if not words[0].startswith("x"):
+            if not line.lower().startswith("x"):
                 continue
-            plain = [word for word in words[1:] if "=" not in word]
-            if len(plain) < 2:
-                raise NetlistError(f"{definition['path']}: instance without nodes: {line}")
-            instances.append((words[0], plain[:-1], plain[-1]))
+            words, nodes, model_at = split_instance(line.lower(), f"{definition['path']}: ")
+            instances.append((words[0], [words[index] for index in nodes], words[model_at]))
         subcircuits[name] = {"ports": [port.lower() for port in ports], "instances": instances}
     return subcircuits
 
