@@ -20,7 +20,7 @@ DUT_NODES := RFIN RFOUT VCC VCCO VDD 0 EN TRIM CODE4 CODE3 CODE2 CODE1 CODE0 IRE
 # the compression bench sets these vectors to its last level
 FULL_SWING := full_swing_start full_swing_stop
 
-build: build/elmpa47_ctrl.vvp build/lvmos_stress.sp build/vce_stress.sp build/loops_macro.sp build/gds/pa_out_core.gds
+build: build/elmpa47.osdi build/elmpa47_ctrl.vvp build/lvmos_stress.sp build/vce_stress.sp build/loops_macro.sp build/gds/pa_out_core.gds
 
 # loop break: top of the cas_bias sense divider
 LOOP_BREAKS := cas_bias.xrd1.1
@@ -44,6 +44,10 @@ build/lvmos_stress.sp build/lvmos_save.sp &: scripts/stress.py $(wildcard cells/
 build/vce_stress.sp build/vce_save.sp &: scripts/stress.py $(wildcard cells/*.sp)
 	@mkdir -p build
 	$(PYTHON) scripts/stress.py vce build/vce_stress.sp --save build/vce_save.sp --nodes "$(DUT_NODES)" --window "$(FULL_SWING)"
+
+build/elmpa47.osdi: model/elmpa47.va
+	@mkdir -p build
+	openvaf $< -o $@
 
 build/elmpa47_ctrl.vvp: rtl/elmpa47_ctrl.sv rtl/elmpa47_ctrl_cosim.sv
 	@mkdir -p build
