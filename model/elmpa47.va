@@ -88,7 +88,8 @@ module elmpa47(RFIN, RFOUT, VCC, VCCO, VDD, GND, EN, TRIM, CODE4, CODE3, CODE2, 
     // gain at the code, scaled with the bias current while it settles (gm follows current)
     gain = pow(10, (s21_db0 + s21_db1 * x + s21_db2 * x * x) / 20) * s;
     a_lin = gain * a_in;
-    squeeze = pow(1 + pow(a_lin / a_sat, 2 * p_rapp), -1 / (2 * p_rapp));
+    // the floor keeps pow's derivative finite at zero drive (power-down)
+    squeeze = pow(1 + pow(a_lin * a_lin / (a_sat * a_sat) + 1e-30, p_rapp), -1 / (2 * p_rapp));
 
     // output: Norton source behind r_out; into a matched load V(RFOUT) = gain * V(RFIN)
     I(RFOUT, GND) <+ V(RFOUT, GND) / r_out - 2 * gain * squeeze * V(RFIN, GND) / r_out;
