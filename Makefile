@@ -1,11 +1,14 @@
 SHELL := /bin/bash
+space := $(subst ,, )
+comma := ,
 .SHELLFLAGS := -o pipefail -c
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 HEADLINE := sparams power wakeup system
 
-.PHONY: all build test unit signoff cputime tables clean review-r4 review-r7 review-r12 review-crossed layout-png
+.PHONY: all build test unit signoff cputime tables clean review-r4 review-r7 review-r12 review-crossed layout-png \
+	model-sweeps plots
 
 all: build
 	@for bench in $(HEADLINE); do \
@@ -123,3 +126,30 @@ review-crossed: build
 	    || echo "$$bench $$corner: a row is missed or the run failed"; \
 	  sed -n 1p build/crossed.$$bench.$$corner.log; \
 	done; done
+
+# Full compression, trim-code and wake-up curves from the model at each corner, its parameters from
+# the model bench's block runs there. Results in doc/datasheet.md.
+CORNERS := tt slow_cold slow_hot fast_cold fast_hot
+
+model-sweeps: build
+	$(SIGNOFF) sim signoff/elmpa47.toml model --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 -j 2 \
+	  --out build/model-sweeps/runs > build/model-sweeps.log 2>&1 || { cat build/model-sweeps.log; exit 1; }
+	@sed -n 1,5p build/model-sweeps.log
+	@for corner in $(CORNERS); do \
+	  echo "$$corner: $$($(PYTHON) scripts/model.py sweep build/model-sweeps/runs/spec/model/$$corner build/model-sweeps/$$corner)" \
+	    || exit 1; \
+	done
+
+# The datasheet's plots: transistor benches at tt and slow_hot with their records written, and the
+# model sweeps. Needs matplotlib, which CI does not install.
+PLOT_CORNERS := tt,slow_hot
+
+plots: model-sweeps
+	@mkdir -p build/plots
+	$(SIGNOFF) sim signoff/elmpa47.toml sparams --corner $(PLOT_CORNERS) --samples 0 -j 2 --at plot=1 \
+	  --out build/plots/sparams > build/plots/sparams.log 2>&1 || echo "sparams: a row is missed, see build/plots/sparams.log"
+	$(SIGNOFF) sim signoff/elmpa47.toml wakeup --corner $(PLOT_CORNERS) --samples 0 -j 2 \
+	  --out build/plots/wakeup > build/plots/wakeup.log 2>&1 || echo "wakeup: a row is missed, see build/plots/wakeup.log"
+	$(SIGNOFF) sim signoff/elmpa47.toml trim --corner tt --samples 0 --at plot=1 \
+	  --out build/plots/trim > build/plots/trim.log 2>&1 || echo "trim: a row is missed, see build/plots/trim.log"
+	$(PYTHON) scripts/plots.py build doc

@@ -16,6 +16,8 @@ Vport2 RFOUT 0 dc 0 ac 0 portnum 2 z0 50
 Xdut RFIN RFOUT VCC VCCO VDD 0 EN TRIM CODE4 CODE3 CODE2 CODE1 CODE0 IREF IBIAS CMP_CLK CMP_OUT elmpa47
 
 .include benches/optrim.sp
+.param plot=0
+.csparam plot_set={plot}
 
 .control
 op
@@ -30,6 +32,11 @@ let s21_min = vecmin(s21)
 let s11_max = vecmax(s11)
 echo "s21_min_db = $&s21_min"
 echo "s11_max_db = $&s11_max"
+* 40 to 55 GHz for the datasheet's plot (make plots)
+if plot_set > 0
+  sp lin 31 40G 55G
+  wrdata sparams_wide.txt S_1_1 S_2_1
+end
 
 * voltage gain a stage at 46.8 GHz, each with the network after it
 ac lin 1 46.8G 46.8G

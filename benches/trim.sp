@@ -14,6 +14,8 @@ Xdut RFIN RFOUT VCC VCCO VDD 0 EN TRIM CODE4 CODE3 CODE2 CODE1 CODE0 IREF IBIAS 
 .tran 0.2n {58*t_clk+100n} 0 2n
 
 .include build/lvmos_save.sp
+.param plot=0
+.csparam plot_set={plot}
 .control
 set num_threads=1
 * XSPICE devices pull trtol down to 1, which stalls the HBT self-heating nodes
@@ -42,6 +44,10 @@ echo "code_final = $&code_final"
 let t_done_ns = t_done*1e9
 echo "t_done_ns = $&t_done_ns"
 wrdata iq.txt iq_untrimmed iq_trimmed
+* search record for the datasheet's plot (make plots)
+if plot_set > 0
+  wrdata trim_wave.txt code iout v(TRIM)
+end
 .endc
 .include build/lvmos_stress.sp
 .include benches/cputime.sp
