@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 HEADLINE := sparams power wakeup system
 
-.PHONY: all build test unit signoff cputime tables clean review-r4 review-r7 review-r12 review-crossed layout-png
+.PHONY: all build test unit signoff cputime tables clean logic review-r4 review-r7 review-r12 review-crossed layout-png
 
 all: build
 	@for bench in $(HEADLINE); do \
@@ -52,6 +52,10 @@ build/elmpa47.osdi: model/elmpa47.va
 build/elmpa47_ctrl.vvp: rtl/elmpa47_ctrl.sv rtl/elmpa47_ctrl_cosim.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $^
+
+# the controller's Icarus benches around the replica, and the replica against the Verilog-A model
+logic: build/elmpa47.osdi
+	$(PYTHON) scripts/logic.py run build/logic
 
 test: build unit signoff
 
