@@ -1,6 +1,5 @@
-// Reset bench of elmpa47_ctrl: every output bit must be 0 or 1 from the fall of rst_n on, with every
-// other input unknown (X, then Z) during reset, and after release with known inputs.
-// Ends with "ctrl_reset_tb: samples N unknowns N", unknowns counted in output bits.
+// Every output bit 0 or 1 from the fall of rst_n on: other inputs X, then Z, while in reset, known
+// after release. Last line: ctrl_reset_tb: samples N unknowns N (unknown output bits over all samples)
 
 `timescale 1ns / 1ps
 

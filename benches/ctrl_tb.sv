@@ -1,7 +1,6 @@
-// Self-checking bench of elmpa47_ctrl around the replica and comparator of model/elmpa47.va.
-// Sweeps the exact code x from 0 to 31 in 0.1 LSB steps with IREF equal to the replica current at
-// x, and requires the nearest code after each search. Every search also checks its sequencing.
-// Ends with "ctrl_tb: searches N checks N failures N".
+// IREF equal to the replica current at the exact code x, x = 0 to 31 in 0.1 LSB steps: each search
+// must end on the nearest code, abs(code - x) <= 0.5, ties either way.
+// Last line: ctrl_tb: searches N checks N failures N
 
 `timescale 1ns / 1ps
 
@@ -15,6 +14,7 @@ module ctrl_tb;
 
   localparam real ClkPeriod = 20.0;  // ns, 50 MHz
   localparam int SearchClocks = 56;  // trim_start to done, 1.12 us
+  localparam int SettleClocks = 16;  // bias settling before the first strobe
   localparam int Watchdog = 80;
   localparam int Bits = 5;
   localparam int Steps = 311;  // x = 0.0 to 31.0
@@ -90,23 +90,24 @@ module ctrl_tb;
 
   // One search at exact code x; load_during holds code_load with another code through the search.
   task automatic search(input real x, input bit load_during);
-    int   clocks;
+    int   clocks;  // edges after the one that sampled trim_start
     int   strobes_start;
-    bit   ended;
+    int   strobe_high;  // clocks with cmp_clk high
+    int   first_strobe;
     bit   started;
+    bit   ended;
     logic pa_on_sampled;
     logic [4:0] ignored;
     string where;
 
-    where = $sformatf("x %.1f", x);
-    i_ref = i_rep_at(x);
+    where   = $sformatf("x %.1f", x);
+    i_ref   = i_rep_at(x);
     ignored = (x < 16.0) ? 5'b11111 : 5'b00000;
 
     @(negedge clk);
     trim_start    = 1'b1;
     strobes_start = strobes;
     tick();  // the edge that samples trim_start
-    // clock edges after the one that sampled trim_start
     clocks  = 0;
     started = en === 1'b1 && trim === 1'b1 && code === 5'b10000;
     @(negedge clk);
@@ -119,10 +120,12 @@ module ctrl_tb;
     check(started, {where, ": en and trim high, code 10000, within two clocks of trim_start"});
     check(done === 1'b0, {where, ": done low at the start"});
 
-    ended  = 1'b0;
+    strobe_high  = 0;
+    first_strobe = 0;
+    ended        = 1'b0;
     while (!ended && clocks < Watchdog) begin
-      // en must stay high through the search whatever pa_on does
-      pa_on = clocks[1];
+      // en must stay high whatever pa_on does; pa_on ends high and low in turn
+      pa_on = clocks[1] ^ searches[0];
       if (load_during) begin
         code_load = 1'b1;
         code_in   = ignored;
@@ -130,6 +133,10 @@ module ctrl_tb;
       pa_on_sampled = pa_on;
       tick();
       clocks++;
+      if (cmp_clk === 1'b1) begin
+        strobe_high++;
+        if (first_strobe == 0) first_strobe = clocks;
+      end
       if (done === 1'b1) begin
         ended = 1'b1;
       end else begin
@@ -152,12 +159,17 @@ module ctrl_tb;
     check(clocks <= SearchClocks,
           $sformatf("%s: done %0d clocks after trim_start (at most %0d)", where, clocks, SearchClocks));
     check(trim === 1'b0, {where, ": trim falls with done"});
-    check(en === pa_on_sampled, {where, ": en follows pa_on at the end"});
     check(cmp_clk === 1'b0, {where, ": strobe low at the end"});
     check(strobes - strobes_start == Bits,
           $sformatf("%s: %0d strobes (%0d)", where, strobes - strobes_start, Bits));
+    check(strobe_high == 2 * Bits,
+          $sformatf("%s: strobe high for %0d clocks (%0d)", where, strobe_high, 2 * Bits));
+    check(first_strobe > SettleClocks,
+          $sformatf("%s: first strobe %0d clocks after trim_start", where, first_strobe));
     check(^code !== 1'bx && (real'(code) - x) <= 0.5 && (x - real'(code)) <= 0.5,
           $sformatf("%s: code %0d is not the nearest", where, code));
+    if (en !== pa_on_sampled) tick();
+    check(en === pa_on_sampled, {where, ": en follows pa_on within a clock of done"});
 
     // idle: en follows pa_on within a clock, the code and done hold
     ignored = code;

@@ -1,5 +1,5 @@
-// Comparator threshold of elmpa47_replica at each code, by bisection of its decision on i_ref.
-// Prints "threshold CODE AMPERES" (or "threshold CODE none") for the Verilog-A check.
+// Threshold of elmpa47_replica at each code, by bisection on i_ref, for the Verilog-A check.
+// Prints "threshold CODE AMPERES", or "threshold CODE none" where the decision never flips.
 
 `timescale 1ns / 1ps
 

@@ -1,6 +1,6 @@
-// Replica current against trim code and the trim comparator's decision, as in model/elmpa47.va.
-// Bench model only (real arithmetic). The bias is taken as settled (s = 1 in the .va): a search
-// waits 16 clocks, 32 times tau_en, before its first strobe.
+// Replica current in trim mode and CMP_OUT, from model/elmpa47.va; real arithmetic, benches only.
+// The bias is taken as settled (s = 1 in the .va): a search waits 16 clocks, 32 times tau_en,
+// before its first strobe.
 
 `timescale 1ns / 1ps
 
