@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
-# python3 scripts/logic.py run OUTDIR, from the project's root. Prints "failures = N" (controller
-# bench failures and codes where the SV replica disagrees with the Verilog-A model) and
-# "reset_unknowns = M"; everything else goes to OUTDIR/logic.log.
+# usage: python3 scripts/logic.py run OUTDIR, from the project's root
 
 import argparse
 import math
@@ -34,7 +32,6 @@ VCC = 2.5
 SWEEP = (0.0, 12e-3, 2e-6)
 FINE_HALF = 4e-6
 FINE_STEP = 20e-9
-TIMEOUT = 300  # s, for each tool run
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -218,11 +215,9 @@ class Runner:
         if shutil.which(command[0]) is None:
             raise LogicError(f"{command[0]}: not found")
         self.note("$ " + " ".join(str(word) for word in command))
-        try:
-            done = subprocess.run([str(word) for word in command], stdout=subprocess.PIPE,
-                                  stderr=subprocess.STDOUT, text=True, errors="replace", timeout=TIMEOUT)
-        except subprocess.TimeoutExpired:
-            raise LogicError(f"{name}: no end after {TIMEOUT} s") from None
+        # the benches stop themselves by a clock-count watchdog; signoff bounds the whole command
+        done = subprocess.run([str(word) for word in command], stdout=subprocess.PIPE,
+                              stderr=subprocess.STDOUT, text=True, errors="replace")
         (self.outdir / f"{name}.log").write_text(done.stdout)
         if done.returncode != 0:
             raise LogicError(f"{name}: exit {done.returncode}, see {self.outdir / (name + '.log')}")
