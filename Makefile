@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 HEADLINE := sparams power wakeup system
 
-.PHONY: all build test unit signoff cputime tables clean review-r4 review-r7 review-r12 review-crossed layout-png
+.PHONY: all build test unit signoff cputime tables flow clean review-r4 review-r7 review-r12 review-crossed layout-png
 
 all: build
 	@for bench in $(HEADLINE); do \
@@ -66,6 +66,10 @@ signoff: build
 cputime:
 	$(PYTHON) scripts/cputime.py report $(foreach config,$(CONFIGS),build/signoff/$(basename $(notdir $(config)))) \
 	  $(foreach config,$(CONFIGS),--record build/$(basename $(notdir $(config))).cpu.json)
+
+# the controller through the kit's OpenROAD flow: its slack and violations, logs in build/flow
+flow:
+	$(PYTHON) scripts/flow.py run build/flow
 
 tables:
 	$(PYTHON) scripts/hbt_tables.py --output doc/hbt_tables.md

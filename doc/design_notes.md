@@ -269,3 +269,23 @@ Trimmed error of each sample, `signoff sim signoff/elmpa47.toml trim --corner CO
 | 12 | 1.61 (11) | 0.18 (24) | 1.66 (21) | 1.35 (7) | 0.36 (7) |
 
 Each entry is iq_error_pct in percent with the final code in parentheses. All 60 runs now end. The six tt runs that ended before read the same to 0.001%, and the worst at slow_cold and slow_hot are the figures recorded before the change. Sample 8 is still the only draw above 2.8%, so the row is missed at 6.94% (slow_cold, code 31) for the replica reason above.
+
+## Controller flow
+
+The controller goes through the kit's OpenROAD-flow-scripts flow (flow/config.mk) and scripts/flow.py times the routed design again in openroad, once with the kit's slow and once with its fast Liberty, each with 5% early and late derates and the flow's extracted SPEF. `make flow` gave:
+
+| Figure | Value | From |
+|---|---|---|
+| Worst setup slack | 13.38 ns (slow) | build/flow/timing_slow.log, report_worst_slack |
+| Worst hold slack | 0.126 ns (fast) | build/flow/timing_fast.log, report_worst_slack |
+| Detailed-route violations | 0 | 5_2_route.log (last DRT-0199 count), equal to 5_route_drc.rpt |
+| Antenna violations | 0 | build/flow/antennas.log, check_antennas on 6_final.odb |
+| Cells | 178 (22 flip-flops), 2,486 um2 | 6_report.log |
+| Core and die | 7,185 um2, 121.8 x 121.8 um | 2_1_floorplan.log |
+| CPU time of one run | 1.7 min | scripts/flow.py, every child process |
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Detailed routing took 19 iterations (4.5 minutes) to clear one Metal3 spacing error between the clk pin and VDD at the right edge | the Metal1 rails run out to the side rings through via stacks on every metal, and a side pin's Metal3 lands beside one | pins on the top and bottom edges only (PLACE_PINS_ARGS); routing is clean after 3 iterations |
+| The flow's Liberty files are an older revision than the kit's (0.1.3 against 0.1.4, other pin capacitances and footprint names) | the platform carries its own copies | the flow repairs and the script times with the kit's files |
+| Two drivers have no parasitics in the SPEF | the clock tree's dummy loads (clkload*) drive no net | the script accepts those two by name and fails on any other unannotated driver |
