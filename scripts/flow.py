@@ -7,6 +7,7 @@ import os
 import re
 import resource
 import shutil
+import signal
 import subprocess
 import sys
 
@@ -153,13 +154,17 @@ def read(path):
 
 def call(command, log_path, timeout, env=None):
     with open(log_path, "w") as log:
+        # own session, so that a time-out ends make's tools as well
+        process = subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT, env=env,
+                                   stdin=subprocess.DEVNULL, start_new_session=True)
         try:
-            result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, env=env,
-                                    timeout=timeout, stdin=subprocess.DEVNULL)
+            returncode = process.wait(timeout=timeout)
         except subprocess.TimeoutExpired:
+            os.killpg(process.pid, signal.SIGKILL)
+            process.wait()
             raise FlowError(f"{command[0]} timed out after {timeout} s, see {log_path}") from None
-    if result.returncode:
-        raise FlowError(f"{command[0]} exited with {result.returncode}, see {log_path}")
+    if returncode:
+        raise FlowError(f"{command[0]} exited with {returncode}, see {log_path}")
 
 
 def environment(name):

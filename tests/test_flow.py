@@ -1,6 +1,7 @@
 import os
 import subprocess
 import sys
+import time
 
 import pytest
 
@@ -147,3 +148,11 @@ def test_missing_flow_fails(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "=" not in result.stdout
+
+
+def test_timeout_ends_children(tmp_path):
+    marker = tmp_path / "late"
+    with pytest.raises(flow.FlowError):
+        flow.call(["sh", "-c", f"(sleep 1; touch {marker}) & wait"], tmp_path / "sh.log", 0.2)
+    time.sleep(1.5)
+    assert not marker.exists()
