@@ -7,7 +7,6 @@ import os
 import re
 import resource
 import shutil
-import signal
 import subprocess
 import sys
 
@@ -24,9 +23,6 @@ CORNERS = {
 DERATE_EARLY = 0.95
 DERATE_LATE = 1.05
 CORES = 2
-# limits by count: one run takes about 5 CPU minutes
-MAKE_TIMEOUT_S = 1800
-STA_TIMEOUT_S = 300
 
 
 class FlowError(Exception):
@@ -152,17 +148,11 @@ def read(path):
         return handle.read()
 
 
-def call(command, log_path, timeout, env=None):
+def call(command, log_path, env=None):
+    # no wall-clock limit here: signoff bounds the whole bench by its minutes
     with open(log_path, "w") as log:
-        # own session, so that a time-out ends make's tools as well
-        process = subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT, env=env,
-                                   stdin=subprocess.DEVNULL, start_new_session=True)
-        try:
-            returncode = process.wait(timeout=timeout)
-        except subprocess.TimeoutExpired:
-            os.killpg(process.pid, signal.SIGKILL)
-            process.wait()
-            raise FlowError(f"{command[0]} timed out after {timeout} s, see {log_path}") from None
+        returncode = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, env=env,
+                                    stdin=subprocess.DEVNULL).returncode
     if returncode:
         raise FlowError(f"{command[0]} exited with {returncode}, see {log_path}")
 
@@ -178,7 +168,7 @@ def run_make(flow_home, work, log_path):
     command = ["make", "-C", flow_home, f"DESIGN_CONFIG={os.path.abspath(CONFIG)}",
                f"WORK_HOME={work}", f"NUM_CORES={CORES}"]
     env = dict(os.environ, NUM_CORES=str(CORES), OPENROAD_THREADS=str(CORES))
-    call(command, log_path, MAKE_TIMEOUT_S, env)
+    call(command, log_path, env)
 
 
 def timing_script(liberty, odb, spef):
@@ -227,8 +217,7 @@ def run(outdir):
         log_path = os.path.join(outdir, f"timing_{corner}.log")
         with open(script, "w") as handle:
             handle.write(timing_script(liberty, odb, spef))
-        call(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", script],
-             log_path, STA_TIMEOUT_S)
+        call(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", script], log_path)
         text = read(log_path)
         check_annotation(text)
         setup, hold = worst_slacks(text)

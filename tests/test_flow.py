@@ -1,7 +1,6 @@
 import os
 import subprocess
 import sys
-import time
 
 import pytest
 
@@ -134,12 +133,7 @@ def test_design_area():
 
 def test_failed_tool_fails(tmp_path):
     with pytest.raises(flow.FlowError):
-        flow.call(["false"], tmp_path / "false.log", 10)
-
-
-def test_timeout_fails(tmp_path):
-    with pytest.raises(flow.FlowError):
-        flow.call(["sleep", "5"], tmp_path / "sleep.log", 0.2)
+        flow.call(["false"], tmp_path / "false.log")
 
 
 def test_missing_flow_fails(tmp_path):
@@ -149,10 +143,3 @@ def test_missing_flow_fails(tmp_path):
     assert result.returncode != 0
     assert "=" not in result.stdout
 
-
-def test_timeout_ends_children(tmp_path):
-    marker = tmp_path / "late"
-    with pytest.raises(flow.FlowError):
-        flow.call(["sh", "-c", f"(sleep 1; touch {marker}) & wait"], tmp_path / "sh.log", 0.2)
-    time.sleep(1.5)
-    assert not marker.exists()
