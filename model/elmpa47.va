@@ -2,7 +2,7 @@
 // replica current against code with the trim comparator's decision. Continuous functions only
 // (OpenVAF compiles cross, timer, transition, idtmod and absdelay, and gets them wrong).
 // Every parameter comes from a block run of the transistors at the same corner (scripts/model.py);
-// the defaults are tt figures of one such run.
+// the defaults are the tt figures in tests/cases/model_tt.params.
 
 `include "disciplines.vams"
 `include "constants.vams"
@@ -14,34 +14,34 @@ module elmpa47(RFIN, RFOUT, VCC, VCCO, VDD, GND, EN, TRIM, CODE4, CODE3, CODE2, 
   electrical bias1, bias2, env1, env2;
 
   // output-stage current at code x: i_out0 + i_out1 x + i_out2 x^2 (op at codes 0, 16 and 31)
-  parameter real i_out0 = 21.33e-3;
-  parameter real i_out1 = 0.3273e-3;
-  parameter real i_out2 = -0.171e-6;
+  parameter real i_out0 = 0.02133;
+  parameter real i_out1 = 0.0003273;
+  parameter real i_out2 = -1.71e-07;
   // VCC current: pre-driver, driver, cascode bias, DAC and replica (same ops)
-  parameter real i_cc0 = 20.96e-3;
-  parameter real i_cc1 = 0.10e-3;
-  parameter real i_cc2 = 0;
+  parameter real i_cc0 = 0.02096;
+  parameter real i_cc1 = 0.0001048;
+  parameter real i_cc2 = -4.786e-08;
   // replica current into trim_cmp, trim mode (bias blocks and core at DC)
-  parameter real i_rep0 = 5.33e-3;
-  parameter real i_rep1 = 0.0818e-3;
-  parameter real i_rep2 = -0.043e-6;
+  parameter real i_rep0 = 0.005332;
+  parameter real i_rep1 = 8.184e-05;
+  parameter real i_rep2 = -4.243e-08;
   // half-LSB sink on the comparator's reference side
-  parameter real i_half = 40e-6;
+  parameter real i_half = 4.021e-05;
   // S21 at 46.8 GHz in dB at code x (ac at codes 0, 16 and 31)
   parameter real s21_db0 = 25.74;
   parameter real s21_db1 = 0.0301;
-  parameter real s21_db2 = -0.44e-3;
+  parameter real s21_db2 = -0.0004423;
   // AM-AM (Rapp): output amplitude at saturation and knee sharpness (two compressed tone levels)
-  parameter real a_sat = 1.2 from (0:inf);
-  parameter real p_rapp = 2 from (0.1:20);
+  parameter real a_sat = 1.228 from (0:inf);
+  parameter real p_rapp = 1.959 from (0.1:20);
   // enable: two equal poles; 10% settling is 3.89 tau (EN-edge transient)
-  parameter real tau_en = 10e-9 from (0:inf);
+  parameter real tau_en = 7.501e-09 from (0:inf);
   // envelope detector: two poles at 3.2 GHz, 850 times below the tone's second harmonic
   parameter real tau_env = 50e-12 from (0:inf);
   // ports
   parameter real r_in = 50 from (0:inf);
   parameter real r_out = 50 from (0:inf);
-  parameter real v_iref = 1.5;          // IREF pin at the comparator's balance, below VCC
+  parameter real v_iref = 2.512;        // IREF pin at the comparator's balance
   parameter real r_iref = 10 from (0:inf);
   parameter real r_cmp = 1e3 from (0:inf);
   // logic pin decisions: 5% of VDD wide about VDD/2
