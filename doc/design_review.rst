@@ -87,11 +87,11 @@ a run named as a make target is too long for CI and its recorded result is given
        replica reads low, so this makes it stop lower still, at -0.5 to -1.5 LSB, and doubles the
        quantisation error instead of rounding it.
      - high
-     - trim_cmp takes the 20 uA ihalf sink from the reference load while TRIM is high, so the
+     - trim_cmp takes the 40 uA ihalf sink from the reference load while TRIM is high, so the
        comparison is made against the replica less half an LSB and the search rounds to the
        nearest code.
-     - The controller's own Icarus run over exact codes 0 to 31 in 0.1 LSB steps ended on the
-       nearest code in all 280 searches (a block run, not in CI); ``make review-r4`` on the
+     - The logic bench (row ``logic_bench``, see R8) runs IREF at exact codes 0 to 31 in 0.1 LSB
+       steps and requires the nearest code in all 311 searches; ``make review-r4`` on the
        transistors. Met: see R4, where the flip sits at the midpoint between codes 16 and 17.
    * - R10
      - Rollett K of the whole chain cannot show an oscillation between stages, because three

@@ -316,21 +316,26 @@ def model_harness(root, params, vdd, vcc):
     ]
 
 
+def model_search(vdd):
+    """The production-test search at DC with the model's comparator; leaves the code in `code`."""
+    lines = [f"alter vtrim dc = {vdd}", f"alter iref dc = {IREF_TRIM}"]
+    for bit in (4, 3, 2, 1, 0):
+        lines += [f"alter vcode{bit} dc = {vdd}", "op", f"if v(CMP_OUT) < {vdd / 2}",
+                  f"  alter vcode{bit} dc = 0", "end"]
+    return lines + [
+        "alter vtrim dc = 0", "alter iref dc = 0",
+        "op",
+        f"let code = (16*v(CODE4) + 8*v(CODE3) + 4*v(CODE2) + 2*v(CODE1) + v(CODE0))/{vdd}",
+    ]
+
+
 def model_deck(root, params, vdd, vcc):
     """The model's own production-test search with its comparator, then S21 at 46.8 GHz."""
     lines = ["model: trim by its comparator, then S21"] + model_harness(root, params, vdd, vcc) + [
         "Vac src 0 dc 0 ac 1", "Rsrc src RFIN 50", "Rload RFOUT 0 50",
         ".control",
         f"pre_osdi {root}/build/elmpa47.osdi",
-        f"alter vtrim dc = {vdd}", f"alter iref dc = {IREF_TRIM}",
-    ]
-    for bit in (4, 3, 2, 1, 0):
-        lines += [f"alter vcode{bit} dc = {vdd}", "op", f"if v(CMP_OUT) < {vdd / 2}",
-                  f"  alter vcode{bit} dc = 0", "end"]
-    lines += [
-        "alter vtrim dc = 0", "alter iref dc = 0",
-        "op",
-        f"let code = (16*v(CODE4) + 8*v(CODE3) + 4*v(CODE2) + 2*v(CODE1) + v(CODE0))/{vdd}",
+    ] + model_search(vdd) + [
         "let iout = -i(vvcco)",
         'echo "MODEL code_m $&code"', 'echo "MODEL iout_m $&iout"',
         "ac lin 1 46.8G 46.8G",
@@ -477,14 +482,7 @@ def sweep_deck(root, params, vdd, vcc):
             f'echo "CODE{code} iout $&iout"', f'echo "CODE{code} icc $&icc"',
             "ac lin 1 46.8G 46.8G", "let g = db(2*v(RFOUT))", f'echo "CODE{code} s21 $&g"',
         ]
-    lines += [f"alter vtrim dc = {vdd}", f"alter iref dc = {IREF_TRIM}"] + set_code(0, vdd)
-    for bit in (4, 3, 2, 1, 0):
-        lines += [f"alter vcode{bit} dc = {vdd}", "op", f"if v(CMP_OUT) < {vdd / 2}",
-                  f"  alter vcode{bit} dc = 0", "end"]
-    lines += [
-        "alter vtrim dc = 0", "alter iref dc = 0",
-        "op",
-        f"let code = (16*v(CODE4) + 8*v(CODE3) + 4*v(CODE2) + 2*v(CODE1) + v(CODE0))/{vdd}",
+    lines += set_code(0, vdd) + model_search(vdd) + [
         'echo "MODEL code_m $&code"',
         "alter vtone dc = 1",
         f"tran 0.5p {len(SWEEP_PIN_DBM) * SWEEP_T_LEVEL:.6g} 0 0.5p",

@@ -289,3 +289,12 @@ The controller goes through the kit's OpenROAD-flow-scripts flow (flow/config.mk
 | Detailed routing took 19 iterations (4.5 minutes) to clear one Metal3 spacing error between the clk pin and VDD at the right edge | the Metal1 rails run out to the side rings through via stacks on every metal, and a side pin's Metal3 lands beside one | pins on the top and bottom edges only (PLACE_PINS_ARGS); routing is clean after 3 iterations |
 | The flow's Liberty files are an older revision than the kit's (0.1.3 against 0.1.4, other pin capacitances and footprint names) | the platform carries its own copies | the flow repairs and the script times with the kit's files |
 | Two drivers have no parasitics in the SPEF | the clock tree's dummy loads (clkload*) drive no net | the script accepts those two by name and fails on any other unannotated driver |
+
+## Model
+
+model/elmpa47.va is a two-port with supplies, code and mode pins. Its output-stage, VCC and replica currents and its S21 in dB are quadratics in the code through codes 0, 16 and 31; the bias follows EN through two equal poles; AM-AM is the Rapp law on the input's envelope (a mean square through two poles at 3.2 GHz); CMP_OUT is a tanh of IREF plus the half-LSB current less the replica. scripts/model.py takes every parameter from block runs of the same netlist at signoff's corner: ops and ac on the macro at codes 0, 16 and 31, the macro's own production-test search at DC, a trim-mode op for the comparator's pin voltages, an EN edge, three tone levels of 4 ns at 7, 10 and 13 dBm of linear output power, and the bias path with the core alone (bias_copy.sp, trim_cmp replaced by sources on rep and ihalf) for the replica and half-LSB currents. In a single tt run the output current from the quadratic was within 0.005 mA of the transistors at codes 8 and 24, and S21 within 0.005 dB at code 11.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The model's sweep stopped at the EN edge ("timestep too small" on VCCO's branch) with fitted parameters, not with the defaults | pow(a, 2p) with a = 0 in power-down and a non-integer exponent has no finite derivative | the Rapp term takes (a/a_sat)^2 plus 1e-30 to the power p |
+| The replica's pin voltage read 1.20 V from a trim-mode op at code 16 | code 16 is 1.5 mA of replica above IREF, so the summing node sat on its clamp | the trim-mode op runs at the code that the search found, where the comparator balances (at tt 2.51 V on IREF and 1.66 V on rep, VCC less 0.84 V) |
