@@ -34,8 +34,12 @@ module elmpa47(RFIN, RFOUT, VCC, VCCO, VDD, GND, EN, TRIM, CODE4, CODE3, CODE2, 
   // AM-AM (Rapp): output amplitude at saturation and knee sharpness (two compressed tone levels)
   parameter real a_sat = 1.228 from (0:inf);
   parameter real p_rapp = 1.959 from (0.1:20);
-  // enable: two equal poles; 10% settling is 3.89 tau (EN-edge transient)
-  parameter real tau_en = 7.501e-09 from (0:inf);
+  // enable: the bias bus charges with tau_delay and the stages turn on as it passes half way
+  // (a delay of tau_delay ln 2), then the current rises with tau_rise (EN-edge transient)
+  parameter real tau_delay = 3.31e-08 from (0:inf);
+  parameter real tau_rise = 2.708e-09 from (0:inf);
+  // switching width of the bias bus, a share of its swing
+  parameter real w_on = 0.01 from (0:inf);
   // envelope detector: two poles at 3.2 GHz, 850 times below the tone's second harmonic
   parameter real tau_env = 50e-12 from (0:inf);
   // ports
@@ -49,7 +53,7 @@ module elmpa47(RFIN, RFOUT, VCC, VCCO, VDD, GND, EN, TRIM, CODE4, CODE3, CODE2, 
   // comparator resolution
   parameter real i_res = 0.2e-6 from (0:inf);
 
-  real vdd, x, en, trim, s, i_out, i_cc, i_rep, i_ref, gain, a_in, a_lin, squeeze;
+  real vdd, x, en, trim, on, s, i_out, i_cc, i_rep, i_ref, gain, a_in, a_lin, squeeze;
 
   analog function real level;
     input v, vdd, w;
@@ -67,8 +71,9 @@ module elmpa47(RFIN, RFOUT, VCC, VCCO, VDD, GND, EN, TRIM, CODE4, CODE3, CODE2, 
     trim = level(V(TRIM, GND), vdd, w_logic);
 
     // bias after the EN edge
-    I(bias1, GND) <+ V(bias1, GND) - en + tau_en * ddt(V(bias1, GND));
-    I(bias2, GND) <+ V(bias2, GND) - V(bias1, GND) + tau_en * ddt(V(bias2, GND));
+    I(bias1, GND) <+ V(bias1, GND) - en + tau_delay * ddt(V(bias1, GND));
+    on = 0.5 * (1 + tanh((V(bias1, GND) - 0.5) / w_on));
+    I(bias2, GND) <+ V(bias2, GND) - on + tau_rise * ddt(V(bias2, GND));
     s = V(bias2, GND);
 
     // supplies

@@ -1,6 +1,6 @@
 // Replica current in trim mode and CMP_OUT, from model/elmpa47.va; real arithmetic, benches only.
-// The bias is taken as settled (s = 1 in the .va): a search waits 16 clocks, 32 times tau_en,
-// before its first strobe.
+// The bias is taken as settled (s = 1 in the .va): a search waits 16 clocks (320 ns) before its
+// first strobe, over three times the slowest corner's wake-up.
 
 `timescale 1ns / 1ps
 

@@ -30,10 +30,8 @@ T_WAKE = 170e-9
 IREF_TRIM = 6.25e-3
 # production-test target and half an LSB, as benches/optrim.sp
 IOUT_TRIM = 25.156e-3
-# two equal poles reach 10% of their step at 3.890 time constants
-SETTLE_TAUS = 3.890
 PARAMETERS = ("i_out0", "i_out1", "i_out2", "i_cc0", "i_cc1", "i_cc2", "i_rep0", "i_rep1", "i_rep2",
-              "i_half", "s21_db0", "s21_db1", "s21_db2", "a_sat", "p_rapp", "tau_en", "v_iref")
+              "i_half", "s21_db0", "s21_db1", "s21_db2", "a_sat", "p_rapp", "tau_delay", "tau_rise", "v_iref")
 
 
 # fits
@@ -348,10 +346,25 @@ def model_deck(root, params, vdd, vcc):
 
 # parameters from the block runs
 
-def wake_settle(folder, settled):
+def enable_times(time, current, edge, settled):
+    """Time constants of the model's enable law from the time to half the settled current and the
+    time to stay within 10% of it: after a delay of tau_delay ln 2 the current rises with tau_rise,
+    so the two times are the delay plus tau_rise ln 2 and plus tau_rise ln 10."""
+    half = rfmeas.crossing_time(time, current, 0.5 * settled) - edge
+    settle = rfmeas.settle_time(time, current, edge, final=settled)
+    if not 0 < half < settle:
+        raise MeasureError(f"half current at {half * 1e9:.3g} ns, settled at {settle * 1e9:.3g} ns: no delay and rise")
+    tau_rise = (settle - half) / math.log(5)
+    delay = half - tau_rise * math.log(2)
+    if delay <= 0:
+        raise MeasureError(f"the rise alone takes longer than the time to half current ({half * 1e9:.3g} ns)")
+    return delay / math.log(2), tau_rise, half, settle
+
+
+def wake_fit(folder, settled):
     time, (enable, current) = rfmeas.read_waves(os.path.join(folder, "wake.txt"), 2)
     edge = rfmeas.crossing_time(time, enable, 0.5 * float(np.max(enable)))
-    return rfmeas.settle_time(time, current, edge, final=settled)
+    return enable_times(time, current, edge, settled)
 
 
 def tone_levels(folder, scale, gain_db):
@@ -379,8 +392,7 @@ def parameters(macro, bias, folder):
     params["i_half"] = float(np.mean(ihalf))
     a_lin, a_out = tone_levels(folder, scale, s21_t)
     params["a_sat"], params["p_rapp"] = fit_rapp(a_lin, a_out)
-    t_settle = wake_settle(folder, iout_t)
-    params["tau_en"] = max(t_settle, 1e-12) / SETTLE_TAUS
+    params["tau_delay"], params["tau_rise"], _, t_settle = wake_fit(folder, iout_t)
     params["v_iref"] = v_iref
     return params, t_settle, a_lin, a_out
 

@@ -131,21 +131,38 @@ def test_bias_copy_fails_without_one_comparator(tmp_path):
         model.bias_copy(str(tmp_path))
 
 
-def test_wake_settle_of_two_equal_poles(tmp_path):
-    tau, edge = 8e-9, 10e-9
-    time = np.linspace(0, 170e-9, 3401)
+def write_wake(folder, delay, tau_rise, settled, edge=10e-9):
+    time = np.linspace(0, 170e-9, 6801)
     enable = np.where(time > edge, 1.2, 0.0)
-    t = np.clip(time - edge, 0, None)
-    current = 0.025 * (1 - (1 + t / tau) * np.exp(-t / tau))
-    np.savetxt(tmp_path / "wake.txt", np.column_stack([time, enable, time, current]))
-    settle = model.wake_settle(str(tmp_path), 0.025)
-    assert settle == pytest.approx(model.SETTLE_TAUS * tau, rel=0.01)
-    # a settled value half as large is never reached from below within 10%: the record ends outside
-    with pytest.raises(MeasureError):
-        model.wake_settle(str(tmp_path), 0.0125 * 0.5)
-    with pytest.raises(MeasureError):
-        model.wake_settle(str(tmp_path / "none"), 0.025)
+    t = np.clip(time - edge - delay, 0, None)
+    current = settled * (1 - np.exp(-t / tau_rise))
+    np.savetxt(folder / "wake.txt", np.column_stack([time, enable, time, current]))
 
+
+def test_enable_fit_of_a_delayed_pole(tmp_path):
+    write_wake(tmp_path, 20e-9, 3e-9, 0.025)
+    tau_delay, tau_rise, half, settle = model.wake_fit(str(tmp_path), 0.025)
+    assert tau_delay * math.log(2) == pytest.approx(20e-9, rel=0.01)
+    assert tau_rise == pytest.approx(3e-9, rel=0.02)
+    assert settle == pytest.approx(20e-9 + 3e-9 * math.log(10), rel=0.01)
+    # the delay and the rise told apart
+    write_wake(tmp_path, 6e-9, 10e-9, 0.025)
+    tau_delay, tau_rise, _, _ = model.wake_fit(str(tmp_path), 0.025)
+    assert tau_delay * math.log(2) == pytest.approx(6e-9, rel=0.02)
+    assert tau_rise == pytest.approx(10e-9, rel=0.02)
+
+
+def test_enable_fit_refuses_what_it_cannot_fit(tmp_path):
+    # a pole with no delay
+    write_wake(tmp_path, 0.0, 10e-9, 0.025)
+    with pytest.raises(MeasureError):
+        model.wake_fit(str(tmp_path), 0.025)
+    # a settled value that the record never reaches
+    write_wake(tmp_path, 20e-9, 3e-9, 0.025)
+    with pytest.raises(MeasureError):
+        model.wake_fit(str(tmp_path), 0.05)
+    with pytest.raises(MeasureError):
+        model.wake_fit(str(tmp_path / "none"), 0.025)
 
 def test_header_supplies(tmp_path):
     path = tmp_path / "header.spice"

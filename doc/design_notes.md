@@ -292,7 +292,7 @@ The controller goes through the kit's OpenROAD-flow-scripts flow (flow/config.mk
 
 ## Model
 
-model/elmpa47.va is a two-port with supplies, code and mode pins. Its output-stage, VCC and replica currents and its S21 in dB are quadratics in the code through codes 0, 16 and 31; the bias follows EN through two equal poles; AM-AM is the Rapp law on the input's envelope (a mean square through two poles at 3.2 GHz); CMP_OUT is a tanh of IREF plus the half-LSB current less the replica. scripts/model.py takes every parameter from block runs of the same netlist at signoff's corner: ops and ac on the macro at codes 0, 16 and 31, the macro's own production-test search at DC, a trim-mode op for the comparator's pin voltages, an EN edge, three tone levels of 4 ns at 7, 10 and 13 dBm of linear output power, and the bias path with the core alone (bias_copy.sp, trim_cmp replaced by sources on rep and ihalf) for the replica and half-LSB currents. In a single tt run the output current from the quadratic was within 0.005 mA of the transistors at codes 8 and 24, and S21 within 0.005 dB at code 11.
+model/elmpa47.va is a two-port with supplies, code and mode pins. Its output-stage, VCC and replica currents and its S21 in dB are quadratics in the code through codes 0, 16 and 31; after an EN edge the bias bus charges with one time constant, the stages turn on as it passes half way, and the current then rises with a second; AM-AM is the Rapp law on the input's envelope (a mean square through two poles at 3.2 GHz); CMP_OUT is a tanh of IREF plus the half-LSB current less the replica. scripts/model.py takes every parameter from block runs of the same netlist at signoff's corner: ops and ac on the macro at codes 0, 16 and 31, the macro's own production-test search at DC, a trim-mode op for the comparator's pin voltages, an EN edge, three tone levels of 4 ns at 7, 10 and 13 dBm of linear output power, and the bias path with the core alone (bias_copy.sp, trim_cmp replaced by sources on rep and ihalf) for the replica and half-LSB currents. In a single tt run the output current from the quadratic was within 0.005 mA of the transistors at codes 8 and 24, and S21 within 0.005 dB at code 11.
 
 | Failure | Cause | Fix |
 |---|---|---|
