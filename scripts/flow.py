@@ -229,8 +229,7 @@ def run(outdir):
     log_path = os.path.join(outdir, "antennas.log")
     with open(script, "w") as handle:
         handle.write(f"read_db {odb}\ncheck_antennas\n")
-    call(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", script],
-         log_path, STA_TIMEOUT_S)
+    call(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", script], log_path)
     antennas = antenna_violations(read(log_path))
 
     drt = drt_violations(read(os.path.join(logs, "5_2_route.log")))

@@ -190,7 +190,7 @@ def macro_deck(root, header, netlist, vdd):
     for code in CODES:
         lines += set_code(code, vdd) + [
             "op",
-            f"let iout = -i(vvcco)", f"let icc = -i(vvcc)",
+            "let iout = -i(vvcco)", "let icc = -i(vvcc)",
             f'echo "MODEL iout_{code} $&iout"', f'echo "MODEL icc_{code} $&icc"',
             "ac lin 1 46.8G 46.8G",
             "let g = db(2*v(RFOUT))",
