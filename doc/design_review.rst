@@ -79,9 +79,15 @@ a run named as a make target is too long for CI and its recorded result is given
      - Verilog-A compiled by OpenVAF does not run in Icarus, so the controller bench cannot run
        around the model.
      - medium
-     - The model will carry the replica current against code and the comparator decision, with a
-       real-valued SystemVerilog copy for the controller bench.
-     - Not built yet: the model and the controller bench come later and stand on the pending list.
+     - The model carries the replica current against code and the comparator decision, and a
+       real-valued SystemVerilog copy of that part runs in the controller bench.
+     - The logic bench (benches/ctrl_tb.sv, row ``logic_bench``) runs the controller around
+       model/elmpa47_replica.sv and sweeps IREF over exact codes 0 to 31 in 0.1 LSB steps, codes
+       near 3, 16 and 28 among them: 311 searches ended on the nearest code and every sequencing
+       check held, 0 failures in the CI run on @RUN@. The same run compared the copy with the
+       Verilog-A model at all 32 codes (the IREF at which CMP_OUT flips, ngspice against
+       Icarus): they agree to the printed digits. The planted fault that swaps CMP_OUT's sense
+       (tests/faults/cmp_polarity.patch) gave 311 failures and was caught.
    * - R9
      - The plan adds the half-LSB current on the replica side. The search keeps a bit while the
        replica reads low, so this makes it stop lower still, at -0.5 to -1.5 LSB, and doubles the

@@ -113,10 +113,13 @@ On a fresh machine with the tools below on PATH and the IHP kit under PDK_ROOT:
 | `make` | builds the controller, the generated bench includes and the core's GDS, runs the headline benches (sparams, power, wakeup, system) at tt and prints the table |
 | `make test` | what CI runs: the measurement tests, then `signoff run` on every configuration in signoff/ |
 | `make flow` | runs the controller through the kit's OpenROAD flow into build/flow and prints its worst setup and hold slack at the slow and fast corners and its route and antenna violations |
+| `make logic` | runs the controller's Icarus benches and the check of the model's SystemVerilog copy against the Verilog-A model into build/logic |
+| `make model-sweeps` | runs the model bench at the five corners, then the full compression, trim-code and wake-up sweeps from the model at each (build/model-sweeps) |
+| `make plots` | the datasheet's plots in doc/: the model sweeps, and sparams, wakeup and trim at tt (and slow_hot) with their records written; needs matplotlib, which CI does not install |
 
 `.ci/run` installs what it uses, calls `make test` and then `make cputime`, which prints the CPU minutes of each bench.
 
-The project needs `signoff`, the sign-off command of this workplace. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list (signoff/pending), which CI prints. It also needs ngspice 45 with the XSPICE d_cosim model, Icarus Verilog, KLayout, Magic and Netgen, OpenROAD-flow-scripts (FLOW_HOME) with Yosys and OpenROAD, Python 3 with numpy, pytest and gdstk, and the IHP SG13G2 kit.
+The project needs `signoff`, the sign-off command of this workplace. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list (signoff/pending), which CI prints. It also needs ngspice 45 with the XSPICE d_cosim model, Icarus Verilog, KLayout, Magic and Netgen, OpenROAD-flow-scripts (FLOW_HOME) with Yosys and OpenROAD, OpenVAF, Python 3 with numpy, pytest and gdstk, and the IHP SG13G2 kit.
 
 Longer runs are make targets whose results are recorded in doc/design_review.rst: `review-r4` (IREF in quarter-LSB steps), `review-r7` (compression level length), `review-r12` (S21 against the feed inductance), `review-crossed` (crossed corners, configuration review/crossed.toml) and `layout-png` (the picture above).
 
@@ -127,10 +130,11 @@ Longer runs are make targets whose results are recorded in doc/design_review.rst
 | cells/ | one hand-written SPICE subcircuit a block, and the top netlist cells/elmpa47.sp |
 | layout/ | the core's layout script and the PCell writer it runs |
 | rtl/ | the SAR controller and its d_cosim wrapper |
+| model/ | the Verilog-A model of the macro and the SystemVerilog copy of its replica and comparator |
 | flow/ | the controller's OpenROAD flow configuration and constraints |
-| benches/ | ngspice decks, one a bench, and the includes they share |
-| scripts/ | the HBT sizing tables, measurement post scripts, the stress and loop-break generators, CPU accounting |
+| benches/ | ngspice decks, one a bench, the includes they share, and the controller's Icarus benches |
+| scripts/ | the HBT sizing tables, measurement post scripts, the stress and loop-break generators, the model, logic and flow benches, the datasheet's plots, CPU accounting |
 | signoff/ | the two configurations, the locked limits and the pending list |
 | review/ | the crossed-corner configuration |
 | tests/ | tests of the scripts, their inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design review, design notes, attempt records, the generated HBT tables and the layout picture |
+| doc/ | datasheet, design review, design notes, attempt records, the generated HBT tables, the layout picture and the datasheet's plots |
