@@ -47,7 +47,9 @@ def collect(folder):
     if not folder.is_dir():
         raise TimeError(f"{folder}: missing")
     benches, estimated = {}, []
-    for log in sorted(folder.rglob("run.log")):
+    # a command bench (model, logic, flow) leaves command.log, with no time line of ngspice's
+    logs = sorted(folder.rglob("run.log")) + sorted(folder.rglob("command.log"))
+    for log in logs:
         if log.parent.parent.parent.name != "spec":
             continue
         seconds, own = run_seconds(log)
@@ -71,7 +73,7 @@ def read_record(path):
 
 def report(folders, records):
     total = 0.0
-    lines = [f"{'configuration':<16} {'bench':<14} {'runs':>5} {'longest':>8} {'sum':>8}  (minutes of ngspice run time)"]
+    lines = [f"{'configuration':<16} {'bench':<14} {'runs':>5} {'longest':>8} {'sum':>8}  (minutes of run time)"]
     notes = []
     for folder in folders:
         benches, estimated = collect(folder)
@@ -82,8 +84,9 @@ def report(folders, records):
         for bench in sorted(benches):
             missing = [path for owner, path in estimated if owner == bench]
             if missing:
-                notes.append(f"note: {len(missing)} run(s) of {name} {bench} printed no time, counted from their"
-                             f" file times, which include any wait for a core ({missing[0]} first)")
+                notes.append(f"note: {len(missing)} run(s) of {name} {bench} printed no time (a stopped deck or a"
+                             f" command bench), counted from their file times, which include any wait for a"
+                             f" core ({missing[0]} first)")
     lines.append(f"{'all benches':<37} {total / 60:>17.2f}")
     whole = 0.0
     for path in records:

@@ -119,6 +119,22 @@ def test_stopped_run_counts_its_file_times(tmp_path):
     assert "fast_hot_sample_2/run.log first" in result.stdout
 
 
+def test_command_bench_counts_its_file_times(tmp_path):
+    folder = tmp_path / "c"
+    write_run(folder, "trim", "tt", 60)
+    run = folder / "spec" / "model" / "slow_hot"
+    run.mkdir(parents=True)
+    (run / "command.log.cmd").write_text("cd . && python3 scripts/model.py run\n")
+    (run / "command.log").write_text("s21_abs_error_db = 0.005\n")
+    os.utime(run / "command.log.cmd", (1000, 1000))
+    os.utime(run / "command.log", (1150, 1150))
+    result = run_script("report", str(folder))
+    assert result.returncode == 0, result.stderr
+    assert bench_row(result.stdout, "model") == (1, 2.5, 2.5)
+    assert total(result.stdout) == pytest.approx(3.5)
+    assert "slow_hot/command.log first" in result.stdout
+
+
 def test_missing_folder_fails(tmp_path):
     result = run_script("report", str(tmp_path / "nothing"))
     assert result.returncode != 0

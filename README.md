@@ -29,6 +29,10 @@ pa_out_core is drawn by layout/pa_out_core.py: the kit's PCells (npn13G2, rppd, 
 
 Every macro bench simulates the extracted core (the `[[cell]]` layout key in signoff/elmpa47.toml). Magic extracts capacitance only, so the feed inductance is modelled in cells/elmpa47.sp by two coil_q15 lines of 0.55 pH/um over the effective lengths (34 and 33 pH), and match_23 and match_out are tuned with them. `make review-r12` on commit b0dbec9 gave S21 of 22.1 and 23.3 dB at tt and 19.7 and 13.9 dB at slow_hot with both lines at 0.5 and 1.5 times their value (25.7 and 17.4 dB at their value). The layout labels every unit's inner nets with the schematic's names, so the benches' probes find them in the extracted netlist.
 
+## Model and controller
+
+model/elmpa47.va is an OpenVAF model of the macro: gain against trim code, AM-AM compression, the enable transient, and the replica current against code with the comparator's decision. The model bench (scripts/model.py, bench `model`) takes its parameters from short block runs of the transistors at each corner and compares its S21 at 46.8 GHz with the transistors' (row model_s21). `make model-sweeps` gives the full compression, trim-code and wake-up curves from the model at every corner. The controller, rtl/elmpa47_ctrl.sv, runs around a real-valued SystemVerilog copy of the model's replica and comparator in a self-checking Icarus bench with a reset test (bench `logic`), and through the kit's OpenROAD flow (bench `flow`, flow/). The datasheet, doc/datasheet.md, has the ports, modes, trim timing, every figure with its source, the areas and the plots.
+
 ## Results
 
 Worst figure of each row over the five corners (tt, slow_cold, slow_hot, fast_cold, fast_hot) and, where a row asks for it, 12 fixed-seed mismatch samples at each. The figures come from one run of `.ci/run` on a clean clone of commit b0dbec9 with an empty HOME and ../shared beside it (exit 0, SIGNOFF OPEN for elmpa47, SIGNOFF PASS for pa_out_core). Every macro row comes from the macro with pa_out_core's extracted netlist and the schematics of the other cells ("extracted core" below; signoff's own line says "on the schematic" for these). The core's own row comes from its extracted layout alone. Rows that are not met stand in signoff/pending with their reasons. The commits after that run change documents only.
