@@ -18,20 +18,7 @@ module ctrl_reset_tb;
   logic       en, trim, cmp_clk, done;
   logic       clk_run = 1'b0;
 
-  elmpa47_ctrl dut (
-      .clk       (clk),
-      .rst_n     (rst_n),
-      .trim_start(trim_start),
-      .pa_on     (pa_on),
-      .cmp       (cmp),
-      .code_load (code_load),
-      .code_in   (code_in),
-      .code      (code),
-      .en        (en),
-      .trim      (trim),
-      .cmp_clk   (cmp_clk),
-      .done      (done)
-  );
+  elmpa47_ctrl dut (.*);
 
   always #(ClkPeriod / 2) if (clk_run) clk = (clk === 1'b1) ? 1'b0 : 1'b1;
 

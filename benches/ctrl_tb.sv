@@ -31,20 +31,7 @@ module ctrl_tb;
   real        i_ref = 0.0;
   logic       decision;
 
-  elmpa47_ctrl dut (
-      .clk       (clk),
-      .rst_n     (rst_n),
-      .trim_start(trim_start),
-      .pa_on     (pa_on),
-      .cmp       (cmp),
-      .code_load (code_load),
-      .code_in   (code_in),
-      .code      (code),
-      .en        (en),
-      .trim      (trim),
-      .cmp_clk   (cmp_clk),
-      .done      (done)
-  );
+  elmpa47_ctrl dut (.*);
 
   elmpa47_replica #(
       .i_rep0(i_rep0),
