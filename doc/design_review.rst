@@ -84,7 +84,7 @@ a run named as a make target is too long for CI and its recorded result is given
      - The logic bench (benches/ctrl_tb.sv, row ``logic_bench``) runs the controller around
        model/elmpa47_replica.sv and sweeps IREF over exact codes 0 to 31 in 0.1 LSB steps, codes
        near 3, 16 and 28 among them: 311 searches ended on the nearest code and every sequencing
-       check held, 0 failures in the CI run on @RUN@. The same run compared the copy with the
+       check held, 0 failures in the CI run on faa8add. The same run compared the copy with the
        Verilog-A model at all 32 codes (the IREF at which CMP_OUT flips, ngspice against
        Icarus): they agree to the printed digits. The planted fault that swaps CMP_OUT's sense
        (tests/faults/cmp_polarity.patch) gave 311 failures and was caught.
@@ -150,11 +150,12 @@ a run named as a make target is too long for CI and its recorded result is given
        searches from the second clock; compression levels of 4 ns on a fixed trapezoidal step;
        the system tone read over 1.5 ns; every deck saves only what it reads and prints its run
        time, and ``make cputime`` sums it a bench after ``make test``.
-     - CI run on a clean clone of commit b0dbec9: 103.9 CPU minutes for both configurations
-       (user and system time of every child of each ``signoff run``), against 180; 910 s on 8
-       cores with nothing else running. A run: trim up to 0.9, compression up to 4.3, system up
-       to 2.9 and wakeup up to 1.6 minutes of ngspice run time. The compression bench is inside
-       its 5-minute target.
+     - CI run on a clean clone of commit faa8add, with the model, logic and flow benches and
+       four faults: 102.1 CPU minutes for both configurations (user and system time of every
+       child of each ``signoff run``), against 180; 892 s on 8 cores with nothing else running.
+       A run: trim up to 0.6, compression up to 3.8, system up to 2.9, wakeup up to 1.8 and the
+       model bench up to 2.6 minutes of run time. The compression bench is inside its 5-minute
+       target.
    * - R14
      - The pre-driver's beta-helper mirror has 41.7 degrees of phase margin at tt and 31.7 at
        fast_hot, because the helper's emitter pole (about 0.6 pF at 50 uA) sits near the 0.5 GHz

@@ -35,7 +35,7 @@ model/elmpa47.va is an OpenVAF model of the macro: gain against trim code, AM-AM
 
 ## Results
 
-Worst figure of each row over the five corners (tt, slow_cold, slow_hot, fast_cold, fast_hot) and, where a row asks for it, 12 fixed-seed mismatch samples at each. The figures come from one run of `.ci/run` on a clean clone of commit b0dbec9 with an empty HOME and ../shared beside it (exit 0, SIGNOFF OPEN for elmpa47, SIGNOFF PASS for pa_out_core). Every macro row comes from the macro with pa_out_core's extracted netlist and the schematics of the other cells ("extracted core" below; signoff's own line says "on the schematic" for these). The core's own row comes from its extracted layout alone. Rows that are not met stand in signoff/pending with their reasons. The commits after that run change documents only.
+Worst figure of each row over the five corners (tt, slow_cold, slow_hot, fast_cold, fast_hot) and, where a row asks for it, 12 fixed-seed mismatch samples at each. The figures come from one run of `.ci/run` on a clean clone of commit faa8add with an empty HOME and ../shared beside it (exit 0, SIGNOFF OPEN for elmpa47, SIGNOFF PASS for pa_out_core). Every macro row comes from the macro with pa_out_core's extracted netlist and the schematics of the other cells ("extracted core" below; signoff's own line says "on the schematic" for these). The model row compares the model, with parameters from block runs of that same netlist, against it. The logic rows come from the controller's RTL in Icarus, and the flow rows from the routed controller. The core's own row comes from its extracted layout alone. Rows that are not met stand in signoff/pending with their reasons. The commits after that run change documents only.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -58,12 +58,12 @@ Worst figure of each row over the five corners (tt, slow_cold, slow_hot, fast_co
 | Output-stage current and cascode bias within 10% of settled, time after the end of a 1 us VCC ramp with EN high | at most 100 | 2.4467 | ns | slow_cold | 0 | 2.4467 | met, extracted core |
 | s21_stretch | at least 15 | 25.74 | dB | tt | 25.74 | 25.74 | met, extracted core (stretch) |
 | p1db_stretch | at least 8 | 9.524 | dBm | tt | 9.524 | 9.524 | met, extracted core (stretch) |
-| abs(S21 of the model - S21 of the transistors) at 46.8 GHz, same corner | at most 0.5 |  | dB |  |  |  | not measured |
-| Self-checking controller bench around the analog model, Icarus | at most 0 |  |  |  |  |  | not measured |
-| Outputs unknown after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Detailed-route and antenna violations of the routed controller | at most 0 |  |  |  |  |  | not measured |
+| abs(S21 of the model - S21 of the transistors) at 46.8 GHz, same corner | at most 0.5 | 0.027 | dB | fast_cold | 0.001 | 0.027 | met, model against extracted core |
+| Self-checking controller bench around the analog model, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met, RTL |
+| Outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met, RTL |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 | 13.38 | ns | tt | 13.38 | 13.38 | met, routed controller |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.126 | ns | tt | 0.126 | 0.126 | met, routed controller |
+| Detailed-route and antenna violations of the routed controller | at most 0 | 0 |  | tt | 0 | 0 | met, routed controller |
 | Real part of the driving-point impedance at every interstage parallel resonance, 1 to 100 GHz, codes 0 and 31 | at least 0 | 6.957 | ohm | slow_hot code=31 | 6.957 | 9.685 | met, extracted core |
 | Gain of the lowest compression level against the same bench's ac gain at 46.8 GHz, magnitude | at most 0.2 | 0.01 | dB | slow_hot | 0.005 | 0.01 | met, extracted core |
 | Largest gate-to-terminal voltage of any lv MOS, on, EN falling and power-down at 125 C | at most 1.32 | 1.3317 | V | fast_hot | 1.2199 | 1.3317 | missed, extracted core |
@@ -88,25 +88,28 @@ All 60 mismatch trim runs end. The worst trimmed error is 2.91% (slow_cold sampl
 
 ## CPU time
 
-Minutes of ngspice run time of every bench run in the CI run above, as `make cputime` prints them after `make test` in .ci/run:
+Minutes of run time of every bench run in the CI run above, fault runs included, as `make cputime` prints them after `make test` in .ci/run:
 
 | Configuration | Bench | Runs | Longest | Sum |
 |---|---|---|---|---|
-| elmpa47 | compression | 5 | 4.26 | 18.44 |
-| elmpa47 | loops | 10 | 0.19 | 1.15 |
-| elmpa47 | power | 10 | 0.59 | 4.22 |
-| elmpa47 | refpins | 5 | 0.18 | 0.79 |
-| elmpa47 | sparams | 10 | 0.63 | 3.86 |
-| elmpa47 | stability | 10 | 0.47 | 3.26 |
-| elmpa47 | startup | 5 | 0.17 | 0.72 |
-| elmpa47 | system | 5 | 2.91 | 8.94 |
-| elmpa47 | trim | 65 | 0.92 | 44.05 |
-| elmpa47 | wakeup | 15 | 1.58 | 17.37 |
-| pa_out_core | ratio | 60 | 0.01 | 0.52 |
-| all benches | | | | 103.31 |
-| whole commands, CPU | | | | 103.94 |
+| elmpa47 | compression | 5 | 3.75 | 16.10 |
+| elmpa47 | flow | 1 | 1.39 | 1.39 |
+| elmpa47 | logic | 2 | 0.04 | 0.07 |
+| elmpa47 | loops | 10 | 0.17 | 0.94 |
+| elmpa47 | model | 5 | 2.59 | 11.50 |
+| elmpa47 | power | 10 | 0.49 | 3.44 |
+| elmpa47 | refpins | 5 | 0.16 | 0.62 |
+| elmpa47 | sparams | 15 | 0.50 | 5.43 |
+| elmpa47 | stability | 10 | 0.40 | 2.71 |
+| elmpa47 | startup | 5 | 0.14 | 0.60 |
+| elmpa47 | system | 5 | 2.88 | 10.16 |
+| elmpa47 | trim | 65 | 0.62 | 29.20 |
+| elmpa47 | wakeup | 15 | 1.80 | 18.66 |
+| pa_out_core | ratio | 60 | 0.01 | 0.49 |
+| all benches | | | | 101.34 |
+| whole commands, CPU | | | | 102.13 |
 
-Each bench row is ngspice's own run time, which is wall-clock time; nothing else ran on the machine during this run. The budget figure is the CPU time that the operating system charged to each whole `signoff run` (user and system time of every child): 102.9 CPU minutes for elmpa47 and 1.0 for pa_out_core, 103.9 in all, against 180. The whole `.ci/run` took 910 s on 8 cores; on 2 cores the same work would take about 55 minutes, estimated from the CPU time and not run.
+A deck's row is ngspice's own run time, which is wall-clock time; the command benches (model, logic, flow) print none, so their rows are the time between signoff starting the command and its log's last write. Nothing else ran on the machine during this run. The budget figure is the CPU time that the operating system charged to each whole `signoff run` (user and system time of every child): 101.2 CPU minutes for elmpa47 and 1.0 for pa_out_core, 102.1 in all, against 180. The whole `.ci/run` took 892 s on 8 cores; on 2 cores the same work would take about 55 minutes, estimated from the CPU time and not run. The run before it, on commit 6cbef3b with the same benches, was charged 123.4 CPU minutes (1,056 s); the machine was otherwise idle for both, and the difference was not looked into.
 
 ## Running it
 

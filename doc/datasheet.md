@@ -14,10 +14,10 @@ elmpa47 is a 46.7 to 46.9 GHz power amplifier macro for an automotive radar tran
 | GND | supply | | ground and substrate |
 | EN | in | VDD | high: amplifier on |
 | TRIM | in | VDD | high: the sense replica is steered onto IREF |
-| CODE[4:0] | in | VDD | bias DAC code, binary weighted, 10000 at reset |
+| CODE[4:0] | in | VDD | bias DAC code, binary weighted |
 | CMP_CLK | in | VDD | comparator strobe |
 | CMP_OUT | out | VDD | comparator decision, high while the replica less half an LSB is below IREF |
-| IREF | in | VCC | production-test reference, 6.25 mA sourced into the pin while TRIM is high (tester compliance up to VCC), open otherwise |
+| IREF | in | VCC | production-test reference, 6.25 mA sourced into the pin only while TRIM is high, open otherwise; at balance the pin sits near VCC (2.51 V at tt, VCC 2.5 V); the trim bench's tester source is clamped at VCC with a 15 mV knee, and the pin read up to 20 mV above VCC there |
 | IBIAS | in | | 20 uA from the chip's bias generator, sourced into the pin |
 
 The controller, elmpa47_ctrl (rtl/elmpa47_ctrl.sv), is a separate digital block:
@@ -37,7 +37,7 @@ The controller, elmpa47_ctrl (rtl/elmpa47_ctrl.sv), is a separate digital block:
 
 | Mode | EN | TRIM | What runs |
 |---|---|---|---|
-| Power-down | 0 | 0 | nothing from VCC or VCCO; bias bus and DAC pulled low |
+| Power-down | 0 | 0 | under 2 uA from VCC at 125 C; bias bus and DAC pulled low |
 | On (chirp) | 1 | 0 | all stages at the stored code; the replica current goes to VCC |
 | Trim | 1 | 1 | the replica current is compared with IREF, one bit at a time |
 
@@ -54,13 +54,13 @@ IREF is 6.25 mA, a quarter of the 25 mA output-stage target (four replica units 
 
 Outside a search en follows pa_on within a clock, the code holds, and code_load loads code_in; code_load is ignored during a search. The logic bench checks each of these (benches/ctrl_tb.sv).
 
-The search on the transistors with the extracted core at tt (make plots on commit dc0c8ea; transistors, extracted core): 16, 8, 12, 10, 11, ending at 24.91 mA.
+The search on the transistors with the extracted core at tt (the `make plots` runs on commit 2a25c84; transistors, extracted core): 16, 8, 12, 10, 11, ending at 24.91 mA.
 
 ![trim search](trim.png)
 
 ## Performance
 
-Worst figure of each row over the five corners (tt: tt, typ, VCC 2.5 V, VDD 1.2 V, 27 C; slow_cold: ss, wcs, 2.25 V, 1.08 V, -40 C; slow_hot: ss, wcs, 2.25 V, 1.08 V, 125 C; fast_cold: ff, bcs, 2.75 V, 1.32 V, -40 C; fast_hot: ff, bcs, 2.75 V, 1.32 V, 125 C) and, where the row asks, 12 fixed-seed mismatch samples at each. Source: "extracted core" is the macro with pa_out_core's extracted netlist and the schematics of the other blocks; "model" is model/elmpa47.va with parameters from that corner's block runs; "RTL" is the controller in Icarus; "flow" is the routed controller. Every figure comes from `.ci/run` on a clean clone of commit @RUN@ unless the row says otherwise.
+Worst figure of each row over the five corners (tt: tt, typ, VCC 2.5 V, VDD 1.2 V, 27 C; slow_cold: ss, wcs, 2.25 V, 1.08 V, -40 C; slow_hot: ss, wcs, 2.25 V, 1.08 V, 125 C; fast_cold: ff, bcs, 2.75 V, 1.32 V, -40 C; fast_hot: ff, bcs, 2.75 V, 1.32 V, 125 C) and, where the row asks, 12 fixed-seed mismatch samples at each. Source: "extracted core" is the macro with pa_out_core's extracted netlist and the schematics of the other blocks; "model" is model/elmpa47.va with parameters from that corner's block runs; "RTL" is the controller in Icarus; "flow" is the routed controller. Every figure comes from `.ci/run` on a clean clone of commit faa8add unless the row says otherwise.
 
 | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -104,11 +104,11 @@ The lv MOS rows are our design rule of 1.32 V, against the kit's absolute rating
 
 ![S-parameters](sparams.png)
 
-S21 and S11 from 40 to 55 GHz at tt and slow_hot, at the production-test code (make plots on commit dc0c8ea; transistors, extracted core).
+S21 and S11 from 40 to 55 GHz at tt and slow_hot, at the production-test code (the `make plots` runs on commit 2a25c84; transistors, extracted core).
 
 ![wake-up](wakeup.png)
 
-Wake-up at the production-test code, transistors (the wakeup bench, make plots on commit dc0c8ea) and the model (make model-sweeps on dc0c8ea).
+Wake-up at the production-test code, transistors (the wakeup bench in the `make plots` runs on commit 2a25c84) and the model (make model-sweeps on dc0c8ea).
 
 ## Model
 
