@@ -100,7 +100,7 @@ Worst figure of each row over the five corners (tt: tt, typ, VCC 2.5 V, VDD 1.2 
 | Worst hold slack, same | at least 0 ns | 0.126 ns | fast | flow |
 | Detailed-route and antenna violations | 0 | 0 | | flow |
 
-The lv MOS rows are our design rule of 1.32 V, against the kit's absolute rating of 1.65 V (SG13G2 Process Specification, section 2.1), which no lv MOS passes at these corners. The five missed rows stand in signoff/pending, each with three or more recorded attempts in doc/attempts/.
+The lv MOS rows are our design rule of 1.32 V, against the kit's absolute rating of 1.65 V (SG13G2 Process Specification, section 2.1), which no lv MOS passes at these corners. The five missed rows stand in signoff/pending, each with three or more recorded attempts in doc/attempts/. The trim row's worst (pa_out_core's enable switch, off with its drain on the bias bus) came with the 200 ohm emitter ballast, after that row's three attempts, and has no attempt of its own.
 
 ![S-parameters](sparams.png)
 
