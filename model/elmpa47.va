@@ -1,8 +1,6 @@
-// elmpa47 behavioural model: gain against trim code, AM-AM compression, enable transient, and the
-// replica current against code with the trim comparator's decision. Continuous functions only
-// (OpenVAF compiles cross, timer, transition, idtmod and absdelay, and gets them wrong).
-// Every parameter comes from a block run of the transistors at the same corner (scripts/model.py);
-// the defaults are the tt figures in tests/cases/model_tt.params.
+// Continuous functions only: OpenVAF compiles cross, timer, transition, idtmod and absdelay, and
+// gets them wrong. Every parameter comes from a block run of the transistors at the same corner
+// (scripts/model.py); the defaults are the tt figures in tests/cases/model_tt.params.
 
 `include "disciplines.vams"
 `include "constants.vams"

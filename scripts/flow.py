@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""OpenROAD flow of the trim controller, then its slack at the kit's slow and fast corners."""
+# usage: python3 scripts/flow.py run OUTDIR, from the project's root
 
 import argparse
 import math

@@ -1,10 +1,6 @@
 #!/usr/bin/env python3
-"""Model bench and model sweeps.
-
-run:    block runs of the transistors at signoff's corner give the model's parameters, then the
-        model and the transistors are compared on S21 at 46.8 GHz (command bench `model`).
-sweep:  full compression, trim-code and wake-up curves from the model alone, for one parameter file.
-"""
+# usage: python3 scripts/model.py run             (the command bench `model`, under signoff)
+#        python3 scripts/model.py sweep RUN OUT    (model alone, parameters from a run folder of it)
 
 import argparse
 import math

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The datasheet's plots, from the records that `make plots` writes under build/."""
+# usage: python3 scripts/plots.py BUILD DOC, after make plots
 
 import argparse
 import csv
