@@ -9,6 +9,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import model  # noqa: E402
+from rfmeas import MeasureError  # noqa: E402
+
 PARAMS = Path("tests/cases/model_tt.params")
 MODEL = Path("model/elmpa47.va")
 OSDI = Path("build/elmpa47.osdi")
@@ -33,8 +37,6 @@ SWEEP = (0.0, 12e-3, 2e-6)
 FINE_HALF = 4e-6
 FINE_STEP = 20e-9
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
 
 class LogicError(Exception):
     pass
@@ -49,26 +51,11 @@ def va_parameters(text):
 
 
 def parse_params(text, known):
-    """{name: value} from `name value` lines; # starts a comment."""
-    values = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        line = line.split("#", 1)[0].strip()
-        if not line:
-            continue
-        words = line.split()
-        if len(words) != 2 or not re.fullmatch(NUMBER, words[1]):
-            raise LogicError(f"parameter line {number} is not `name value`: {line!r}")
-        name, value = words[0], float(words[1])
-        if name not in known:
-            raise LogicError(f"parameter line {number}: {name} is not a parameter of the model")
-        if name in values:
-            raise LogicError(f"parameter line {number}: {name} given twice")
-        if not math.isfinite(value):
-            raise LogicError(f"parameter line {number}: {name} is not finite")
-        values[name] = value
-    missing = [name for name in REPLICA_NAMES if name not in values]
-    if missing:
-        raise LogicError(f"parameters missing: {' '.join(missing)}")
+    """The replica's values from a `name value` parameter file, read as the model bench reads it."""
+    try:
+        values = model.parse_params(text, known, REPLICA_NAMES)
+    except MeasureError as error:
+        raise LogicError(str(error)) from None
     if values["i_rep1"] <= 0 or values["i_half"] <= 0:
         raise LogicError("i_rep1 and i_half must be positive")
     return values

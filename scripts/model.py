@@ -26,6 +26,7 @@ T_WAKE = 170e-9
 IREF_TRIM = 6.25e-3
 # production-test target and half an LSB, as benches/optrim.sp
 IOUT_TRIM = 25.156e-3
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PARAMETERS = ("i_out0", "i_out1", "i_out2", "i_cc0", "i_cc1", "i_cc2", "i_rep0", "i_rep1", "i_rep2",
               "i_half", "s21_db0", "s21_db1", "s21_db2", "a_sat", "p_rapp", "tau_delay", "tau_rise", "v_iref")
 
@@ -400,25 +401,34 @@ def write_params(path, params, corner):
             stream.write(f"{name} {params[name]:.8g}\n")
 
 
-def read_params(path):
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: missing")
-    params = {}
-    for number, line in enumerate(open(path), 1):
-        line = line.split("#")[0].strip()
+def parse_params(text, known, required, where="parameters"):
+    """{name: value} from `name value` lines, # starting a comment; every name known, once, finite."""
+    values = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
         if not line:
             continue
         words = line.split()
-        if len(words) != 2 or words[0] not in PARAMETERS:
-            raise MeasureError(f"{path}:{number}: not a parameter line: {line[:60]}")
-        try:
-            params[words[0]] = float(words[1])
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a number: {words[1]}") from None
-    missing = [name for name in PARAMETERS if name not in params]
+        if len(words) != 2 or not re.fullmatch(NUMBER, words[1]):
+            raise MeasureError(f"{where}:{number}: not `name value`: {line[:60]!r}")
+        name, value = words[0], float(words[1])
+        if name not in known:
+            raise MeasureError(f"{where}:{number}: {name} is not a parameter of the model")
+        if name in values:
+            raise MeasureError(f"{where}:{number}: {name} given twice")
+        if not math.isfinite(value):
+            raise MeasureError(f"{where}:{number}: {name} is not finite")
+        values[name] = value
+    missing = [name for name in required if name not in values]
     if missing:
-        raise MeasureError(f"{path}: no value for {', '.join(missing)}")
-    return params
+        raise MeasureError(f"{where}: no value for {', '.join(missing)}")
+    return values
+
+
+def read_params(path):
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    return parse_params(open(path).read(), PARAMETERS, PARAMETERS, str(path))
 
 
 def run(args):
