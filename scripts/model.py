@@ -299,7 +299,7 @@ def model_card(params):
     return f".model elmpa47m elmpa47 {body}"
 
 
-def model_harness(root, params, vdd, vcc):
+def model_harness(params, vdd, vcc):
     return [
         f"Vvcc VCC 0 {vcc}", f"Vvcco VCCO 0 {vcc}", f"Vvdd VDD 0 {vdd}",
         f"Ven EN 0 {vdd}", "Vtrim TRIM 0 0",
@@ -326,7 +326,7 @@ def model_search(vdd):
 
 def model_deck(root, params, vdd, vcc):
     """The model's own production-test search with its comparator, then S21 at 46.8 GHz."""
-    lines = ["model: trim by its comparator, then S21"] + model_harness(root, params, vdd, vcc) + [
+    lines = ["model: trim by its comparator, then S21"] + model_harness(params, vdd, vcc) + [
         "Vac src 0 dc 0 ac 1", "Rsrc src RFIN 50", "Rload RFOUT 0 50",
         ".control",
         f"pre_osdi {root}/build/elmpa47.osdi",
@@ -485,7 +485,7 @@ def sweep_deck(root, params, vdd, vcc):
     levels = " ".join(
         f"{k * SWEEP_T_LEVEL + (1e-12 if k else 0):.6g} {source_amplitude(pin):.6g} "
         f"{(k + 1) * SWEEP_T_LEVEL:.6g} {source_amplitude(pin):.6g}" for k, pin in enumerate(SWEEP_PIN_DBM))
-    lines = ["model sweeps"] + model_harness(root, params, vdd, vcc) + [
+    lines = ["model sweeps"] + model_harness(params, vdd, vcc) + [
         "* available source power in 1 dB steps, one level a nanosecond",
         f"Vamp amp 0 pwl({levels})",
         "Vtone on 0 dc 0",
@@ -506,8 +506,6 @@ def sweep_deck(root, params, vdd, vcc):
         f"tran 0.5p {len(SWEEP_PIN_DBM) * SWEEP_T_LEVEL:.6g} 0 0.5p",
         "wrdata sweep_tone.txt v(RFOUT)",
         "alter vtone dc = 0",
-        "alter ven dc = 0",
-        "op",
         f"alter ven pwl = [ 0 0 {EN_EDGE:.6g} 0 {EN_EDGE + 0.1e-9:.6g} {vdd} ]",
         f"tran 0.05n {T_WAKE:.6g}",
         "let iout = -i(vvcco)",
