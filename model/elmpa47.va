@@ -70,7 +70,7 @@ module elmpa47(RFIN, RFOUT, VCC, VCCO, VDD, GND, EN, TRIM, CODE4, CODE3, CODE2, 
 
     // bias after the EN edge
     I(bias1, GND) <+ V(bias1, GND) - en + tau_delay * ddt(V(bias1, GND));
-    on = 0.5 * (1 + tanh((V(bias1, GND) - 0.5) / w_on));
+    on = level(V(bias1, GND), 1, w_on);
     I(bias2, GND) <+ V(bias2, GND) - on + tau_rise * ddt(V(bias2, GND));
     s = V(bias2, GND);
 
@@ -99,8 +99,8 @@ module elmpa47(RFIN, RFOUT, VCC, VCCO, VDD, GND, EN, TRIM, CODE4, CODE3, CODE2, 
 
     // replica against IREF: CMP_OUT is high while the replica, less half an LSB, is below IREF
     i_rep = (i_rep0 + i_rep1 * x + i_rep2 * x * x) * s;
-    I(IREF, GND) <+ (V(IREF, GND) - v_iref) / r_iref;
     i_ref = (V(IREF, GND) - v_iref) / r_iref;
+    I(IREF, GND) <+ i_ref;
     I(CMP_OUT, GND) <+ (V(CMP_OUT, GND) - vdd * trim * 0.5 * (1 + tanh((i_ref + i_half - i_rep) / i_res)))
                        / r_cmp;
   end
