@@ -35,7 +35,7 @@ model/elmpa47.va is an OpenVAF model of the macro: gain against trim code, AM-AM
 
 ## Results
 
-Worst figure of each row over the five corners (tt, slow_cold, slow_hot, fast_cold, fast_hot) and, where a row asks for it, 12 fixed-seed mismatch samples at each. The figures come from one run of `.ci/run` on a clean clone of commit faa8add with an empty HOME and ../shared beside it (exit 0, SIGNOFF OPEN for elmpa47, SIGNOFF PASS for pa_out_core). Every macro row comes from the macro with pa_out_core's extracted netlist and the schematics of the other cells ("extracted core" below; signoff's own line says "on the schematic" for these). The model row compares the model, with parameters from block runs of that same netlist, against it. The logic rows come from the controller's RTL in Icarus, and the flow rows from the routed controller. The core's own row comes from its extracted layout alone. Rows that are not met stand in signoff/pending with their reasons. The commits after that run change documents only.
+Worst figure of each row over the five corners (tt, slow_cold, slow_hot, fast_cold, fast_hot) and, where a row asks for it, 12 fixed-seed mismatch samples at each. The figures come from one run of `.ci/run` on a clean clone of commit faa8add with an empty HOME and ../shared beside it (exit 0, SIGNOFF OPEN for elmpa47, SIGNOFF PASS for pa_out_core). Every macro row comes from the macro with pa_out_core's extracted netlist and the schematics of the other cells ("extracted core" below; signoff's own line says "on the schematic" for these). The model row compares the model, with parameters from block runs of that same netlist, against it. The logic rows come from the controller's RTL in Icarus, and the flow rows from the routed controller. The core's own row comes from its extracted layout alone. Rows that are not met stand in signoff/pending with their reasons. After that run, a shared parser for the model's parameter file and small model and script clean-ups went in; `.ci/run` on a clean clone of 54d9522, with a copy of ../shared beside it, gave the same table (exit 0, 1,075 s, 128.2 CPU minutes). Later commits change documents only.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -109,7 +109,7 @@ Minutes of run time of every bench run in the CI run above, fault runs included,
 | all benches | | | | 101.34 |
 | whole commands, CPU | | | | 102.13 |
 
-A deck's row is ngspice's own run time, which is wall-clock time; the command benches (model, logic, flow) print none, so their rows are the time between signoff starting the command and its log's last write. Nothing else ran on the machine during this run. The budget figure is the CPU time that the operating system charged to each whole `signoff run` (user and system time of every child): 101.2 CPU minutes for elmpa47 and 1.0 for pa_out_core, 102.1 in all, against 180. The whole `.ci/run` took 892 s on 8 cores; on 2 cores the same work would take about 55 minutes, estimated from the CPU time and not run. The run before it, on commit 6cbef3b with the same benches, was charged 123.4 CPU minutes (1,056 s); the machine was otherwise idle for both, and the difference was not looked into.
+A deck's row is ngspice's own run time, which is wall-clock time; the command benches (model, logic, flow) print none, so their rows are the time between signoff starting the command and its log's last write. Nothing else ran on the machine during this run. The budget figure is the CPU time that the operating system charged to each whole `signoff run` (user and system time of every child): 101.2 CPU minutes for elmpa47 and 1.0 for pa_out_core, 102.1 in all, against 180. The whole `.ci/run` took 892 s on 8 cores; on 2 cores the same work would take about 55 minutes, estimated from the CPU time and not run. The runs on 6cbef3b and 54d9522, with the same benches, were charged 123.4 (1,056 s) and 128.2 CPU minutes (1,075 s); the machine was otherwise idle, and the spread was not looked into.
 
 ## Running it
 
