@@ -2,6 +2,9 @@ SHELL := /bin/bash
 space := $(subst ,, )
 comma := ,
 .SHELLFLAGS := -o pipefail -c
+# Every recipe, and the bench post scripts that signoff starts, run the project's venv first on PATH.
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -23,28 +26,33 @@ DUT_NODES := RFIN RFOUT VCC VCCO VDD 0 EN TRIM CODE4 CODE3 CODE2 CODE1 CODE0 IRE
 # the compression bench sets these vectors to its last level
 FULL_SWING := full_swing_start full_swing_stop
 
-build: build/elmpa47.osdi build/elmpa47_ctrl.vvp build/lvmos_stress.sp build/vce_stress.sp build/loops_macro.sp build/gds/pa_out_core.gds
+$(VENV)/requirements.txt: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r $<
+	cp $< $@
+
+build: $(VENV)/requirements.txt build/elmpa47.osdi build/elmpa47_ctrl.vvp build/lvmos_stress.sp build/vce_stress.sp build/loops_macro.sp build/gds/pa_out_core.gds
 
 # loop break: top of the cas_bias sense divider
 LOOP_BREAKS := cas_bias.xrd1.1
 
 # the drawn core, from the kit's PCells (KLayout) placed and wired with gdstk
-build/gds/pa_out_core.gds: layout/pa_out_core.py layout/pcells.py
+build/gds/pa_out_core.gds: layout/pa_out_core.py layout/pcells.py | $(VENV)/requirements.txt
 	$(PYTHON) layout/pa_out_core.py --output $@
 
 # layout picture for the README, not run in CI
 layout-png: build/gds/pa_out_core.gds
 	$(PYTHON_EXE) layout/snapshot.py $< doc/pa_out_core.png
 
-build/loops_macro.sp: scripts/loops.py $(wildcard cells/*.sp)
+build/loops_macro.sp: scripts/loops.py $(wildcard cells/*.sp) | $(VENV)/requirements.txt
 	@mkdir -p build
 	$(PYTHON) scripts/loops.py copy $@ $(LOOP_BREAKS)
 
-build/lvmos_stress.sp build/lvmos_save.sp &: scripts/stress.py $(wildcard cells/*.sp)
+build/lvmos_stress.sp build/lvmos_save.sp &: scripts/stress.py $(wildcard cells/*.sp) | $(VENV)/requirements.txt
 	@mkdir -p build
 	$(PYTHON) scripts/stress.py lvmos build/lvmos_stress.sp --save build/lvmos_save.sp --nodes "$(DUT_NODES)"
 
-build/vce_stress.sp build/vce_save.sp &: scripts/stress.py $(wildcard cells/*.sp)
+build/vce_stress.sp build/vce_save.sp &: scripts/stress.py $(wildcard cells/*.sp) | $(VENV)/requirements.txt
 	@mkdir -p build
 	$(PYTHON) scripts/stress.py vce build/vce_stress.sp --save build/vce_save.sp --nodes "$(DUT_NODES)" --window "$(FULL_SWING)"
 
@@ -57,12 +65,12 @@ build/elmpa47_ctrl.vvp: rtl/elmpa47_ctrl.sv rtl/elmpa47_ctrl_cosim.sv
 	iverilog -g2012 -o $@ $^
 
 # the controller's Icarus benches around the replica, and the replica against the Verilog-A model
-logic: build/elmpa47.osdi
+logic: $(VENV)/requirements.txt build/elmpa47.osdi
 	$(PYTHON) scripts/logic.py run build/logic
 
 test: build unit signoff
 
-unit:
+unit: $(VENV)/requirements.txt
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
