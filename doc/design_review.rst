@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work, by reading it against the specification and the kit's
 model cards. Findings R1 to R8 came from that review, R9 and R10 from a second read of the plan,
-and R11 to R15 from a review of the first cut's netlists and CI figures. Each row gives the failing
+R11 to R15 from a review of the first cut's netlists and CI figures, R16 to R21 from a review of the
+built design (its netlists, the records of a CI run on commit cb72199, a 20 us wake-up run, an EM
+solve and ``make`` in a fresh clone), and R22 to R26 from a review of the plan's next parts. Each row gives the failing
 case, its severity, the fix and the run that covers it, with the result of that run on the
 schematic unless it says otherwise. Runs named as ``signoff sim`` were single runs while designing;
 a run named as a make target is too long for CI and its recorded result is given here.
@@ -184,6 +186,91 @@ a run named as a make target is too long for CI and its recorded result is given
        fast_hot with the final cells, and 41 ns at slow_hot before the stage kicks were halved.
        At slow_cold and code 31 the output current creeps up for microseconds after EN rises and
        reaches the 10% band only at 94 ns.
+   * - R16
+     - The compression bench steps 5 to 10 dBm and then jumps to 13 dBm of output, so at tt,
+       fast_cold and fast_hot P1dB is read across a 3 dB step.
+     - medium
+     - Levels of -10 dBm, 6 to 14 dBm in 1 dB steps and 16 dBm for full swing. Not on main yet: at a
+       true full swing (3.4 dB past P1dB) the output CB reaches 3.811 V at fast_cold, so the cascode
+       bias must rise with it (design notes, "Open work").
+     - Open. Compression runs with those levels on the cells of main (commit c1c3828): P1dB 9.67,
+       7.99, 6.59, 11.58 and 9.51 dBm and AM-PM -6.45, -7.76, -7.92, -9.46 and -6.30 degrees at
+       tt, slow_cold, slow_hot, fast_cold and fast_hot; 3.784 V on the CB at fast_cold with 3.7%
+       more cascode bias.
+   * - R17
+     - At slow_cold the output current creeps up for microseconds after EN, and a search from
+       power-down decides its upper bits while the current is low.
+     - high
+     - The cause is bias_dac's bit switches, pass NMOS with 0.41 V of gate drive at slow_cold that
+       charge the bit gates through tens of megohms; a bit switch at the foot of each bit's
+       degeneration removes it. Not on main yet.
+     - Open. With that change, wakeup runs of 20 us drifted at most 0.15% from 200 ns on, and code
+       31 settled in 49.7 ns at slow_cold (about 95 ns before), but in a whole CI run with the other
+       new cells three benches stopped with timestep too small (design notes, "Open work").
+   * - R18
+     - ``make`` in a fresh clone failed (no module gdstk).
+     - medium
+     - ``make`` and ``make test`` first create build/venv from requirements.txt with pinned
+       versions and run with it first on PATH; .ci/run installs the Debian packages and calls
+       ``make test``.
+     - ``make`` in a fresh clone of commit 4a60132 with an empty HOME: exit 0, the venv built and
+       the four headline benches run at tt (S21 25.74 dB, DC power 117.65 mW, wake-up 29.2 ns,
+       system gain 26.20 dB, identical to the CI figures in the README). ``make test`` is what the
+       README's CI run called, on a clean clone with an empty HOME. Met.
+   * - R19
+     - The feed estimate counts the metal thicknesses twice, and the drawn feed has no return of its
+       own.
+     - medium
+     - A Metal1 plane under the feed and an EM solve of each feed section (``make review-r19``). Not
+       on main yet.
+     - Open. The solve over a drawn plane gave 0.480 and 0.636 pH/um (29.8 and 38.4 pH) against
+       the 0.55 pH/um that main uses, and P1dB at slow_hot fell from 6.60 to 5.97 dBm with them.
+   * - R20
+     - CI is charged 102 to 181 CPU minutes depending on the machine and its load.
+     - medium
+     - A budget of 150 CPU minutes on an idle machine.
+     - Main is unchanged in this respect (102 to 128 CPU minutes in the README's runs). The first cut
+       of R16, R17 and R22 was charged 506 CPU minutes for elmpa47 in one run, 290 of them in the
+       trim bench from power-down (design notes, "Open work").
+   * - R21
+     - Our 1.32 V lv rows miss by a few mV at the fast corners, where VDD is 1.32 V, and by 0.22 V on
+       trim_cmp's supply switch at slow_cold.
+     - low
+     - The rows with three records carry out_of_reach. The switch's 1.54 V comes from power-down,
+       not the EN edge: vsw floats at 0.735 V at slow_cold, a level that the configuration's
+       1 pA/V rshunt sets there (doc/attempts/lv_gate_wakeup-4.md).
+     - lv rows, every corner, in the CI run in the README. Not mended.
+   * - R22
+     - A shunt diode linearizer cannot give the lead that AM-PM correction needs.
+     - high
+     - Block runs put the lag in the output cascode, not in match_23's tank. A varactor on the
+       driver collector whose reverse bias an envelope detector raises was tried, and kit varicaps
+       on the output collector. Not on main yet.
+     - Open. With the driver-collector varactor AM-PM read -2.22, -6.95, -7.49, -2.67 and -1.90
+       degrees (tt, slow_cold, slow_hot, fast_cold, fast_hot) against the 3 degree row, at a cost of
+       about 2 dB of S21 at slow_hot and 3.5 dB at tt.
+   * - R23
+     - LIN high must cost at most 2 mW at tt, and EN low with LIN high is power-down.
+     - medium
+     - The detector's emitter switches need both LIN and EN high.
+     - Open. In the first cut LIN high cost 0.08 mW at tt (115.80 against 115.72 mW), and the
+       power-down current with LIN high was 1.43 uA at fast_cold and 125 C.
+   * - R24
+     - The plan's additions cannot fit in 150 CPU minutes at today's costs.
+     - medium
+     - LIN low in CI only for stability and power; the 20 us wake-up replaces the 400 ns runs.
+     - Open, see R20.
+   * - R25
+     - elmpa77 was to drop the pre-driver's base feed and skip power-down, loops and start-up.
+     - medium
+     - The plan keeps the feed and runs those benches again.
+     - Not built yet.
+   * - R26
+     - A drawn stage's current against its designed multiple of the reference moves 1 to 10% with
+       beta on the schematic.
+     - medium
+     - Each drawn block's row compares its extracted netlist with its own schematic.
+     - Not built yet.
 
 Crossed corners
 ---------------

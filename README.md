@@ -113,20 +113,20 @@ A deck's row is ngspice's own run time, which is wall-clock time; the command be
 
 ## Running it
 
-On a fresh machine with the tools below on PATH and the IHP kit under PDK_ROOT:
+On a fresh machine with the tools below on PATH and the IHP kit under PDK_ROOT, two commands do everything: `make` for the main job and `make test` for the tests. Both first create build/venv from requirements.txt (pinned versions) and run every recipe, and the benches' post scripts, with it first on PATH, so no Python package has to be installed by hand.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the controller, the generated bench includes and the core's GDS, runs the headline benches (sparams, power, wakeup, system) at tt and prints the table |
+| `make` | sets up build/venv, builds the model, the controller, the generated bench includes and the core's GDS, runs the headline benches (sparams, power, wakeup, system) at tt and prints the table |
 | `make test` | what CI runs: the measurement tests, then `signoff run` on every configuration in signoff/ |
 | `make flow` | runs the controller through the kit's OpenROAD flow into build/flow and prints its worst setup and hold slack at the slow and fast corners and its route and antenna violations |
 | `make logic` | runs the controller's Icarus benches and the check of the model's SystemVerilog copy against the Verilog-A model into build/logic |
 | `make model-sweeps` | runs the model bench at the five corners, then the full compression, trim-code and wake-up sweeps from the model at each (build/model-sweeps) |
 | `make plots` | the datasheet's plots in doc/: the model sweeps, and sparams, wakeup and trim at tt (and slow_hot) with their records written; needs matplotlib, which CI does not install |
 
-`.ci/run` installs what it uses, calls `make test` and then `make cputime`, which prints the CPU minutes of each bench.
+`.ci/run` installs the Debian packages it uses (make, python3-venv, rsync), checks that the tools below are there, calls `make test` and then `make cputime`, which prints the CPU minutes of each bench and their sum.
 
-The project needs `signoff`, the sign-off command of this workplace. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list (signoff/pending), which CI prints. It also needs ngspice 45 with the XSPICE d_cosim model, Icarus Verilog, KLayout, Magic and Netgen, OpenROAD-flow-scripts (FLOW_HOME) with Yosys and OpenROAD, OpenVAF, Python 3 with numpy, pytest and gdstk, and the IHP SG13G2 kit.
+The project needs `signoff`, the sign-off command of this workplace. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list (signoff/pending), which CI prints. It also needs ngspice 45 with the XSPICE d_cosim model, Icarus Verilog, KLayout, Magic and Netgen, OpenROAD-flow-scripts (FLOW_HOME) with Yosys and OpenROAD, OpenVAF, Python 3 with venv (numpy, pytest and gdstk come from requirements.txt), and the IHP SG13G2 kit.
 
 Longer runs are make targets whose results are recorded in doc/design_review.rst: `review-r4` (IREF in quarter-LSB steps), `review-r7` (compression level length), `review-r12` (S21 against the feed inductance), `review-crossed` (crossed corners, configuration review/crossed.toml) and `layout-png` (the picture above).
 

@@ -298,3 +298,14 @@ model/elmpa47.va is a two-port with supplies, code and mode pins. Its output-sta
 |---|---|---|
 | The model's sweep stopped at the EN edge ("timestep too small" on VCCO's branch) with fitted parameters, not with the defaults | pow(a, 2p) with a = 0 in power-down and a non-integer exponent has no finite derivative | the Rapp term takes (a/a_sat)^2 plus 1e-30 to the power p |
 | The replica's pin voltage read 1.20 V from a trim-mode op at code 16 | code 16 is 1.5 mA of replica above IREF, so the summing node sat on its clamp | the trim-mode op runs at the code that the search found, where the comparator balances (at tt 2.51 V on IREF and 1.66 V on rep, VCC less 0.84 V) |
+
+## Open work
+
+A first cut of the repairs R16, R17 and R19 and of the AM-PM corrector (R22) was built and run, but not taken into these cells, because a whole CI run of it failed. That cut had the compression levels of R16 with 3.7% more cascode bias, bias_dac's bits switched at the foot of their degeneration (R17), a wakeup bench of 20 us and a trim bench from power-down, the Metal1 plane and EM figures of R19, a varactor corrector on the driver collector with a LIN input, and an AM-PM law in the model. What its runs showed:
+
+| Failure | Cause | Status |
+|---|---|---|
+| Three benches stopped with timestep too small in the whole CI run: system at fast_cold (280 ns, replica CB xcb_rep3), wakeup at slow_hot (13.5 ns after EN, replica CE xce_rep2) and 6 of the 60 trim mismatch runs (tt sample 3 at 50 ns, pre-driver CE, and five more) | not found. Each bench had passed one run a corner while designing, and the trim bench 2 samples at slow_cold and fast_cold | open |
+| The cut was charged 506 CPU minutes for elmpa47, 290 of them in 65 trim runs of up to 9.7 minutes, against the 150 minute budget | started in power-down, the trim transient follows a ringing of about 1 mV at 40 to 65 GHz in the core bases and replica emitters while the cascode bias comes up, 20 to 32 ns after EN, in 1 ps steps at XSPICE's xtrtol of 7. At xtrtol 12, and with the trapezoidal rule, runs stopped at some corners or samples | open. A shorter search does not help, because the ringing costs most of the steps |
+| The corrector missed its 3 degree row at slow_cold (-6.95) and slow_hot (-7.49 degrees) and cost 2 dB of S21 at slow_hot and 3.5 dB at tt | taking capacitance off the driver collector also raises the driver's gain at slow_hot, so the output compresses at a higher drive with the same lag; the same capacitance moves the phase 2.7 times as much at tt as at slow_hot. Kit varicaps on the output collector gave no lead at P1dB and stop ngspice's transient at 60 C and above (the well-substrate diode's card) | open, three attempts recorded in that cut |
+| P1dB at slow_hot fell from 6.60 to 5.96 dBm | the EM figure of the output feed (38.4 pH against 33 pH) moves the collectors' load, and match_out was not retuned | open |
