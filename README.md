@@ -35,7 +35,7 @@ model/elmpa47.va is an OpenVAF model of the macro: gain against trim code, AM-AM
 
 ## Results
 
-Worst figure of each row over the five corners (tt, slow_cold, slow_hot, fast_cold, fast_hot) and, where a row asks for it, 12 fixed-seed mismatch samples at each. The figures come from one run of `.ci/run` on a clean clone of commit faa8add with an empty HOME and ../shared beside it (exit 0, SIGNOFF OPEN for elmpa47, SIGNOFF PASS for pa_out_core). Every macro row comes from the macro with pa_out_core's extracted netlist and the schematics of the other cells ("extracted core" below; signoff's own line says "on the schematic" for these). The model row compares the model, with parameters from block runs of that same netlist, against it. The logic rows come from the controller's RTL in Icarus, and the flow rows from the routed controller. The core's own row comes from its extracted layout alone. Rows that are not met stand in signoff/pending with their reasons. After that run, a shared parser for the model's parameter file and small model and script clean-ups went in; `.ci/run` on a clean clone of 54d9522, with a copy of ../shared beside it, gave the same table (exit 0, 1,075 s, 128.2 CPU minutes). Later commits change documents only.
+Worst figure of each row over the five corners (tt, slow_cold, slow_hot, fast_cold, fast_hot) and, where a row asks for it, 12 fixed-seed mismatch samples at each. The figures come from one run of `.ci/run` on a clean clone of commit faa8add with an empty HOME and ../shared beside it (exit 0, SIGNOFF OPEN for elmpa47, SIGNOFF PASS for pa_out_core). Every macro row comes from the macro with pa_out_core's extracted netlist and the schematics of the other cells ("extracted core" below; signoff's own line says "on the schematic" for these). The model row compares the model, with parameters from block runs of that same netlist, against it. The logic rows come from the controller's RTL in Icarus, and the flow rows from the routed controller. The core's own row comes from its extracted layout alone. Rows that are not met stand in signoff/pending with their reasons. After that run, a shared parser for the model's parameter file and small model and script clean-ups went in; `.ci/run` on a clean clone of 54d9522, with a copy of ../shared beside it, gave the same table (exit 0, 1,075 s, 128.2 CPU minutes). The venv set-up and the lv rows' out_of_reach records came next; `.ci/run` on a clean clone of 4a60132 with an empty HOME gave the same figures again, with the five lv rows noted as out of reach (exit 0, 2,269 s, 248.3 CPU minutes; another `make` shared the machine for its first 12 minutes). Later commits change documents only.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -110,6 +110,15 @@ Minutes of run time of every bench run in the CI run above, fault runs included,
 | whole commands, CPU | | | | 102.13 |
 
 A deck's row is ngspice's own run time, which is wall-clock time; the command benches (model, logic, flow) print none, so their rows are the time between signoff starting the command and its log's last write. Nothing else ran on the machine during this run. The budget figure is the CPU time that the operating system charged to each whole `signoff run` (user and system time of every child): 101.2 CPU minutes for elmpa47 and 1.0 for pa_out_core, 102.1 in all, against 180. The whole `.ci/run` took 892 s on 8 cores; on 2 cores the same work would take about 55 minutes, estimated from the CPU time and not run. The runs on 6cbef3b and 54d9522, with the same benches, were charged 123.4 (1,056 s) and 128.2 CPU minutes (1,075 s); the machine was otherwise idle, and the spread was not looked into.
+
+| Commit | Machine | Whole commands, CPU minutes | Wall time |
+|---|---|---|---|
+| faa8add | 8 cores, idle | 102.1 | 892 s |
+| 6cbef3b | 8 cores, idle | 123.4 | 1,056 s |
+| 54d9522 | 8 cores, idle | 128.2 | 1,075 s |
+| 4a60132 | 8 cores, a `make` of four benches running for the first 12 minutes | 248.3 (compression 50.5, trim 76.4, wakeup 40.2, system 31.4, model 29.3 minutes of run time) | 2,269 s |
+
+The run on 4a60132 has the same benches as the others, so its higher figure comes from the machine, which the review of the built design found 1.4 to 1.7 times slower than those before, and from the load. It is above the 150 CPU minute budget, and the budget stays open.
 
 ## Running it
 
