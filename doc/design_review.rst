@@ -229,9 +229,10 @@ a run named as a make target is too long for CI and its recorded result is given
      - CI is charged 102 to 181 CPU minutes depending on the machine and its load.
      - medium
      - A budget of 150 CPU minutes on an idle machine.
-     - Main is unchanged in this respect (102 to 128 CPU minutes in the README's runs). The first cut
-       of R16, R17 and R22 was charged 506 CPU minutes for elmpa47 in one run, 290 of them in the
-       trim bench from power-down (design notes, "Open work").
+     - Open. Main's benches were charged 102 to 128 CPU minutes in the earlier runs of the README's
+       table and 248.3 in the run on commit 4a60132 on this machine, with another ``make`` running
+       for its first 12 minutes. The first cut of R16, R17 and R22 was charged 506 CPU minutes for
+       elmpa47 in one run, 290 of them in the trim bench from power-down (design notes, "Open work").
    * - R21
      - Our 1.32 V lv rows miss by a few mV at the fast corners, where VDD is 1.32 V, and by 0.22 V on
        trim_cmp's supply switch at slow_cold.
