@@ -199,6 +199,17 @@ def iq_error_pct(current, target):
     return 100.0 * abs(current - target) / target
 
 
+def held_error_pct(table, target):
+    """Worst error of the held-code reads, rows of (temperature, VDD, current)."""
+    if len(table) == 0:
+        raise MeasureError("no held-code reads")
+    errors = []
+    for temp, vdd, current in table:
+        errors.append(iq_error_pct(current, target))
+        print(f"note: {temp:.0f} C, VDD {vdd:.3f} V: {current * 1e3:.3f} mA, {errors[-1]:.2f}%")
+    return max(errors)
+
+
 # command line for benches' post scripts
 
 def probe_margins(path, names):
@@ -220,7 +231,7 @@ def probe_margins(path, names):
 
 def main(argv):
     if len(argv) < 2:
-        raise MeasureError("usage: rfmeas.py stability|compression|gain|iq|wakeup FILE ...")
+        raise MeasureError("usage: rfmeas.py stability|compression|gain|iq|held|wakeup FILE ...")
     folder = os.environ.get("SIGNOFF_DIR", ".")
     kind, path = argv[0], os.path.join(folder, argv[1])
     if kind == "stability":
@@ -255,6 +266,10 @@ def main(argv):
         print(f"note: output-stage current {untrimmed * 1e3:.3f} mA untrimmed, {trimmed * 1e3:.3f} mA trimmed")
         print(f"iq_error_pct = {iq_error_pct(trimmed, target):.3f}")
         print(f"iq_error_untrimmed_pct = {iq_error_pct(untrimmed, target):.3f}")
+    elif kind == "held":
+        target = float(argv[2])
+        table = read_columns(path, 6, least=2)[:, 1::2]
+        print(f"iq_error_pct = {held_error_pct(table, target):.3f}")
     elif kind == "wakeup":
         time, (enable, current) = read_waves(path, 2)
         edge = crossing_time(time, enable, 0.5 * float(np.max(enable)))

@@ -374,3 +374,40 @@ def test_iq_script_fails_on_garbled_file(tmp_path):
     result = run_script("iq", "iq.txt", "25e-3", folder=str(tmp_path))
     assert result.returncode != 0
     assert "iq_error_pct" not in result.stdout
+
+
+# held-code reads
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_held_script_reports_worst_read_in_either_order(tmp_path, order):
+    # rows as wrdata writes them: (scale, temperature, scale, VDD, scale, current)
+    rows = [[2.25, -40, 2.25, 1.08, 2.25, 23.0e-3], [2.25, -40, 2.25, 1.32, 2.25, 25.5e-3]][::order]
+    np.savetxt(tmp_path / "held.txt", np.array(rows))
+    result = run_script("held", "held.txt", "25e-3", folder=str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "iq_error_pct") == pytest.approx(8.0, abs=1e-3)
+
+
+def test_held_script_takes_the_current_column_not_the_supply(tmp_path):
+    # a high read at 125 C must not be taken from the temperature or VDD columns
+    np.savetxt(tmp_path / "held.txt", np.array([[2.75, 125, 2.75, 1.32, 2.75, 26.0e-3],
+                                                [2.75, 125, 2.75, 1.08, 2.75, 25.0e-3]]))
+    result = run_script("held", "held.txt", "25e-3", folder=str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "iq_error_pct") == pytest.approx(4.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("text", ["", "2.25 -40 2.25 1.08 2.25 0.023\n",
+                                  "2.25 -40 2.25 1.08 2.25 0.023\n2.25 -40 2.25 1.32 0.0255\n",
+                                  "2.25 -40 2.25 1.08 2.25 0.023\n2.25 -40 2.25 1.32 2.25 nan\n"])
+def test_held_script_fails_on_missing_or_garbled_reads(tmp_path, text):
+    (tmp_path / "held.txt").write_text(text)
+    result = run_script("held", "held.txt", "25e-3", folder=str(tmp_path))
+    assert result.returncode != 0
+    assert "iq_error_pct" not in result.stdout
+
+
+def test_held_script_fails_without_its_file(tmp_path):
+    result = run_script("held", "held.txt", "25e-3", folder=str(tmp_path))
+    assert result.returncode != 0
+    assert "iq_error_pct" not in result.stdout

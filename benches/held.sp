@@ -1,0 +1,84 @@
+held: output-stage current at the code found at 27 C and nominal supplies, held at the corner
+.include cells/elmpa47.sp
+.include benches/harness.sp
+.include benches/code_pins.sp
+
+Ven en_set 0 {vdd}
+Xen EN en_set VDD 0 sg13g2_buf_1
+Xtrim TRIM 0 VDD 0 sg13g2_buf_1
+Xclk CMP_CLK 0 VDD 0 sg13g2_buf_1
+Ccmp CMP_OUT 0 5f
+Cref IREF 0 1p
+Rin RFIN 0 50
+Rout RFOUT 0 50
+
+Xdut RFIN RFOUT VCC VCCO VDD 0 EN TRIM CODE4 CODE3 CODE2 CODE1 CODE0 IREF IBIAS CMP_CLK CMP_OUT elmpa47
+
+.csparam vdd_corner={vdd}
+.csparam vcc_corner={vcc}
+
+* production-test conditions for the search below
+.control
+set num_threads=1
+set corner_temp = $temp
+option temp=27
+alter vvcc dc=2.5
+alter vvcco dc=2.5
+alter vvdd dc=1.2
+alter ven dc=1.2
+.endc
+
+.include benches/optrim.sp
+
+* code held, read at the corner's temperature and VCC, with VDD at the corner's value and at
+* each end of its range that differs from it
+.control
+let code = (16*@vcode4[dc] + 8*@vcode3[dc] + 4*@vcode2[dc] + 2*@vcode1[dc] + @vcode0[dc])/1.2
+echo "code = $&code"
+set bits_set = ( )
+if @vcode4[dc] > 0
+  set bits_set = ( $bits_set 4 )
+end
+if @vcode3[dc] > 0
+  set bits_set = ( $bits_set 3 )
+end
+if @vcode2[dc] > 0
+  set bits_set = ( $bits_set 2 )
+end
+if @vcode1[dc] > 0
+  set bits_set = ( $bits_set 1 )
+end
+if @vcode0[dc] > 0
+  set bits_set = ( $bits_set 0 )
+end
+op
+let iq_test = 1000*(-i(vvcco))
+echo "note: output stage $&iq_test mA at 27 C, VCC 2.5 V, VDD 1.2 V"
+
+option temp=$corner_temp
+set vcc_value = "$&vcc_corner"
+alter vvcc dc=$vcc_value
+alter vvcco dc=$vcc_value
+set reads = ( $&vdd_corner 1.08 1.32 )
+if vdd_corner < 1.1
+  set reads = ( $&vdd_corner 1.32 )
+end
+if vdd_corner > 1.3
+  set reads = ( $&vdd_corner 1.08 )
+end
+set appendwrite
+foreach supply_value $reads
+  alter vvdd dc=$supply_value
+  alter ven dc=$supply_value
+  foreach bit $bits_set
+    alter vcode{$bit} dc=$supply_value
+  end
+  op
+  let die = $temp
+  let vdd_read = v(vdd)
+  let iq_read = -i(vvcco)
+  wrdata held.txt die vdd_read iq_read
+end
+.endc
+.include benches/cputime.sp
+.end
