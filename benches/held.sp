@@ -5,60 +5,69 @@ held: output-stage current at the code found at 27 C and nominal supplies, held 
 
 Ven en_set 0 {vdd}
 Xen EN en_set VDD 0 sg13g2_buf_1
-Xtrim TRIM 0 VDD 0 sg13g2_buf_1
+Vtrim trim_set 0 0
+Xtrim TRIM trim_set VDD 0 sg13g2_buf_1
 Xclk CMP_CLK 0 VDD 0 sg13g2_buf_1
 Ccmp CMP_OUT 0 5f
-Cref IREF 0 1p
 Rin RFIN 0 50
 Rout RFOUT 0 50
+
+* tester reference current, with its compliance at VCC
+.param iref_ma=6.25
+Itester 0 IREF dc 0
+Vrail rail 0 {vcc}
+Dclamp IREF rail clamp
+.model clamp d(is=1e-15 n=0.02 eg=0 xti=0)
+Cref IREF 0 1p
 
 Xdut RFIN RFOUT VCC VCCO VDD 0 EN TRIM CODE4 CODE3 CODE2 CODE1 CODE0 IREF IBIAS CMP_CLK CMP_OUT elmpa47
 
 .csparam vdd_corner={vdd}
 .csparam vcc_corner={vcc}
+.csparam iref_set={iref_ma*1m}
 
-* production-test conditions for the search below
 .control
 set num_threads=1
 set corner_temp = $temp
+
+* production test at 27 C, VCC 2.5 V and VDD 1.2 V
 option temp=27
 alter vvcc dc=2.5
 alter vvcco dc=2.5
+alter vrail dc=2.5
 alter vvdd dc=1.2
 alter ven dc=1.2
-.endc
+alter vtrim dc=1.2
+alter itester dc=$&iref_set
 
-.include benches/optrim.sp
+* The controller's rule on settled operating points: a bit is kept while the comparator's inputs
+* say the replica is below IREF plus half an LSB.
+set bits_set = ( )
+foreach bit 4 3 2 1 0
+  alter vcode{$bit} dc=1.2
+  op
+  let keep = v(xdut.xcmp.inp) - v(xdut.xcmp.inn)
+  if keep > 0
+    set bits_set = ( $bits_set $bit )
+  else
+    alter vcode{$bit} dc=0
+  end
+end
+let code = (16*@vcode4[dc] + 8*@vcode3[dc] + 4*@vcode2[dc] + 2*@vcode1[dc] + @vcode0[dc])/1.2
+echo "code = $&code"
+alter vtrim dc=0
+alter itester dc=0
+op
+let iq_test = -1000*i(vvcco)
+echo "note: output stage $&iq_test mA at 27 C, VCC 2.5 V, VDD 1.2 V"
 
 * code held, read at the corner's temperature and VCC, with VDD at the corner's value and at
 * each end of its range that differs from it
-.control
-let code = (16*@vcode4[dc] + 8*@vcode3[dc] + 4*@vcode2[dc] + 2*@vcode1[dc] + @vcode0[dc])/1.2
-echo "code = $&code"
-set bits_set = ( )
-if @vcode4[dc] > 0
-  set bits_set = ( $bits_set 4 )
-end
-if @vcode3[dc] > 0
-  set bits_set = ( $bits_set 3 )
-end
-if @vcode2[dc] > 0
-  set bits_set = ( $bits_set 2 )
-end
-if @vcode1[dc] > 0
-  set bits_set = ( $bits_set 1 )
-end
-if @vcode0[dc] > 0
-  set bits_set = ( $bits_set 0 )
-end
-op
-let iq_test = 1000*(-i(vvcco))
-echo "note: output stage $&iq_test mA at 27 C, VCC 2.5 V, VDD 1.2 V"
-
 option temp=$corner_temp
 set vcc_value = "$&vcc_corner"
 alter vvcc dc=$vcc_value
 alter vvcco dc=$vcc_value
+alter vrail dc=$vcc_value
 set reads = ( $&vdd_corner 1.08 1.32 )
 if vdd_corner < 1.1
   set reads = ( $&vdd_corner 1.32 )
