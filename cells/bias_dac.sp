@@ -1,6 +1,6 @@
 * elmpa47 bias current DAC with VCC turn-around
 
-.subckt bias_dac ibias code4 code3 code2 code1 code0 en iref_out iref_pre iref_drv ihalf vcc vdd vholdc gnd
+.subckt bias_dac ibias code4 code3 code2 code1 code0 en iref_out iref_pre iref_drv ihalf vcc vdd vholdc vcdac gnd
 
 * enable buffers
 XNE1 enb en gnd gnd sg13_lv_nmos w=0.74u l=0.13u ng=1 m=2 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
@@ -22,9 +22,7 @@ XRE4 enb enbd gnd rppd w=0.5u l=250u b=0
 
 * code input filters
 * The kit buffers on the code pins switch in about 0.1 ns and overshoot the rails by up to 50 mV.
-* 20 kohm and 0.15 pF keep the overshoot off the gates and slow each edge to about 3 ns. With
-* 60 kohm and 54 fF the filtered nodes were lifted 6 mV past VDD by the switches' gate capacitance
-* as the bias bus moved after EN rose.
+* 20 kohm and 0.15 pF keep the overshoot off the gates and slow each edge to about 3 ns.
 XRF4 code4 c4f gnd rppd w=0.5u l=38.5u b=0
 XCF4 c4f gnd cap_cmim w=10u l=10u
 XRF3 code3 c3f gnd rppd w=0.5u l=38.5u b=0
@@ -35,25 +33,6 @@ XRF1 code1 c1f gnd rppd w=0.5u l=38.5u b=0
 XCF1 c1f gnd cap_cmim w=10u l=10u
 XRF0 code0 c0f gnd rppd w=0.5u l=38.5u b=0
 XCF0 c0f gnd cap_cmim w=10u l=10u
-
-* code inverter supply, 0.88 VDD
-* On VDD the inverters still kicked cb up to 1.6 mV past it with the NMOS conducting, however slow
-* the input edge. 20 uA through the divider.
-XRVT vdd vcr gnd rppd w=0.5u l=15.4u b=0
-XRVB vcr gnd gnd rppd w=0.5u l=113u b=0
-XCVR vcr gnd cap_cmim w=20u l=20u
-
-* code inverters
-XNC4 cb4 c4f gnd gnd sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
-XPC4 cb4 c4f vcr vcr sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
-XNC3 cb3 c3f gnd gnd sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
-XPC3 cb3 c3f vcr vcr sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
-XNC2 cb2 c2f gnd gnd sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
-XPC2 cb2 c2f vcr vcr sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
-XNC1 cb1 c1f gnd gnd sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
-XPC1 cb1 c1f vcr vcr sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
-XNC0 cb0 c0f gnd gnd sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
-XPC0 cb0 c0f vcr vcr sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
 
 * IBIAS diode, 20 units of 0.189u so a 0.2u unit carries 1/20 of the output LSB
 XMN1 ibias ibias sn1 gnd sg13_lv_nmos w=0.189u l=2u ng=1 m=20 as=0.06426p ad=0.06426p ps=1.058u pd=1.058u
@@ -70,26 +49,14 @@ XCKD kicky ydrv cap_cmim w=6.7u l=6.7u
 * power-down clamp
 XMZ1 ibias enb gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* bit gate switches
-XMS4 ibias c4f g4 gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMR4 g4 cb4 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMS3 ibias c3f g3 gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMR3 g3 cb3 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMS2 ibias c2f g2 gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMR2 g2 cb2 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMS1 ibias c1f g1 gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMR1 g1 cb1 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMS0 ibias c0f g0 gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMR0 g0 cb0 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
 * output DAC, 66 fixed units and 5 binary bits, weak inversion, 5% above the diode
 * 66 rather than 64 fixed units make up the current of the mirror gate bleed.
 XMU dout ibias su gnd sg13_lv_nmos w=0.21u l=2u ng=1 m=66 as=0.0714p ad=0.0714p ps=1.1u pd=1.1u
-XMB4 dout g4 s4 gnd sg13_lv_nmos w=0.21u l=2u ng=1 m=16 as=0.0714p ad=0.0714p ps=1.1u pd=1.1u
-XMB3 dout g3 s3 gnd sg13_lv_nmos w=0.21u l=2u ng=1 m=8 as=0.0714p ad=0.0714p ps=1.1u pd=1.1u
-XMB2 dout g2 s2 gnd sg13_lv_nmos w=0.21u l=2u ng=1 m=4 as=0.0714p ad=0.0714p ps=1.1u pd=1.1u
-XMB1 dout g1 s1 gnd sg13_lv_nmos w=0.21u l=2u ng=1 m=2 as=0.0714p ad=0.0714p ps=1.1u pd=1.1u
-XMB0 dout g0 s0 gnd sg13_lv_nmos w=0.21u l=2u ng=1 m=1 as=0.0714p ad=0.0714p ps=1.1u pd=1.1u
+XMB4 dout ibias s4 gnd sg13_lv_nmos w=0.21u l=2u ng=1 m=16 as=0.0714p ad=0.0714p ps=1.1u pd=1.1u
+XMB3 dout ibias s3 gnd sg13_lv_nmos w=0.21u l=2u ng=1 m=8 as=0.0714p ad=0.0714p ps=1.1u pd=1.1u
+XMB2 dout ibias s2 gnd sg13_lv_nmos w=0.21u l=2u ng=1 m=4 as=0.0714p ad=0.0714p ps=1.1u pd=1.1u
+XMB1 dout ibias s1 gnd sg13_lv_nmos w=0.21u l=2u ng=1 m=2 as=0.0714p ad=0.0714p ps=1.1u pd=1.1u
+XMB0 dout ibias s0 gnd sg13_lv_nmos w=0.21u l=2u ng=1 m=1 as=0.0714p ad=0.0714p ps=1.1u pd=1.1u
 
 * fixed copies, pre 10 uA, drv 20 uA, ihalf 40 uA (half an LSB of the 6.25 mA replica)
 XMFP dpre ibias spre gnd sg13_lv_nmos w=0.206u l=2u ng=1 m=11 as=0.07004p ad=0.07004p ps=1.092u pd=1.092u
@@ -99,20 +66,35 @@ XMFH dhalf ibias shalf gnd sg13_lv_nmos w=0.1961u l=2u ng=1 m=40 as=0.06667p ad=
 * source degeneration, 0.1 V on every unit, 95 kohm on the copies against 100 kohm on the diode
 XRN1 sn1 gnd gnd rppd w=0.5u l=192u b=0 m=20
 XRU su gnd gnd rppd w=0.5u l=182u b=0 m=66
-XRB4 s4 gnd gnd rppd w=0.5u l=182u b=0 m=16
-XRB3 s3 gnd gnd rppd w=0.5u l=182u b=0 m=8
-XRB2 s2 gnd gnd rppd w=0.5u l=182u b=0 m=4
-XRB1 s1 gnd gnd rppd w=0.5u l=182u b=0 m=2
-XRB0 s0 gnd gnd rppd w=0.5u l=182u b=0 m=1
+XRB4 s4 f4 gnd rppd w=0.5u l=182u b=0 m=16
+XRB3 s3 f3 gnd rppd w=0.5u l=182u b=0 m=8
+XRB2 s2 f2 gnd rppd w=0.5u l=182u b=0 m=4
+XRB1 s1 f1 gnd rppd w=0.5u l=182u b=0 m=2
+XRB0 s0 f0 gnd rppd w=0.5u l=182u b=0 m=1
 XRFP spre gnd gnd rppd w=0.5u l=182u b=0 m=11
 XRFD sdrv gnd gnd rppd w=0.5u l=182u b=0 m=21
 XRFH shalf gnd gnd rppd w=0.5u l=192u b=0 m=40
 
-* npn cascodes on the enable buffer, NMOS drains at VDD - VBE
-XQCO yout enl dout gnd npn13G2 Nx=1
-XQCP ypre enl dpre gnd npn13G2 Nx=1
-XQCD ydrv enl ddrv gnd npn13G2 Nx=1
-XQCH ihalf enl dhalf gnd npn13G2 Nx=1
+* bit foot switches, about 1% of each bit's degeneration at VDD 1.08 V
+* Every bit gate sits on the gate bus, so no bit gate has to settle through a switch.
+XMS4 f4 c4f gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMS3 f3 c3f gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMS2 f2 c2f gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMS1 f1 c1f gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMS0 f0 c0f gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* npn cascodes, a pair on each line
+* The pair on cas_bias's 0.7 tap (vcdac) holds the NMOS drains near 0.5 V at every corner and VDD.
+* The pair on the enable line lifts the drains as EN rises, 20 to 45 ns before the tap is up, so
+* the gate bus never rises over drains at 0 V. At VDD 1.32 V the two pairs share the current.
+XQCO yout vcdac dout gnd npn13G2 Nx=1
+XQCP ypre vcdac dpre gnd npn13G2 Nx=1
+XQCD ydrv vcdac ddrv gnd npn13G2 Nx=1
+XQCH ihalf vcdac dhalf gnd npn13G2 Nx=1
+XQCOE yout enl dout gnd npn13G2 Nx=1
+XQCPE ypre enl dpre gnd npn13G2 Nx=1
+XQCDE ydrv enl ddrv gnd npn13G2 Nx=1
+XQCHE ihalf enl dhalf gnd npn13G2 Nx=1
 
 * turn-around mirrors, 1:22 for the output and 1:20 for the stages, Vdsat near 0.2 V
 XMDO yout yout vcc vcc sg13_lv_pmos w=8.33u l=0.5u ng=1 m=3 as=2.832p ad=2.832p ps=17.34u pd=17.34u

@@ -1,6 +1,6 @@
 * elmpa47 cascode base bias, shunt regulator
 
-.subckt cas_bias vcas_pre vcas_drv vcas_out vcc vdd en vholdc gnd
+.subckt cas_bias vcas_pre vcas_drv vcas_out ktap vcc vdd en vholdc gnd
 
 * enable buffers
 XNE1 enb en gnd gnd sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
@@ -46,6 +46,7 @@ XCGK pr gcas cap_cmim w=20u l=20u
 XCGG gcas gnd cap_cmim w=5u l=5u
 
 * sense divider, taps at 0.7, 0.6 and 0.51
+* The 0.7 tap is a port, the base line of bias_dac's npn cascodes (under 1 uA of base current).
 XRD1 vcas_out ktap gnd rppd w=0.5u l=104u b=0
 XRD2 ktap ctap gnd rppd w=0.5u l=33u b=0
 XRD2B ctap sense gnd rppd w=0.5u l=33u b=0

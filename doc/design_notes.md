@@ -27,7 +27,7 @@ Failures met while building the macro, each with its cause and the fix. Figures 
 | At the crossing slow_cold_high (ss, VDD 1.32 V, VCC 2.75 V, -40 C) trim_cmp's interface switch xp_sw conducts with 1.64 V on the EN edge, and its divider switch xn_dref with 1.649 V in the power bench | xp_sw was sized for vsw to stay above 1.0 V at VCC 2.25 V, the locked slow_cold supply | open, listed with the crossed corners in doc/design_review.rst |
 | slow_cold trims to code 31 and still leaves the output stage 3.3% low | bias_dac's turn-around runs out of headroom at VCC 2.25 V with the reference pin near 2.0 V | diode-connected mirror references (see below), which leave each pin at least 1.07 V below VCC at slow_cold |
 | The first gate on EN in every cell conducted with its output up to 50 mV past a rail (lv_vds_on_power 1.376 V at fast_cold) | the kit buffer on EN switches in about 0.1 ns, and each gate's input edge couples into its output through the gate-drain capacitance before the opposite device takes over | EN reaches the cells through 10 kohm and 0.1 pF (an edge of about 1 ns), and 500 kohm to ground holds the filtered node (en_f) 2% below VDD, so kicks back from the gates stay below VDD |
-| Gates that run from VDD read 0.5 to 2 mV past 1.32 V at the fast corners however slow their input edges are (1.3206 V at 3 ns, 1.32006 V at 13 ns) | a node that rests at its supply is lifted by any coupling, and the limit equals VDD at the fast corners | trim_cmp's logic and bias_dac's code inverters run from 0.88 VDD. bias_dac's and cas_bias's enable buffers, trim_cmp's enp inverter and pa_out_core's enable inverter still run from VDD, and enl must, because it sets the DAC units' drain voltage (open, doc/attempts/lv_vds_on_power-3.md) |
+| Gates that run from VDD read 0.5 to 2 mV past 1.32 V at the fast corners however slow their input edges are (1.3206 V at 3 ns, 1.32006 V at 13 ns) | a node that rests at its supply is lifted by any coupling, and the limit equals VDD at the fast corners | trim_cmp's logic runs from 0.88 VDD, as bias_dac's code inverters did until the bits moved to foot switches. bias_dac's and cas_bias's enable buffers, trim_cmp's enp inverter and pa_out_core's enable inverter still run from VDD, and enl must, because it lifts the DAC units' drains as EN rises (open, doc/attempts/lv_vds_on_power-3.md) |
 
 ## Mirror references and replica
 
@@ -64,9 +64,9 @@ Each of the three mirror references is now a diode-connected unit: the pin curre
 
 ## bias_dac
 
-The DAC is an lv NMOS mirror from IBIAS, 66 fixed units and five binary bits, with 0.1 V of rppd source degeneration on every unit. The units run in weak inversion, so they stay saturated on the 0.13 V that is left below VDD - VBE at slow_cold. In weak inversion the DIBL shift between the diode (0.23 V drain) and the units (0.5 V) moved the copies by 10% between corners, and the degeneration cuts that about four times (95 kohm on the copies against 100 kohm on the diode). Units and resistors are scaled 5% above the diode, which centres the untrimmed output in the trim range.
+The DAC is an lv NMOS mirror from IBIAS, 66 fixed units and five binary bits, with 0.1 V of rppd source degeneration on every unit. The units run in weak inversion with their drains near 0.5 V at every corner. In weak inversion the DIBL shift between the diode (0.23 V drain) and the units (0.5 V) moved the copies by 10% between corners, and the degeneration cuts that about four times (95 kohm on the copies against 100 kohm on the diode). Units and resistors are scaled 5% above the diode, which centres the untrimmed output in the trim range.
 
-npn cascodes, based on the enable buffer, hold the NMOS drains at VDD - VBE and stand the VCC-side swing. With their bases at ground in power-down no VCC current reaches the DAC. The PMOS turn-around mirrors run at about 3 uA/um with Vdsat near 0.2 V. The output side is 1:22 rather than 1:20, because the diode-connected reference in pa_out_core also carries the base currents of the other 20 units, and the extra 10% keeps the search near mid-range at every corner.
+Each output line has a pair of npn cascodes, which stand the VCC-side swing. One takes its base from cas_bias's 0.7 tap, a VBE-referenced line that does not depend on VDD, so the NMOS drains sit near 0.5 V whatever VDD is. The other takes its base from the enable buffer and lifts the drains as soon as EN rises, 20 to 45 ns before cas_bias is up. At VDD 1.32 V the two share the current, with the drains between 0.45 and 0.6 V. The bits switch at the foot of their degeneration, so every unit gate sits on the gate bus. With both bases at ground in power-down no VCC current reaches the DAC. The PMOS turn-around mirrors run at about 3 uA/um with Vdsat near 0.2 V. The output side is 1:22 rather than 1:20, because the diode-connected reference in pa_out_core also carries the base currents of the other 20 units, and the extra 10% keeps the search near mid-range at every corner.
 
 Each VCC stack has three PMOS. In power-down the top device is off with its gate at VCC, and in a two-device stack its drain fell to about VDD, 1.5 V below the gate at fast_hot. The middle devices sit on a hold line a few tenths below VCC (VCC - VBE - 0.2 V while on), so the node under the top device stays near VCC. The hold line's sink is a saturated npn with its base shorted in power-down, so its diode carries no current then. A MIM to ground keeps the middle gates from coupling the line up towards VCC as the stack drains after EN falls, and a kick moves it most of the way on the rising edge. cas_bias's pull-up stacks take their middle gates from a tap 0.3 V further down the same chain (vholdc), which carries no current in power-down and so sits at the hold line's level there. The output cascode gates sit on a line at 0.65 VDD while the DAC is on. With the gates on VDD each cascode conducted with 1.7 V across it while its pin was still low after EN rose, and the lower line keeps xout near 1.2 V. In power-down the line's divider foot opens and the line rests at VDD, which holds xout near 1.25 V under the middle devices. A MIM from enb moves the line between the two levels on the EN edges, ahead of the mirror kicks.
 
@@ -82,6 +82,10 @@ IBIAS alone needs about 20 ns to lift the 0.5 pF gate bus, and the reference abo
 | The middle device squeezed the mirrors (iref_out 10% low at fast_hot) | hold line at exactly VCC - VBE | 15 kohm below the diode |
 | The hold line floated 0.14 V below VCC in power-down | its sink leaked too little with the emitter open | a saturated npn switch with its emitter on ground, a 1 pF MIM and a kick from the enable edge |
 | The untrimmed output at code 16 sat at -18% at slow_cold, near the edge of the trim range | turn-around headroom at VCC 2.25 V | units scaled 5% above the diode |
+| A code found at 27 C and VDD 1.2 V gave 8.4% less output-stage current at VDD 1.08 V and -40 C (ss die, code 14), 10.4% from 1.08 to 1.32 V, and held bench reads up to 9.67% off under mismatch | the cascode bases sat on the enable line at VDD, which left the output units 0.13 V drain-source at VDD 1.08 V and -40 C, out of saturation | a second npn cascode on each line with its base on cas_bias's 0.7 tap; the drains sit at the higher base less VBE, and the current moves 0.4% over VDD at tt (held bench) |
+| With the cascodes on the tap alone, the output stage overshot by 20% after EN, and the wake-up took 56 ns at tt and 44 ns at fast_cold (29 and 19 ns before) | the tap comes up with cas_bias, 20 to 45 ns after EN. The gate bus rose over unit drains at 0 V and lifted itself by about 0.1 V when they rose | the enable-line cascodes stay in parallel and lift the drains at once |
+| After such a lift the output stage held 7% high after wake-up at slow_cold and 23% high after the VCC ramp of the startup bench (code 16) | the bit gates sat behind pass switches with 0.4 V of gate drive at slow_cold, which charged them past the bus and could not discharge them for microseconds | the bits switch at the foot of their degeneration, with the bit gates on the bus and the code inverters removed |
+| A clamp that held the gate bus low until the tap was up took the wake-up at slow_cold to 102 ns | the bus, the DAC and the turn-around then started only after cas_bias, and the clamp's sense node settled at 0.45 V, half on | not taken |
 | The late pull-down enable PMOS (XPE4) conducted with 1.41 V at fast_cold as EN fell | the NMOS's channel charge and the PMOS gate capacitance pulled enbd 90 mV below ground on the 0.1 ns EN edge | 130 kohm of rppd from enb in its place (XRE4) |
 | The middle devices (XMMO, XMMP, XMMD) saw 1.62 V gate to drain in power-down at fast_hot | xout settled just below the 0.65 VDD cascode line, at 0.80 V, with the hold line at 2.43 V | the cascode line rests at VDD in power-down (foot switch XMCGF) and a 0.7 pF MIM from enb (XCKG) drops it as EN rises |
 | The pin pull-down cascodes (XMKO1, XMKP1, XMKD1) saw 1.36 V gate to source as EN rose (fast_hot) | gates on VDD while the falling enable kicked their sources 45 mV below ground | gates on the cascode line, which is at VDD in power-down and dips as EN rises |
