@@ -12,30 +12,30 @@ module elmpa47(RFIN, RFOUT, VCC, VCCO, VDD, GND, EN, TRIM, CODE4, CODE3, CODE2, 
   electrical bias1, bias2, env1, env2;
 
   // output-stage current at code x: i_out0 + i_out1 x + i_out2 x^2 (op at codes 0, 16 and 31)
-  parameter real i_out0 = 0.02133;
-  parameter real i_out1 = 0.0003273;
-  parameter real i_out2 = -1.71e-07;
+  parameter real i_out0 = 0.02155;
+  parameter real i_out1 = 0.0003296;
+  parameter real i_out2 = -1.704e-07;
   // VCC current: pre-driver, driver, cascode bias, DAC and replica (same ops)
-  parameter real i_cc0 = 0.02096;
-  parameter real i_cc1 = 0.0001048;
-  parameter real i_cc2 = -4.786e-08;
+  parameter real i_cc0 = 0.02117;
+  parameter real i_cc1 = 0.0001056;
+  parameter real i_cc2 = -4.767e-08;
   // replica current into trim_cmp, trim mode (bias blocks and core at DC)
-  parameter real i_rep0 = 0.005332;
-  parameter real i_rep1 = 8.184e-05;
-  parameter real i_rep2 = -4.243e-08;
+  parameter real i_rep0 = 0.005386;
+  parameter real i_rep1 = 8.241e-05;
+  parameter real i_rep2 = -4.238e-08;
   // half-LSB sink on the comparator's reference side
-  parameter real i_half = 4.021e-05;
+  parameter real i_half = 4.053e-05;
   // S21 at 46.8 GHz in dB at code x (ac at codes 0, 16 and 31)
-  parameter real s21_db0 = 25.74;
-  parameter real s21_db1 = 0.0301;
-  parameter real s21_db2 = -0.0004423;
+  parameter real s21_db0 = 25.78;
+  parameter real s21_db1 = 0.02946;
+  parameter real s21_db2 = -0.0004406;
   // AM-AM (Rapp): output amplitude at saturation and knee sharpness (two compressed tone levels)
-  parameter real a_sat = 1.228 from (0:inf);
-  parameter real p_rapp = 1.959 from (0.1:20);
+  parameter real a_sat = 1.219 from (0:inf);
+  parameter real p_rapp = 1.99 from (0.1:20);
   // enable: the bias bus charges with tau_delay and the stages turn on as it passes half way
   // (a delay of tau_delay ln 2), then the current rises with tau_rise (EN-edge transient)
-  parameter real tau_delay = 3.31e-08 from (0:inf);
-  parameter real tau_rise = 2.708e-09 from (0:inf);
+  parameter real tau_delay = 3.32e-08 from (0:inf);
+  parameter real tau_rise = 2.667e-09 from (0:inf);
   // switching width of the bias bus, a share of its swing
   parameter real w_on = 0.01 from (0:inf);
   // envelope detector: two poles at 3.2 GHz, 850 times below the tone's second harmonic
@@ -43,7 +43,7 @@ module elmpa47(RFIN, RFOUT, VCC, VCCO, VDD, GND, EN, TRIM, CODE4, CODE3, CODE2, 
   // ports
   parameter real r_in = 50 from (0:inf);
   parameter real r_out = 50 from (0:inf);
-  parameter real v_iref = 2.512;        // IREF pin at the comparator's balance
+  parameter real v_iref = 2.443;        // IREF pin at the comparator's balance
   parameter real r_iref = 10 from (0:inf);
   parameter real r_cmp = 1e3 from (0:inf);
   // logic pin decisions: 5% of VDD wide about VDD/2

@@ -6,11 +6,11 @@
 
 module elmpa47_replica #(
     // replica current into trim_cmp, trim mode
-    parameter real i_rep0 = 0.005332,
-    parameter real i_rep1 = 8.184e-05,
-    parameter real i_rep2 = -4.243e-08,
+    parameter real i_rep0 = 0.005386,
+    parameter real i_rep1 = 8.241e-05,
+    parameter real i_rep2 = -4.238e-08,
     // half-LSB sink on the comparator's reference side
-    parameter real i_half = 4.021e-05
+    parameter real i_half = 4.053e-05
 ) (
     input  logic [4:0] code,
     input  real        i_ref,    // A, sourced into IREF
