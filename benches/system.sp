@@ -4,6 +4,8 @@ system: gain at 46.8 GHz after the controller's own trim, from a transient
 * A 40 mV clamp knee. With the trim bench's 15 mV knee the trapezoidal steps stopped at fast_cold
 * at the end of a clock edge, and with this knee the trim bench's gear steps stopped in one draw.
 .param clamp_n=0.05
+* The trim bench's 40 ns tester ramp stopped this bench at slow_cold and fast_cold.
+.param tester_ramp=10n
 .include benches/trim_sequence.sp
 
 * -30 dBm available from a 50 ohm source, on once the search has ended

@@ -3,6 +3,9 @@ trim: output-stage quiescent current before and after the controller's search
 .include benches/harness.sp
 * tester clamp with a 15 mV knee at the tester current
 .param clamp_n=0.02
+* The tester current ramps in over 40 ns, long before the first decision at 480 ns. A 10 ns ramp
+* stopped the transient with timestep too small in a slow_hot mismatch draw (pre-driver CE).
+.param tester_ramp=40n
 .include benches/trim_sequence.sp
 Rin RFIN 0 50
 Rout RFOUT 0 50

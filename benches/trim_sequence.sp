@@ -17,14 +17,15 @@ Vzero zero_a 0 0
 * compliance ends at VCC: a clamp to a rail at VCC takes whatever the pin cannot sink.
 * The current follows TRIM through a 2 ns lag, so the clamp holds the pin while it falls. When it
 * stopped with the 50 ps TRIM edge, the pin fell 0.6 V and drove the replica CBs 0.5 V into saturation.
-Vramp ramp 0 pwl(0 0 {1.5*t_clk+2n} 0 {1.5*t_clk+12n} 1)
+Vramp ramp 0 pwl(0 0 {1.5*t_clk+2n} 0 {1.5*t_clk+2n+tester_ramp} 1)
 Etester tester_in 0 TRIM 0 1
 Rtester tester_in tester_on 2k
 Ctester tester_on 0 1p
 Biref 0 IREF i = {iref_ma*1m} * v(ramp) * max(0, min(1, v(tester_on)/{vdd}))
 Vrail rail 0 {vcc}
 Dclamp IREF rail clamp
-* The bench that includes this file sets the clamp's emission coefficient (clamp_n) ahead of it.
+* The bench that includes this file sets the clamp's emission coefficient (clamp_n) and the
+* current's ramp time (tester_ramp) ahead of it.
 .model clamp d(is=1e-15 n={clamp_n} eg=0 xti=0)
 Cref IREF 0 1p
 
