@@ -61,33 +61,33 @@ op
 let iq_test = -1000*i(vvcco)
 echo "note: output stage $&iq_test mA at 27 C, VCC 2.5 V, VDD 1.2 V"
 
-* code held, read at the corner's temperature and VCC, with VDD at the corner's value and at
-* each end of its range that differs from it
+* code held, read at the corner's temperature and VCC, with VDD swept from the corner's value to
+* the other end of its range (both ends at tt). The sweep leaves the EN and code sources at the
+* corner's level, and the kit buffers on those pins still drive them to their own VDD.
 option temp=$corner_temp
 set vcc_value = "$&vcc_corner"
 alter vvcc dc=$vcc_value
 alter vvcco dc=$vcc_value
 alter vrail dc=$vcc_value
-set reads = ( $&vdd_corner 1.08 1.32 )
+set vdd_value = "$&vdd_corner"
+alter vvdd dc=$vdd_value
+alter ven dc=$vdd_value
+foreach bit $bits_set
+  alter vcode{$bit} dc=$vdd_value
+end
 if vdd_corner < 1.1
-  set reads = ( $&vdd_corner 1.32 )
-end
-if vdd_corner > 1.3
-  set reads = ( $&vdd_corner 1.08 )
-end
-set appendwrite
-foreach supply_value $reads
-  alter vvdd dc=$supply_value
-  alter ven dc=$supply_value
-  foreach bit $bits_set
-    alter vcode{$bit} dc=$supply_value
+  dc vvdd $vdd_value 1.32 0.24
+else
+  if vdd_corner > 1.3
+    dc vvdd $vdd_value 1.08 -0.24
+  else
+    dc vvdd 1.08 1.32 0.12
   end
-  op
-  let die = $temp
-  let vdd_read = v(vdd)
-  let iq_read = -i(vvcco)
-  wrdata held.txt die vdd_read iq_read
 end
+let vdd_read = v(vdd)
+let die = 0*vdd_read + $temp
+let iq_read = -i(vvcco)
+wrdata held.txt die vdd_read iq_read
 .endc
 .include benches/cputime.sp
 .end
