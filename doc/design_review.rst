@@ -5,7 +5,7 @@ The plan was reviewed before design work, by reading it against the specificatio
 model cards. Findings R1 to R8 came from that review, R9 and R10 from a second read of the plan,
 R11 to R15 from a review of the first cut's netlists and CI figures, R16 to R21 from a review of the
 built design (its netlists, the records of a CI run on commit cb72199, a 20 us wake-up run, an EM
-solve and ``make`` in a fresh clone), and R22 to R26 from a review of the plan's next parts. Each row gives the failing
+solve and ``make`` in a fresh clone), R22 to R26 from a review of the plan's next parts, and R27 from a run that held a trimmed code over the corners. Each row gives the failing
 case, its severity, the fix and the run that covers it, with the result of that run on the
 schematic unless it says otherwise. Runs named as ``signoff sim`` were single runs while designing;
 a run named as a make target is too long for CI and its recorded result is given here.
@@ -203,10 +203,11 @@ a run named as a make target is too long for CI and its recorded result is given
      - high
      - The cause is bias_dac's bit switches, pass NMOS with 0.41 V of gate drive at slow_cold that
        charge the bit gates through tens of megohms; a bit switch at the foot of each bit's
-       degeneration removes it. Not on main yet.
-     - Open. With that change, wakeup runs of 20 us drifted at most 0.15% from 200 ns on, and code
-       31 settled in 49.7 ns at slow_cold (about 95 ns before), but in a whole CI run with the other
-       new cells three benches stopped with timestep too small (design notes, "Open work").
+       degeneration removes it. On main with R27; the 20 us wake-up bench and the trim bench from
+       power-down are not.
+     - Open. In the first cut, wakeup runs of 20 us drifted at most 0.15% from 200 ns on. With the
+       foot switches on main, code 31 wakes in 53.8 ns at slow_cold (101.5 ns before) and settles
+       on its operating-point current (wakeup bench, single run).
    * - R18
      - ``make`` in a fresh clone failed (no module gdstk).
      - medium
@@ -272,6 +273,12 @@ a run named as a make target is too long for CI and its recorded result is given
      - medium
      - Each drawn block's row compares its extracted netlist with its own schematic.
      - Not built yet.
+   * - R27
+     - A code trimmed at 27 C read 7.1% low at -40 C and VDD 1.08 V, because bias_dac's
+       enable-line cascodes starved its units.
+     - high
+     - Cascode pairs, one on cas_bias's 0.7 tap.
+     - Held bench: nominal met, samples miss at slow_hot.
 
 Crossed corners
 ---------------

@@ -35,48 +35,50 @@ model/elmpa47.va is an OpenVAF model of the macro: gain against trim code, AM-AM
 
 ## Results
 
-Worst figure of each row over the five corners (tt, slow_cold, slow_hot, fast_cold, fast_hot) and, where a row asks for it, 12 fixed-seed mismatch samples at each. The figures come from one run of `.ci/run` on a clean clone of commit faa8add with an empty HOME and ../shared beside it (exit 0, SIGNOFF OPEN for elmpa47, SIGNOFF PASS for pa_out_core). Every macro row comes from the macro with pa_out_core's extracted netlist and the schematics of the other cells ("extracted core" below; signoff's own line says "on the schematic" for these). The model row compares the model, with parameters from block runs of that same netlist, against it. The logic rows come from the controller's RTL in Icarus, and the flow rows from the routed controller. The core's own row comes from its extracted layout alone. Rows that are not met stand in signoff/pending with their reasons. After that run, a shared parser for the model's parameter file and small model and script clean-ups went in; `.ci/run` on a clean clone of 54d9522, with a copy of ../shared beside it, gave the same table (exit 0, 1,075 s, 128.2 CPU minutes). The venv set-up and the lv rows' out_of_reach records came next; `.ci/run` on a clean clone of 4a60132 with an empty HOME gave the same figures again, with the five lv rows noted as out of reach (exit 0, 2,269 s, 248.3 CPU minutes; another `make` shared the machine for its first 12 minutes). Later commits change documents only.
+Worst figure of each row over the five corners (tt, slow_cold, slow_hot, fast_cold, fast_hot) and, where a row asks for it, 12 fixed-seed mismatch samples at each. The figures come from one run of `.ci/run` on a clean clone of commit d5fdf50 with an empty HOME and ../shared beside it (exit 0, 2,064 s, SIGNOFF OPEN for elmpa47, SIGNOFF PASS for pa_out_core). Every macro row comes from the macro with pa_out_core's extracted netlist and the schematics of the other cells ("extracted core" below; signoff's own line says "on the schematic" for these). The model row compares the model, with parameters from block runs of that same netlist, against it. The logic rows come from the controller's RTL in Icarus, and the flow rows from the routed controller. The core's own row comes from its extracted layout alone. Rows that are not met stand in signoff/pending with their reasons. Later commits change documents only.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain at 46.8 GHz of the whole circuit after its own trim, transient | at least 12 | 26.195 | dB | tt | 26.195 | 26.195 | met, extracted core |
-| Gain at 46.8 GHz of the whole circuit after its own trim, transient, every corner | at least 12 | 17.425 | dB | slow_hot | 17.425 | 26.195 | met, extracted core |
-| S21, 46.7 to 46.9 GHz, trimmed bias | at least 12 | 17.404 | dB | slow_hot | 17.404 | 25.74 | met, extracted core |
-| S11, 46.7 to 46.9 GHz, trimmed bias | at most -8 | -11.834 | dB | slow_hot | -25.614 | -11.834 | met, extracted core |
-| Output P1dB at 46.8 GHz, 1 dB input steps | at least 5 | 6.597 | dBm | slow_hot | 6.597 | 11.326 | met, extracted core |
-| Peak VCE of every CE HBT at full swing (BVCEO) | at most 1.6 | 1.0533 | V | slow_hot | 0.84688 | 1.0533 | met, extracted core |
-| Peak VCE of every CB HBT at full swing (BVCBO minimum) | at most 3.8 | 3.5349 | V | fast_cold | 2.5572 | 3.5349 | met, extracted core |
-| Rollett K, 1 to 100 GHz, trim codes 0 and 31 | at least 1 | 1667.7 |  | fast_cold code=31 | 1667.7 | 9248.3 | met, extracted core |
-| abs(delta), 1 to 100 GHz, trim codes 0 and 31 | at most 1 | 0.8966 |  | slow_hot code=0 | 0.865 | 0.8966 | met, extracted core |
-| Output-stage collector current within 10% of settled after EN rises | at most 100 | 70.651 | ns | slow_cold | 17.062 | 70.651 | met, extracted core |
-| Output-stage quiescent current error after trim | at most 6 | 1.364 | % | slow_cold | 0.024 | 1.364 | met, extracted core |
-| Output-stage quiescent current error after trim, mismatch samples | at most 6 | 2.911 | % | slow_cold sample 9 | 0.039 | 2.911 | met, extracted core |
-| Output-stage quiescent current error before trim, reported only | no limit | 6.099 | % | tt | 5.293 | 12.886 | measured, extracted core (stretch) |
-| DC power when on, both supplies | at most 120 | 117.65 | mW | tt | 117.65 | 117.65 | met, extracted core |
-| RF-supply current in power-down at 125 C | at most 2 | 1.4268 | uA | fast_cold temp=125 | 0.38124 | 1.4268 | met, extracted core |
-| Least phase margin of every bias feedback loop (cascode-bias regulator, beta-helper mirrors), trim codes 0 and 31 | at least 45 | 59.57 | deg | slow_hot code=31 | 59.57 | 70.44 | met, extracted core |
-| Output-stage current and cascode bias within 10% of settled, time after the end of a 1 us VCC ramp with EN high | at most 100 | 2.4467 | ns | slow_cold | 0 | 2.4467 | met, extracted core |
-| s21_stretch | at least 15 | 25.74 | dB | tt | 25.74 | 25.74 | met, extracted core (stretch) |
-| p1db_stretch | at least 8 | 9.524 | dBm | tt | 9.524 | 9.524 | met, extracted core (stretch) |
-| abs(S21 of the model - S21 of the transistors) at 46.8 GHz, same corner | at most 0.5 | 0.027 | dB | fast_cold | 0.001 | 0.027 | met, model against extracted core |
+| Gain at 46.8 GHz of the whole circuit after its own trim, transient | at least 12 | 26.23 | dB | tt | 26.23 | 26.23 | met, extracted core |
+| Gain at 46.8 GHz of the whole circuit after its own trim, transient, every corner | at least 12 | 17.509 | dB | slow_hot | 17.509 | 26.23 | met, extracted core |
+| S21, 46.7 to 46.9 GHz, trimmed bias | at least 12 | 17.393 | dB | fast_hot | 17.393 | 25.776 | met, extracted core |
+| S11, 46.7 to 46.9 GHz, trimmed bias | at most -8 | -11.891 | dB | slow_hot | -25.58 | -11.891 | met, extracted core |
+| Output P1dB at 46.8 GHz, 1 dB input steps | at least 5 | 6.399 | dBm | slow_hot | 6.399 | 11.317 | met, extracted core |
+| Peak VCE of every CE HBT at full swing (BVCEO) | at most 1.6 | 1.0678 | V | slow_hot | 0.84262 | 1.0678 | met, extracted core |
+| Peak VCE of every CB HBT at full swing (BVCBO minimum) | at most 3.8 | 3.5394 | V | fast_cold | 2.5367 | 3.5394 | met, extracted core |
+| Rollett K, 1 to 100 GHz, trim codes 0 and 31 | at least 1 | 1668 |  | fast_cold code=31 | 1668 | 9113.5 | met, extracted core |
+| abs(delta), 1 to 100 GHz, trim codes 0 and 31 | at most 1 | 0.8964 |  | slow_hot code=0 | 0.865 | 0.8964 | met, extracted core |
+| Output-stage collector current within 10% of settled after EN rises | at most 100 | 52.474 | ns | slow_cold | 16.416 | 52.474 | met, extracted core |
+| Output-stage quiescent current error after trim | at most 6 | 0.683 | % | fast_hot | 0.339 | 0.683 | met, extracted core |
+| Output-stage quiescent current error after trim, mismatch samples | at most 6 | 3.318 | % | slow_cold sample 2 | 0.042 | 3.318 | met, extracted core |
+| Output-stage quiescent current error before trim, reported only | no limit | 7.118 | % | tt | 1.919 | 12.758 | measured, extracted core (stretch) |
+| DC power when on, both supplies | at most 120 | 118.78 | mW | tt | 118.78 | 118.78 | met, extracted core |
+| RF-supply current in power-down at 125 C | at most 2 | 1.489 | uA | fast_cold temp=125 | 0.46632 | 1.489 | met, extracted core |
+| Least phase margin of every bias feedback loop (cascode-bias regulator, beta-helper mirrors), trim codes 0 and 31 | at least 45 | 59.36 | deg | slow_hot code=31 | 59.36 | 67.6 | met, extracted core |
+| Output-stage current and cascode bias within 10% of settled, time after the end of a 1 us VCC ramp with EN high | at most 100 | 0 | ns | tt | 0 | 0 | met, extracted core |
+| s21_stretch | at least 15 | 25.776 | dB | tt | 25.776 | 25.776 | met, extracted core (stretch) |
+| p1db_stretch | at least 8 | 9.521 | dBm | tt | 9.521 | 9.521 | met, extracted core (stretch) |
+| abs(S21 of the model - S21 of the transistors) at 46.8 GHz, same corner | at most 0.5 | 0.037 | dB | fast_hot | 0.002 | 0.037 | met, model against extracted core |
 | Self-checking controller bench around the analog model, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met, RTL |
 | Outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met, RTL |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 | 13.38 | ns | tt | 13.38 | 13.38 | met, routed controller |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.126 | ns | tt | 0.126 | 0.126 | met, routed controller |
 | Detailed-route and antenna violations of the routed controller | at most 0 | 0 |  | tt | 0 | 0 | met, routed controller |
-| Real part of the driving-point impedance at every interstage parallel resonance, 1 to 100 GHz, codes 0 and 31 | at least 0 | 6.957 | ohm | slow_hot code=31 | 6.957 | 9.685 | met, extracted core |
-| Gain of the lowest compression level against the same bench's ac gain at 46.8 GHz, magnitude | at most 0.2 | 0.01 | dB | slow_hot | 0.005 | 0.01 | met, extracted core |
-| Largest gate-to-terminal voltage of any lv MOS, on, EN falling and power-down at 125 C | at most 1.32 | 1.3317 | V | fast_hot | 1.2199 | 1.3317 | missed, extracted core |
-| Largest drain-source voltage of any conducting lv MOS, on, EN falling and power-down at 125 C | at most 1.32 | 1.3738 | V | slow_cold | 1.2189 | 1.3738 | missed, extracted core |
-| Largest drain-source voltage of any lv MOS while off, on, EN falling and power-down at 125 C | at most 1.8 | 1.5418 | V | fast_cold | 1.234 | 1.5418 | met, extracted core |
-| Largest gate-to-terminal voltage of any lv MOS, power-down and EN rising | at most 1.32 | 1.5411 | V | slow_cold | 1.2594 | 1.5411 | missed, extracted core |
-| Largest drain-source voltage of any conducting lv MOS, power-down and EN rising | at most 1.32 | 1.5238 | V | slow_cold | 1.2715 | 1.5238 | missed, extracted core |
-| Largest drain-source voltage of any lv MOS while off, power-down and EN rising | at most 1.8 | 1.5232 | V | slow_cold | 1.2188 | 1.5232 | met, extracted core |
-| Largest gate-to-terminal voltage of any lv MOS, the trim search | at most 1.32 | 1.3425 | V | slow_cold | 1.2335 | 1.3425 | missed, extracted core |
-| Largest drain-source voltage of any conducting lv MOS, the trim search | at most 1.32 | 1.2898 | V | slow_cold | 1.1554 | 1.2898 | met, extracted core |
-| Largest drain-source voltage of any lv MOS while off, the trim search | at most 1.8 | 1.3425 | V | slow_cold | 1.2335 | 1.3425 | met, extracted core |
-| Least of VCC less each mirror reference pin (output, pre-driver, driver) at codes 0, 16 and 31, for bias_dac's PMOS turn-around to stay saturated | at least 0.5 | 0.88045 | V | slow_cold | 0.88045 | 1.5237 | met, extracted core |
-| Peak collector current per output-stage emitter after EN rises, codes 0 and 31 | at most 3 | 2.0798 | mA | fast_cold code=31 | 1.1894 | 2.0798 | met, extracted core |
+| Real part of the driving-point impedance at every interstage parallel resonance, 1 to 100 GHz, codes 0 and 31 | at least 0 | 6.96 | ohm | slow_hot code=0 | 6.96 | 9.685 | met, extracted core |
+| Gain of the lowest compression level against the same bench's ac gain at 46.8 GHz, magnitude | at most 0.2 | 0.01 | dB | slow_hot | 0.004 | 0.01 | met, extracted core |
+| Largest gate-to-terminal voltage of any lv MOS, on, EN falling and power-down at 125 C | at most 1.32 | 1.3317 | V | fast_hot | 1.2209 | 1.3317 | missed, extracted core |
+| Largest drain-source voltage of any conducting lv MOS, on, EN falling and power-down at 125 C | at most 1.32 | 1.3896 | V | slow_cold | 1.2199 | 1.3896 | missed, extracted core |
+| Largest drain-source voltage of any lv MOS while off, on, EN falling and power-down at 125 C | at most 1.8 | 1.542 | V | fast_cold | 1.2581 | 1.542 | met, extracted core |
+| Largest gate-to-terminal voltage of any lv MOS, power-down and EN rising | at most 1.32 | 1.5499 | V | slow_cold | 1.2346 | 1.5499 | missed, extracted core |
+| Largest drain-source voltage of any conducting lv MOS, power-down and EN rising | at most 1.32 | 1.5326 | V | slow_cold | 1.2736 | 1.5326 | missed, extracted core |
+| Largest drain-source voltage of any lv MOS while off, power-down and EN rising | at most 1.8 | 1.5317 | V | slow_cold | 1.2223 | 1.5317 | met, extracted core |
+| Largest gate-to-terminal voltage of any lv MOS, the trim search | at most 1.32 | 1.3443 | V | slow_cold | 1.2521 | 1.3443 | missed, extracted core |
+| Largest drain-source voltage of any conducting lv MOS, the trim search | at most 1.32 | 1.2974 | V | slow_cold | 1.1554 | 1.2974 | met, extracted core |
+| Largest drain-source voltage of any lv MOS while off, the trim search | at most 1.8 | 1.3443 | V | slow_cold | 1.2521 | 1.3443 | met, extracted core |
+| Output-stage quiescent current error at the code found at 27 C, VCC 2.5 V and VDD 1.2 V, held at the corner's temperature and VCC with VDD at the corner's value and at the other end of its range | at most 6 | 4.159 | % | slow_hot | 0.705 | 4.159 | met, extracted core |
+| The same, mismatch samples | at most 6 | 7.346 | % | slow_hot sample 3 | 0.43 | 7.346 | missed, extracted core |
+| Least of VCC less each mirror reference pin (output, pre-driver, driver) at codes 0, 16 and 31, for bias_dac's PMOS turn-around to stay saturated | at least 0.5 | 0.823 | V | slow_cold | 0.823 | 1.5238 | met, extracted core |
+| Peak collector current per output-stage emitter after EN rises, codes 0 and 31 | at most 3 | 2.1113 | mA | fast_cold code=31 | 1.2885 | 2.1113 | met, extracted core |
 
 The core alone, on its extracted layout (signoff/pa_out_core.toml):
 
@@ -84,7 +86,7 @@ The core alone, on its extracted layout (signoff/pa_out_core.toml):
 |---|---|---|---|---|---|---|---|
 | abs(output-unit current over the replica current scaled by the unit count, less one), core alone, code-16 reference, trim-mode voltages | at most 4 | 2.3151 | % | slow_hot sample 6 | 0.00015033 | 2.3151 | met on the extracted layout |
 
-All 60 mismatch trim runs end. The worst trimmed error is 2.91% (slow_cold sample 9), and the final codes run from 8 to 14 at tt, 19 to 26 at slow_cold, 17 to 24 at slow_hot, 5 to 9 at fast_cold and 3 to 9 at fast_hot, so every search ends at least 3 codes from either end. The replica match comes from 200 ohm of emitter ballast in every core unit (doc/attempts/iq_trim_mismatch-2.md). No lv MOS passes the kit's 1.65 V rating at the locked corners. The worst are 1.54 V gate to terminal and 1.52 V conducting drain-source (trim_cmp's interface switch on the EN edge at slow_cold), against our 1.32 V design rule. The "Worst" column of a stretch row without a limit shows its first value, not a worst one.
+All 60 mismatch trim runs end. The worst trimmed error is 3.32% (slow_cold sample 2), and the final codes run from 6 to 14 at tt, 8 to 16 at slow_cold, 13 to 23 at slow_hot, 4 to 11 at fast_cold and 2 to 10 at fast_hot, so every search ends at least 2 codes from either end. The replica match comes from 200 ohm of emitter ballast in every core unit (doc/attempts/iq_trim_mismatch-2.md). Production test runs the search once, at 27 C with VCC 2.5 V and VDD 1.2 V, and the code is then held over the whole range. The held bench repeats that on settled operating points, with the controller's rule on the comparator's inputs, and reads the output-stage current with the code held at each corner's temperature and VCC, with VDD at the corner's value and at the other end of its range. The nominal die stays within 4.16% (slow_hot), but 3 of the 60 mismatch samples at slow_hot miss 6%, the worst by 7.35%: between 27 and 125 C the output stage loses 4 to 5% at a held code, because the core's diode-connected reference also feeds the bases of the other 20 units and beta falls, and those draws were trimmed 2 to 3% low by their replica's mismatch (doc/attempts/iq_held_mismatch-1.md). No lv MOS passes the kit's 1.65 V rating at the locked corners. The worst are 1.54 V gate to terminal and 1.52 V conducting drain-source (trim_cmp's interface switch on the EN edge at slow_cold), against our 1.32 V design rule. The "Worst" column of a stretch row without a limit shows its first value, not a worst one.
 
 ## CPU time
 
@@ -92,24 +94,25 @@ Minutes of run time of every bench run in the CI run above, fault runs included,
 
 | Configuration | Bench | Runs | Longest | Sum |
 |---|---|---|---|---|
-| elmpa47 | compression | 5 | 3.75 | 16.10 |
-| elmpa47 | flow | 1 | 1.39 | 1.39 |
-| elmpa47 | logic | 2 | 0.04 | 0.07 |
-| elmpa47 | loops | 10 | 0.17 | 0.94 |
-| elmpa47 | model | 5 | 2.59 | 11.50 |
-| elmpa47 | power | 10 | 0.49 | 3.44 |
-| elmpa47 | refpins | 5 | 0.16 | 0.62 |
-| elmpa47 | sparams | 15 | 0.50 | 5.43 |
-| elmpa47 | stability | 10 | 0.40 | 2.71 |
-| elmpa47 | startup | 5 | 0.14 | 0.60 |
-| elmpa47 | system | 5 | 2.88 | 10.16 |
-| elmpa47 | trim | 65 | 0.62 | 29.20 |
-| elmpa47 | wakeup | 15 | 1.80 | 18.66 |
-| pa_out_core | ratio | 60 | 0.01 | 0.49 |
-| all benches | | | | 101.34 |
-| whole commands, CPU | | | | 102.13 |
+| elmpa47 | compression | 5 | 8.75 | 36.15 |
+| elmpa47 | flow | 1 | 3.06 | 3.06 |
+| elmpa47 | held | 65 | 0.63 | 32.02 |
+| elmpa47 | logic | 2 | 0.08 | 0.15 |
+| elmpa47 | loops | 10 | 0.26 | 1.89 |
+| elmpa47 | model | 5 | 5.33 | 23.50 |
+| elmpa47 | power | 10 | 0.96 | 6.91 |
+| elmpa47 | refpins | 5 | 0.31 | 1.11 |
+| elmpa47 | sparams | 15 | 1.01 | 9.65 |
+| elmpa47 | stability | 10 | 0.84 | 5.88 |
+| elmpa47 | startup | 5 | 0.32 | 1.38 |
+| elmpa47 | system | 5 | 4.82 | 20.00 |
+| elmpa47 | trim | 65 | 1.29 | 63.90 |
+| elmpa47 | wakeup | 15 | 2.52 | 32.35 |
+| pa_out_core | ratio | 60 | 0.02 | 0.78 |
+| all benches | | | | 238.73 |
+| whole commands, CPU | | | | 237.89 |
 
-A deck's row is ngspice's own run time, which is wall-clock time; the command benches (model, logic, flow) print none, so their rows are the time between signoff starting the command and its log's last write. Nothing else ran on the machine during this run. The budget figure is the CPU time that the operating system charged to each whole `signoff run` (user and system time of every child): 101.2 CPU minutes for elmpa47 and 1.0 for pa_out_core, 102.1 in all, against 180. The whole `.ci/run` took 892 s on 8 cores; on 2 cores the same work would take about 55 minutes, estimated from the CPU time and not run. The runs on 6cbef3b and 54d9522, with the same benches, were charged 123.4 (1,056 s) and 128.2 CPU minutes (1,075 s); the machine was otherwise idle, and the spread was not looked into.
+A deck's row is ngspice's own run time, which is wall-clock time; the command benches (model, logic, flow) print none, so their rows are the time between signoff starting the command and its log's last write. The budget figure is the CPU time that the operating system charged to each whole `signoff run` (user and system time of every child): 236.4 CPU minutes for elmpa47 and 1.5 for pa_out_core, 237.9 in all, against the budget of 150. The machine ran nothing else during this run but a pip install of a few seconds into another venv. The held bench, new in this run, takes 32 of those minutes; the rest is within the spread of the earlier runs on this machine. On 2 cores the same work would take about 2 hours, estimated from the CPU time and not run.
 
 | Commit | Machine | Whole commands, CPU minutes | Wall time |
 |---|---|---|---|
@@ -117,8 +120,9 @@ A deck's row is ngspice's own run time, which is wall-clock time; the command be
 | 6cbef3b | 8 cores, idle | 123.4 | 1,056 s |
 | 54d9522 | 8 cores, idle | 128.2 | 1,075 s |
 | 4a60132 | 8 cores, a `make` of four benches running for the first 12 minutes | 248.3 (compression 50.5, trim 76.4, wakeup 40.2, system 31.4, model 29.3 minutes of run time) | 2,269 s |
+| d5fdf50 | 8 cores, idle | 237.9 (trim 63.9, compression 36.2, wakeup 32.4, held 32.0, model 23.5, system 20.0) | 2,064 s |
 
-The run on 4a60132 has the same benches as the others, so its higher figure comes from the machine, which the review of the built design found 1.4 to 1.7 times slower than those before, and from the load. It is above the 150 CPU minute budget, and the budget stays open.
+The runs from 4a60132 on ran on a machine that the review of the built design found 1.4 to 1.7 times slower than those before. They are above the 150 CPU minute budget, and the budget stays open.
 
 ## Running it
 

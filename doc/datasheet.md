@@ -48,11 +48,13 @@ IREF is 6.25 mA, a quarter of the 25 mA output-stage target (four replica units 
 | Clock (50 MHz) | Time | Event |
 |---|---|---|
 | 0 | 0 | trim_start seen: en and trim high, code 10000, done low |
-| 1 to 16 | 20 to 320 ns | bias settles (the slowest wake-up is 71 ns, slow_cold) |
+| 1 to 16 | 20 to 320 ns | bias settles (the slowest wake-up is 52 ns, slow_cold) |
 | 24, 32, 40, 48 | 480 to 960 ns | bits 4 to 1 decided, each after cmp_clk has been high for the two clocks before; the trial bit is kept while cmp is high, and the next bit is set |
 | 56 | 1.12 us | bit 0 decided: trim low, done high, en follows pa_on |
 
 Outside a search en follows pa_on within a clock, the code holds, and code_load loads code_in; code_load is ignored during a search. The logic bench checks each of these (benches/ctrl_tb.sv).
+
+Production test runs the search once, at 27 C with VCC at 2.5 V and VDD at 1.2 V. The code is then held: the controller keeps it, or the chip loads a stored copy through code_load, and the amplifier runs on it over the whole supply and temperature range. With the code held, the output-stage current moves 0.4% from VDD 1.08 to 1.32 V at tt, but it follows temperature through the core's mirror. From 27 to 125 C at slow_hot it falls by 4.0 to 4.8%, because the diode-connected reference also feeds the bases of the other 20 units and beta falls. The held bench repeats production test on settled operating points (the controller's rule on the comparator's inputs at the test conditions) and then reads the current at each corner's temperature and VCC with VDD at either end. In the CI run on commit d5fdf50 (transistors, extracted core) the nominal die stays within 4.16% (slow_hot), and 3 of the 60 mismatch samples at slow_hot miss the 6% limit, at worst 7.35%. Those draws were trimmed 2 to 3% low at 27 C by their replica's mismatch.
 
 The search on the transistors with the extracted core at tt (the `make plots` runs on commit 2a25c84; transistors, extracted core): 16, 8, 12, 10, 11, ending at 24.91 mA.
 
@@ -60,47 +62,49 @@ The search on the transistors with the extracted core at tt (the `make plots` ru
 
 ## Performance
 
-Worst figure of each row over the five corners (tt: tt, typ, VCC 2.5 V, VDD 1.2 V, 27 C; slow_cold: ss, wcs, 2.25 V, 1.08 V, -40 C; slow_hot: ss, wcs, 2.25 V, 1.08 V, 125 C; fast_cold: ff, bcs, 2.75 V, 1.32 V, -40 C; fast_hot: ff, bcs, 2.75 V, 1.32 V, 125 C) and, where the row asks, 12 fixed-seed mismatch samples at each. Source: "extracted core" is the macro with pa_out_core's extracted netlist and the schematics of the other blocks; "model" is model/elmpa47.va with parameters from that corner's block runs; "RTL" is the controller in Icarus; "flow" is the routed controller. Every figure comes from `.ci/run` on a clean clone of commit faa8add unless the row says otherwise.
+Worst figure of each row over the five corners (tt: tt, typ, VCC 2.5 V, VDD 1.2 V, 27 C; slow_cold: ss, wcs, 2.25 V, 1.08 V, -40 C; slow_hot: ss, wcs, 2.25 V, 1.08 V, 125 C; fast_cold: ff, bcs, 2.75 V, 1.32 V, -40 C; fast_hot: ff, bcs, 2.75 V, 1.32 V, 125 C) and, where the row asks, 12 fixed-seed mismatch samples at each. Source: "extracted core" is the macro with pa_out_core's extracted netlist and the schematics of the other blocks; "model" is model/elmpa47.va with parameters from that corner's block runs; "RTL" is the controller in Icarus; "flow" is the routed controller. Every figure comes from `.ci/run` on a clean clone of commit d5fdf50 unless the row says otherwise.
 
 | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Gain at 46.8 GHz after the macro's own trim, transient | at least 12 dB | 17.43 dB (26.20 at tt) | slow_hot | extracted core |
-| S21, 46.7 to 46.9 GHz | at least 12 dB | 17.40 dB (25.74 at tt) | slow_hot | extracted core |
-| S11, 46.7 to 46.9 GHz | at most -8 dB | -11.83 dB | slow_hot | extracted core |
-| Output P1dB at 46.8 GHz | at least 5 dBm | 6.60 dBm (9.52 at tt) | slow_hot | extracted core |
-| Peak VCE, CE / CB HBTs at full swing | at most 1.6 / 3.8 V | 1.05 / 3.53 V | slow_hot / fast_cold | extracted core |
+| Gain at 46.8 GHz after the macro's own trim, transient | at least 12 dB | 17.51 dB (26.23 at tt) | slow_hot | extracted core |
+| S21, 46.7 to 46.9 GHz | at least 12 dB | 17.39 dB (25.78 at tt) | fast_hot | extracted core |
+| S11, 46.7 to 46.9 GHz | at most -8 dB | -11.89 dB | slow_hot | extracted core |
+| Output P1dB at 46.8 GHz | at least 5 dBm | 6.40 dBm (9.52 at tt) | slow_hot | extracted core |
+| Peak VCE, CE / CB HBTs at full swing | at most 1.6 / 3.8 V | 1.07 / 3.54 V | slow_hot / fast_cold | extracted core |
 | Rollett K, 1 to 100 GHz, codes 0 and 31 | above 1 | 1668 | fast_cold, code 31 | extracted core |
-| abs(delta), 1 to 100 GHz, codes 0 and 31 | below 1 | 0.897 | slow_hot, code 0 | extracted core |
-| Interstage resonance, real part of the driving-point impedance | at least 0 ohm | 6.96 ohm | slow_hot, code 31 | extracted core |
-| Wake-up: output-stage current within 10% after EN | at most 100 ns | 70.7 ns | slow_cold | extracted core |
-| Peak current per output emitter after EN, codes 0 and 31 | at most 3 mA | 2.08 mA | fast_cold, code 31 | extracted core |
-| Quiescent current error after trim | at most 6% | 1.36% | slow_cold | extracted core |
-| Same, 12 mismatch samples a corner | at most 6% | 2.91% | slow_cold, sample 9 | extracted core |
-| Quiescent current error before trim | reported | 12.9% (6.1% at tt) | | extracted core |
-| DC power when on | at most 120 mW at tt | 117.65 mW | tt | extracted core |
-| VCC current in power-down at 125 C | at most 2 uA | 1.43 uA | fast_cold | extracted core |
-| Phase margin of every bias loop, codes 0 and 31 | at least 45 deg | 59.6 deg | slow_hot, code 31 | extracted core |
-| Start-up after a 1 us VCC ramp with EN high | at most 100 ns | 2.4 ns | slow_cold | extracted core |
-| Mirror reference headroom to VCC | at least 0.5 V | 0.88 V | slow_cold | extracted core |
+| abs(delta), 1 to 100 GHz, codes 0 and 31 | below 1 | 0.896 | slow_hot, code 0 | extracted core |
+| Interstage resonance, real part of the driving-point impedance | at least 0 ohm | 6.96 ohm | slow_hot, code 0 | extracted core |
+| Wake-up: output-stage current within 10% after EN | at most 100 ns | 52.5 ns | slow_cold | extracted core |
+| Peak current per output emitter after EN, codes 0 and 31 | at most 3 mA | 2.11 mA | fast_cold, code 31 | extracted core |
+| Quiescent current error after trim | at most 6% | 0.68% | fast_hot | extracted core |
+| Same, 12 mismatch samples a corner | at most 6% | 3.32% | slow_cold, sample 2 | extracted core |
+| Quiescent current error before trim | reported | 12.8% (7.1% at tt) | | extracted core |
+| Quiescent current error with the code found at 27 C, VCC 2.5 V, VDD 1.2 V held, VDD at either end | at most 6% | 4.16% | slow_hot | extracted core |
+| Same, 12 mismatch samples a corner | at most 6% | 7.35%, missed | slow_hot, sample 3 | extracted core |
+| DC power when on | at most 120 mW at tt | 118.78 mW | tt | extracted core |
+| VCC current in power-down at 125 C | at most 2 uA | 1.49 uA | fast corner | extracted core |
+| Phase margin of every bias loop, codes 0 and 31 | at least 45 deg | 59.4 deg | slow_hot, code 31 | extracted core |
+| Start-up after a 1 us VCC ramp with EN high | at most 100 ns | 0 ns | every corner | extracted core |
+| Mirror reference headroom to VCC | at least 0.5 V | 0.82 V | slow_cold | extracted core |
 | Tone gain against ac gain | at most 0.2 dB | 0.01 dB | slow_hot | extracted core |
 | lv MOS gate to any terminal, on, EN falling and power-down | at most 1.32 V | 1.332 V, missed | fast_hot | extracted core |
-| lv MOS drain-source conducting, same | at most 1.32 V | 1.374 V, missed | slow_cold | extracted core |
+| lv MOS drain-source conducting, same | at most 1.32 V | 1.390 V, missed | slow_cold | extracted core |
 | lv MOS drain-source off, same | at most 1.8 V | 1.542 V | fast_cold | extracted core |
-| lv MOS gate to any terminal, power-down and EN rising | at most 1.32 V | 1.541 V, missed | slow_cold | extracted core |
-| lv MOS drain-source conducting, same | at most 1.32 V | 1.524 V, missed | slow_cold | extracted core |
-| lv MOS drain-source off, same | at most 1.8 V | 1.523 V | slow_cold | extracted core |
-| lv MOS gate to any terminal, trim search | at most 1.32 V | 1.342 V, missed | slow_cold | extracted core |
-| lv MOS drain-source conducting, same | at most 1.32 V | 1.290 V | slow_cold | extracted core |
-| lv MOS drain-source off, same | at most 1.8 V | 1.342 V | slow_cold | extracted core |
+| lv MOS gate to any terminal, power-down and EN rising | at most 1.32 V | 1.550 V, missed | slow_cold | extracted core |
+| lv MOS drain-source conducting, same | at most 1.32 V | 1.533 V, missed | slow_cold | extracted core |
+| lv MOS drain-source off, same | at most 1.8 V | 1.532 V | slow_cold | extracted core |
+| lv MOS gate to any terminal, trim search | at most 1.32 V | 1.344 V, missed | slow_cold | extracted core |
+| lv MOS drain-source conducting, same | at most 1.32 V | 1.297 V | slow_cold | extracted core |
+| lv MOS drain-source off, same | at most 1.8 V | 1.344 V | slow_cold | extracted core |
 | Replica against output units, core alone, 12 samples a corner | at most 4% | 2.32% | slow_hot, sample 6 | extracted layout of pa_out_core |
-| abs(S21 of the model - S21 of the transistors) at 46.8 GHz | at most 0.5 dB | 0.027 dB | fast_cold | model against extracted core |
+| abs(S21 of the model - S21 of the transistors) at 46.8 GHz | at most 0.5 dB | 0.037 dB | fast_hot | model against extracted core |
 | Controller bench failures (311 searches and sequencing) | 0 | 0 | | RTL around the model's SystemVerilog copy |
 | Unknown outputs after reset | 0 | 0 | | RTL |
 | Worst setup slack, slow and fast Liberty, 5% derate | at least 0 ns | 13.38 ns | slow | flow |
 | Worst hold slack, same | at least 0 ns | 0.126 ns | fast | flow |
 | Detailed-route and antenna violations | 0 | 0 | | flow |
 
-The lv MOS rows are our design rule of 1.32 V, against the kit's absolute rating of 1.65 V (SG13G2 Process Specification, section 2.1), which no lv MOS passes at these corners. The five missed rows stand in signoff/pending, each with three or more recorded attempts in doc/attempts/. The trim row's worst (pa_out_core's enable switch, off with its drain on the bias bus) came with the 200 ohm emitter ballast, after that row's three attempts, and has no attempt of its own.
+The lv MOS rows are our design rule of 1.32 V, against the kit's absolute rating of 1.65 V (SG13G2 Process Specification, section 2.1), which no lv MOS passes at these corners. The five missed lv rows stand in signoff/pending, each with three or more recorded attempts in doc/attempts/. The trim row's worst (pa_out_core's enable switch, off with its drain on the bias bus) came with the 200 ohm emitter ballast, after that row's three attempts, and has no attempt of its own.
 
 ![S-parameters](sparams.png)
 

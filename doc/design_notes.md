@@ -87,6 +87,7 @@ IBIAS alone needs about 20 ns to lift the 0.5 pF gate bus, and the reference abo
 | With the cascodes on the tap alone, the output stage overshot by 20% after EN, and the wake-up took 56 ns at tt and 44 ns at fast_cold (29 and 19 ns before) | the tap comes up with cas_bias, 20 to 45 ns after EN. The gate bus rose over unit drains at 0 V and lifted itself by about 0.1 V when they rose | the enable-line cascodes stay in parallel and lift the drains at once |
 | After such a lift the output stage held 7% high after wake-up at slow_cold and 23% high after the VCC ramp of the startup bench (code 16) | the bit gates sat behind pass switches with 0.4 V of gate drive at slow_cold, which charged them past the bus and could not discharge them for microseconds | the bits switch at the foot of their degeneration, with the bit gates on the bus and the code inverters removed |
 | A clamp that held the gate bus low until the tap was up took the wake-up at slow_cold to 102 ns | the bus, the DAC and the turn-around then started only after cas_bias, and the clamp's sense node settled at 0.45 V, half on | not taken |
+| With the cascode pairs, 3 of the 60 held samples at slow_hot still miss 6%, at worst 7.35% (CI run on commit d5fdf50) | at a held code the core's mirror ratio falls 4.2% from 27 to 125 C at wcs, because its diode-connected reference also feeds the other 20 units' bases and beta falls; those draws were trimmed 2 to 3% low by their replica | open, doc/attempts/iq_held_mismatch-1.md |
 | The late pull-down enable PMOS (XPE4) conducted with 1.41 V at fast_cold as EN fell | the NMOS's channel charge and the PMOS gate capacitance pulled enbd 90 mV below ground on the 0.1 ns EN edge | 130 kohm of rppd from enb in its place (XRE4) |
 | The middle devices (XMMO, XMMP, XMMD) saw 1.62 V gate to drain in power-down at fast_hot | xout settled just below the 0.65 VDD cascode line, at 0.80 V, with the hold line at 2.43 V | the cascode line rests at VDD in power-down (foot switch XMCGF) and a 0.7 pF MIM from enb (XCKG) drops it as EN rises |
 | The pin pull-down cascodes (XMKO1, XMKP1, XMKD1) saw 1.36 V gate to source as EN rose (fast_hot) | gates on VDD while the falling enable kicked their sources 45 mV below ground | gates on the cascode line, which is at VDD in power-down and dips as EN rises |
@@ -306,7 +307,7 @@ model/elmpa47.va is a two-port with supplies, code and mode pins. Its output-sta
 
 ## Open work
 
-A first cut of the repairs R16, R17 and R19 and of the AM-PM corrector (R22) was built and run, but not taken into these cells, because a whole CI run of it failed. That cut had the compression levels of R16 with 3.7% more cascode bias, bias_dac's bits switched at the foot of their degeneration (R17), a wakeup bench of 20 us and a trim bench from power-down, the Metal1 plane and EM figures of R19, a varactor corrector on the driver collector with a LIN input, and an AM-PM law in the model. What its runs showed:
+A first cut of the repairs R16, R17 and R19 and of the AM-PM corrector (R22) was built and run, but not taken into these cells, because a whole CI run of it failed. That cut had the compression levels of R16 with 3.7% more cascode bias, bias_dac's bits switched at the foot of their degeneration (R17), a wakeup bench of 20 us and a trim bench from power-down, the Metal1 plane and EM figures of R19, a varactor corrector on the driver collector with a LIN input, and an AM-PM law in the model. Of these, only the foot switches are in the cells now, since the cascode pairs of the held-code repair needed them (see bias_dac). What its runs showed:
 
 | Failure | Cause | Status |
 |---|---|---|
