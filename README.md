@@ -86,7 +86,7 @@ The core alone, on its extracted layout (signoff/pa_out_core.toml):
 |---|---|---|---|---|---|---|---|
 | abs(output-unit current over the replica current scaled by the unit count, less one), core alone, code-16 reference, trim-mode voltages | at most 4 | 2.3151 | % | slow_hot sample 6 | 0.00015033 | 2.3151 | met on the extracted layout |
 
-All 60 mismatch trim runs end. The worst trimmed error is 3.32% (slow_cold sample 2), and the final codes run from 6 to 14 at tt, 8 to 16 at slow_cold, 13 to 23 at slow_hot, 4 to 11 at fast_cold and 2 to 10 at fast_hot, so every search ends at least 2 codes from either end. The replica match comes from 200 ohm of emitter ballast in every core unit (doc/attempts/iq_trim_mismatch-2.md). Production test runs the search once, at 27 C with VCC 2.5 V and VDD 1.2 V, and the code is then held over the whole range. The held bench repeats that on settled operating points, with the controller's rule on the comparator's inputs, and reads the output-stage current with the code held at each corner's temperature and VCC, with VDD at the corner's value and at the other end of its range. The nominal die stays within 4.16% (slow_hot), but 3 of the 60 mismatch samples at slow_hot miss 6%, the worst by 7.35%: between 27 and 125 C the output stage loses 4 to 5% at a held code, because the core's diode-connected reference also feeds the bases of the other 20 units and beta falls, and those draws were trimmed 2 to 3% low by their replica's mismatch (doc/attempts/iq_held_mismatch-1.md). No lv MOS passes the kit's 1.65 V rating at the locked corners. The worst are 1.54 V gate to terminal and 1.52 V conducting drain-source (trim_cmp's interface switch on the EN edge at slow_cold), against our 1.32 V design rule. The "Worst" column of a stretch row without a limit shows its first value, not a worst one.
+All 60 mismatch trim runs end. The worst trimmed error is 3.32% (slow_cold sample 2), and the final codes run from 6 to 14 at tt, 8 to 16 at slow_cold, 13 to 23 at slow_hot, 4 to 11 at fast_cold and 2 to 10 at fast_hot, so every search ends at least 2 codes from either end. The replica match comes from 200 ohm of emitter ballast in every core unit (doc/attempts/iq_trim_mismatch-2.md). Production test runs the search once, at 27 C with VCC 2.5 V and VDD 1.2 V, and the code is then held over the whole range. The held bench repeats that on settled operating points, with the controller's rule on the comparator's inputs, and reads the output-stage current with the code held at each corner's temperature and VCC, with VDD at the corner's value and at the other end of its range. The nominal die stays within 4.16% (slow_hot), but 3 of the 60 mismatch samples at slow_hot miss 6%, the worst by 7.35%: between 27 and 125 C the output stage loses 4 to 5% at a held code, because the core's diode-connected reference also feeds the bases of the other 20 units and beta falls, and those draws were trimmed 2 to 3% low by their replica's mismatch (doc/attempts/iq_held_mismatch-1.md). No lv MOS whose nodes are all driven passes the kit's 1.65 V rating at the locked corners. The largest lv figures, 1.55 V gate to terminal and 1.53 V conducting drain-source at slow_cold against our 1.32 V design rule, are on trim_cmp's interface switch xp_sw, whose drain is on vsw. vsw floats in power-down, so xp_sw's stress there, and on the EN edge that starts from it, is set by leakage and is not known. In the benches the configuration's 1 pA/V shunt sets it. The "Worst" column of a stretch row without a limit shows its first value, not a worst one.
 
 ## CPU time
 

@@ -18,7 +18,7 @@ elmpa47 is a 46.7 to 46.9 GHz power amplifier macro for an automotive radar tran
 | CMP_CLK | in | VDD | comparator strobe |
 | CMP_OUT | out | VDD | comparator decision, high while the replica less half an LSB is below IREF |
 | IREF | in | VCC | production-test reference, 6.25 mA sourced into the pin only while TRIM is high, open otherwise; at balance the pin sits near VCC (2.51 V at tt, VCC 2.5 V); the trim bench's tester source is clamped at VCC with a 15 mV knee, and the pin read up to 20 mV above VCC there |
-| IBIAS | in | | 20 uA from the chip's bias generator, sourced into the pin |
+| IBIAS | in | | 20 uA from the chip's bias generator, sourced into the pin. The trimmed output-stage current follows IBIAS in proportion, so IBIAS must hold constant over temperature and supply once the code is trimmed; every figure here assumes exactly 20 uA (an ideal source in each bench) |
 
 The controller, elmpa47_ctrl (rtl/elmpa47_ctrl.sv), is a separate digital block:
 
@@ -104,7 +104,7 @@ Worst figure of each row over the five corners (tt: tt, typ, VCC 2.5 V, VDD 1.2 
 | Worst hold slack, same | at least 0 ns | 0.126 ns | fast | flow |
 | Detailed-route and antenna violations | 0 | 0 | | flow |
 
-The lv MOS rows are our design rule of 1.32 V, against the kit's absolute rating of 1.65 V (SG13G2 Process Specification, section 2.1), which no lv MOS passes at these corners. The five missed lv rows stand in signoff/pending, each with three or more recorded attempts in doc/attempts/. The trim row's worst (pa_out_core's enable switch, off with its drain on the bias bus) came with the 200 ohm emitter ballast, after that row's three attempts, and has no attempt of its own.
+The lv MOS rows are our design rule of 1.32 V, against the kit's absolute rating of 1.65 V (SG13G2 Process Specification, section 2.1), which no lv MOS whose nodes are all driven passes at these corners. trim_cmp's interface switch xp_sw has its drain on vsw, which floats in power-down, so its stress there is set by leakage and is not known; the benches' 1 pA/V shunt puts it at 1.55 V gate to terminal at slow_cold. The five missed lv rows stand in signoff/pending, each with three or more recorded attempts in doc/attempts/. The trim row's worst (pa_out_core's enable switch, off with its drain on the bias bus) came with the 200 ohm emitter ballast, after that row's three attempts, and has no attempt of its own.
 
 ![S-parameters](sparams.png)
 
