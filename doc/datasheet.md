@@ -56,7 +56,7 @@ Outside a search en follows pa_on within a clock, the code holds, and code_load 
 
 Production test runs the search once, at 27 C with VCC at 2.5 V and VDD at 1.2 V. The code is then held: the controller keeps it, or the chip loads a stored copy through code_load, and the amplifier runs on it over the whole supply and temperature range. With the code held, the output-stage current moves 0.4% from VDD 1.08 to 1.32 V at tt, but it follows temperature through the core's mirror. From 27 to 125 C at slow_hot it falls by 4.0 to 4.8%, because the diode-connected reference also feeds the bases of the other 20 units and beta falls. The held bench repeats production test on settled operating points (the controller's rule on the comparator's inputs at the test conditions) and then reads the current at each corner's temperature and VCC with VDD at either end. In the CI run on commit d5fdf50 (transistors, extracted core) the nominal die stays within 4.16% (slow_hot), and 3 of the 60 mismatch samples at slow_hot miss the 6% limit, at worst 7.35%. Those draws were trimmed 2 to 3% low at 27 C by their replica's mismatch.
 
-The search on the transistors with the extracted core at tt (the `make plots` runs on commit 2a25c84; transistors, extracted core): 16, 8, 12, 10, 11, ending at 24.91 mA.
+The search on the transistors with the extracted core at tt (the `make plots` runs on the cells of commit d5fdf50; transistors, extracted core): 16, 8, 12, 10, 11, ending at 25.16 mA. Each step settles within its bit slot.
 
 ![trim search](trim.png)
 
@@ -108,11 +108,11 @@ The lv MOS rows are our design rule of 1.32 V, against the kit's absolute rating
 
 ![S-parameters](sparams.png)
 
-S21 and S11 from 40 to 55 GHz at tt and slow_hot, at the production-test code (the `make plots` runs on commit 2a25c84; transistors, extracted core).
+S21 and S11 from 40 to 55 GHz at tt and slow_hot, at the production-test code (the `make plots` runs on the cells of commit d5fdf50; transistors, extracted core).
 
 ![wake-up](wakeup.png)
 
-Wake-up at the production-test code, transistors (the wakeup bench in the `make plots` runs on commit 2a25c84) and the model (make model-sweeps on dc0c8ea).
+Wake-up at the production-test code, transistors (the wakeup bench in the `make plots` runs on the cells of commit d5fdf50) and the model (the model sweeps of the same runs).
 
 ## Model
 
@@ -126,17 +126,17 @@ model/elmpa47.va (OpenVAF, continuous functions only) is a two-port with the mac
 | Enable | bias bus charges with tau_delay, stages turn on half way, current rises with tau_rise | time to half current and time to settle after an EN edge |
 | Replica and comparator | replica current quadratic in code; CMP_OUT high while IREF plus the half-LSB current exceeds it | bias path and core at DC, rep and ihalf held at their trim-mode voltages |
 
-The model runs its own search with its comparator against 6.25 mA, and its S21 at that code is compared with the transistors' at theirs (row model_s21). Full sweeps come from `make model-sweeps` on commit dc0c8ea (model, parameters from that run's block runs of the extracted core):
+The model runs its own search with its comparator against 6.25 mA, and its S21 at that code is compared with the transistors' at theirs (row model_s21). Full sweeps come from `make model-sweeps` on the cells of commit d5fdf50, run by `make plots` (model, parameters from that run's block runs of the extracted core):
 
 | Corner | Code, model / transistors | S21 at 46.8 GHz, codes 0 to 31 | P1dB, model sweep | P1dB, compression bench | Wake-up, model | Wake-up, wakeup bench |
 |---|---|---|---|---|---|---|
-| tt | 11 / 11 | 25.74 to 26.25 dB | 9.60 dBm | 9.52 dBm | 29.3 ns | 29.2 ns |
-| slow_cold | 22 / 22 | 22.05 to 22.24 dB | 8.24 dBm | 7.99 dBm | 70.7 ns | 70.7 ns |
-| slow_hot | 21 / 21 | 17.62 to 17.89 dB | 6.64 dBm | 6.60 dBm | 49.6 ns | 49.5 ns |
-| fast_cold | 8 / 7 | 21.13 to 21.93 dB | 11.52 dBm | 11.33 dBm | 19.6 ns | 19.5 ns |
-| fast_hot | 6 / 6 | 17.59 to 18.39 dB | 9.63 dBm | 9.36 dBm | 17.1 ns | 17.1 ns |
+| tt | 11 / 11 | 25.78 to 26.27 dB | 9.60 dBm | 9.52 dBm | 29.2 ns | 29.2 ns |
+| slow_cold | 12 / 12 | 22.23 to 22.33 dB | 8.21 dBm | 7.97 dBm | 52.6 ns | 52.5 ns |
+| slow_hot | 18 / 18 | 17.75 to 18.04 dB | 6.43 dBm | 6.40 dBm | 50.6 ns | 50.6 ns |
+| fast_cold | 8 / 7 | 21.13 to 21.93 dB | 11.52 dBm | 11.32 dBm | 19.5 ns | 19.4 ns |
+| fast_hot | 7 / 6 | 17.58 to 18.37 dB | 9.62 dBm | 9.34 dBm | 16.4 ns | 16.4 ns |
 
-The transistor columns come from the CI run above (compression and wakeup benches; the transistors' code from the model bench's own DC search on the output current). The model's P1dB reads 0.04 to 0.27 dB above the transistors': both step the input in 1 dB steps and interpolate, and the Rapp law is fitted at 7, 10 and 13 dBm of linear output power. At fast_cold the model's replica and comparator end one code above the transistors' search on the output current.
+The transistor columns come from the CI run above (compression and wakeup benches; the transistors' code from the model bench's own DC search on the output current). The model's P1dB reads 0.03 to 0.28 dB above the transistors': both step the input in 1 dB steps and interpolate, and the Rapp law is fitted at 7, 10 and 13 dBm of linear output power. At fast_cold and fast_hot the model's replica and comparator end one code above the transistors' search on the output current.
 
 The model's compression above the strongest fitted level (13 dBm of linear output power) is the Rapp law's extrapolation, not a transistor figure. The model has no phase (AM-PM) and no S11.
 
