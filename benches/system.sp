@@ -6,7 +6,19 @@ system: gain at 46.8 GHz after the controller's own trim, from a transient
 .param clamp_n=0.05
 * The trim bench's 40 ns tester ramp stopped this bench at slow_cold and fast_cold.
 .param tester_ramp=10n
+* PA on at code 10000 from the transient's operating point
+.param pa_start=1
 .include benches/trim_sequence.sp
+
+* controller outputs drive the macro pins through kit cells
+Xb4 CODE4 c4_r hold_a VDD 0 sg13g2_or2_1
+Xb3 CODE3 c3_r VDD 0 sg13g2_buf_1
+Xb2 CODE2 c2_r VDD 0 sg13g2_buf_1
+Xb1 CODE1 c1_r VDD 0 sg13g2_buf_1
+Xb0 CODE0 c0_r VDD 0 sg13g2_buf_1
+Xben EN en_r hold_a VDD 0 sg13g2_or2_1
+Xbtr TRIM trim_r VDD 0 sg13g2_buf_1
+Xbck CMP_CLK cclk_r VDD 0 sg13g2_buf_1
 
 * -30 dBm available from a 50 ohm source, on once the search has ended
 * The tone's amplitude ramps up over 0.2 ns. Started at full slope, it stopped the trapezoidal

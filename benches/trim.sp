@@ -1,57 +1,33 @@
-trim: output-stage quiescent current before and after the controller's search
-.include cells/elmpa47.sp
-.include benches/harness.sp
+* trim bench circuit; scripts/trim.py sets read=0 for the search, read=1 and code_read for the reads
+
 * tester clamp with a 15 mV knee at the tester current
 .param clamp_n=0.02
 * The tester current ramps in over 40 ns, long before the first decision at 480 ns. A 10 ns ramp
 * stopped the transient with timestep too small in a slow_hot mismatch draw (pre-driver CE).
 .param tester_ramp=40n
-.include benches/trim_sequence.sp
+* production test: the PA is off until trim_start, and the controller raises EN
+.param pa_start=0
 Rin RFIN 0 50
 Rout RFOUT 0 50
 
+* controller outputs drive the macro pins through kit cells
+* Each code line and EN also takes a bench override, low through the search. In the reads, select
+* at 0 sets code 10000 and at 1 the searched code, both with EN high. ngspice splices a braced
+* expression into a B-source as text, so each difference has parentheses of its own.
+Vselect select 0 0
+Bforce4 force4 0 v = {read*vdd}*(1 - v(select) + v(select)*{floor(code_read/16)})
+Bforce3 force3 0 v = {read*vdd}*v(select)*({floor(code_read/8) - 2*floor(code_read/16)})
+Bforce2 force2 0 v = {read*vdd}*v(select)*({floor(code_read/4) - 2*floor(code_read/8)})
+Bforce1 force1 0 v = {read*vdd}*v(select)*({floor(code_read/2) - 2*floor(code_read/4)})
+Bforce0 force0 0 v = {read*vdd}*v(select)*({code_read - 2*floor(code_read/2)})
+Vforce_en force_en 0 {read*vdd}
+Xb4 CODE4 c4_r force4 VDD 0 sg13g2_or2_1
+Xb3 CODE3 c3_r force3 VDD 0 sg13g2_or2_1
+Xb2 CODE2 c2_r force2 VDD 0 sg13g2_or2_1
+Xb1 CODE1 c1_r force1 VDD 0 sg13g2_or2_1
+Xb0 CODE0 c0_r force0 VDD 0 sg13g2_or2_1
+Xben EN en_r force_en VDD 0 sg13g2_or2_1
+Xbtr TRIM trim_r VDD 0 sg13g2_buf_1
+Xbck CMP_CLK cclk_r VDD 0 sg13g2_buf_1
+
 Xdut RFIN RFOUT VCC VCCO VDD 0 EN TRIM CODE4 CODE3 CODE2 CODE1 CODE0 IREF IBIAS CMP_CLK CMP_OUT elmpa47
-
-* The transient's own operating point, with the PA on at code 10000, gives the untrimmed figure.
-* d_cosim cannot run a second analysis, so there is no separate op.
-.tran 0.2n {58*t_clk+100n} 0 2n
-
-.include build/lvmos_save.sp
-.param plot=0
-.csparam plot_set={plot}
-.control
-set num_threads=1
-* XSPICE devices pull trtol down to 1, which stalls the HBT self-heating nodes
-set xtrtol=7
-
-save vvcco#branch done code4 code3 code2 code1 code0 vdd IREF VCC TRIM
-run
-let iout = -vvcco#branch
-let iq_untrimmed = iout[0]
-let t_stop = time[length(time)-1]
-set t_stop_value = "$&t_stop"
-let logic_half = v(vdd)[0]/2
-set logic_half_value = "$&logic_half"
-meas tran t_done when v(done)=$logic_half_value rise=1
-let t_read = t_done + 60n
-let t_early = t_done + 30n
-meas tran iq_trimmed avg iout from=$&t_read to=$t_stop_value
-meas tran iq_early avg iout from=$&t_early to=$&t_read
-let settle_ppm = 1e6*(iq_trimmed - iq_early)/iq_trimmed
-echo "note: trimmed current moved $&settle_ppm ppm between 30 to 60 ns and 60 to 110 ns after done"
-let over_vcc = 1000*(v(IREF) - v(VCC))
-meas tran iref_over_vcc_mv max over_vcc
-let code = (16*v(code4) + 8*v(code3) + 4*v(code2) + 2*v(code1) + v(code0))/v(vdd)
-let code_final = code[length(code)-1]
-echo "code_final = $&code_final"
-let t_done_ns = t_done*1e9
-echo "t_done_ns = $&t_done_ns"
-wrdata iq.txt iq_untrimmed iq_trimmed
-* search record for the datasheet's plot (make plots)
-if plot_set > 0
-  wrdata trim_wave.txt code iout v(TRIM)
-end
-.endc
-.include build/lvmos_stress.sp
-.include benches/cputime.sp
-.end

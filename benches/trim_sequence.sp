@@ -1,14 +1,15 @@
-* Production-test sequence run by elmpa47_ctrl in d_cosim. The transient starts from an operating
-* point with the PA on at code 10000 and TRIM low, which is also where the untrimmed figure is read,
-* so no operating point is taken in power-down. A bench hold keeps EN and CODE4 high through the
-* controller's reset, the search starts at the second clock, and done rises 56 clocks later.
+* Production-test sequence run by elmpa47_ctrl in d_cosim: trim_start is high through the first
+* clock edge, the search starts at the second, and done rises 56 clocks later. The including bench
+* drives the macro's pins from c4_r to c0_r, en_r, trim_r and cclk_r through kit cells.
 .param iref_ma=6.25
 .param t_clk=20n
 Vclk clk_a 0 pulse(0 {vdd} {t_clk/2} 0.2n 0.2n {t_clk/2-0.2n} {t_clk})
 Vrst rstn_a 0 pwl(0 0 {t_clk/4} 0 {t_clk/4+0.2n} {vdd})
 Vpaon paon_a 0 {vdd}
 Vstart start_a 0 pwl(0 0 {t_clk} 0 {t_clk+0.2n} {vdd} {2*t_clk} {vdd} {2*t_clk+0.2n} 0)
-Vhold hold_a 0 pwl(0 {vdd} {t_clk} {vdd} {t_clk+0.2n} 0)
+* With pa_start=1 the including bench holds EN and CODE4 high through the controller's reset, so
+* the transient starts from an operating point with the PA on at code 10000.
+Vhold hold_a 0 pwl(0 {pa_start*vdd} {t_clk} {pa_start*vdd} {t_clk+0.2n} 0)
 Vone one_a 0 {vdd}
 Vzero zero_a 0 0
 
@@ -24,8 +25,8 @@ Ctester tester_on 0 1p
 Biref 0 IREF i = {iref_ma*1m} * v(ramp) * max(0, min(1, v(tester_on)/{vdd}))
 Vrail rail 0 {vcc}
 Dclamp IREF rail clamp
-* The bench that includes this file sets the clamp's emission coefficient (clamp_n) and the
-* current's ramp time (tester_ramp) ahead of it.
+* The bench that includes this file sets the clamp's emission coefficient (clamp_n), the
+* current's ramp time (tester_ramp) and pa_start ahead of it.
 .model clamp d(is=1e-15 n={clamp_n} eg=0 xti=0)
 Cref IREF 0 1p
 
@@ -41,13 +42,3 @@ acosim [clk_d rstn_d start_d paon_d cmp_d load_d ci4 ci3 ci2 ci1 ci0]
 abr_out [co4 co3 co2 co1 co0 en_d trim_d cclk_d done_d]
 + [c4_r c3_r c2_r c1_r c0_r en_r trim_r cclk_r done] bridge_out
 .model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
-
-* controller outputs drive the macro pins through kit cells
-Xb4 CODE4 c4_r hold_a VDD 0 sg13g2_or2_1
-Xb3 CODE3 c3_r VDD 0 sg13g2_buf_1
-Xb2 CODE2 c2_r VDD 0 sg13g2_buf_1
-Xb1 CODE1 c1_r VDD 0 sg13g2_buf_1
-Xb0 CODE0 c0_r VDD 0 sg13g2_buf_1
-Xben EN en_r hold_a VDD 0 sg13g2_or2_1
-Xbtr TRIM trim_r VDD 0 sg13g2_buf_1
-Xbck CMP_CLK cclk_r VDD 0 sg13g2_buf_1

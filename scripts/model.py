@@ -431,18 +431,23 @@ def read_params(path):
     return parse_params(open(path).read(), PARAMETERS, PARAMETERS, str(path))
 
 
-def run(args):
-    root = os.getcwd()
+def command_environment():
+    """Run folder, header and netlist that signoff gives a command bench."""
     folder = os.environ.get("SIGNOFF_DIR")
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not (folder and header and netlist):
         raise MeasureError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    return os.path.abspath(folder), header, netlist
+
+
+def run(args):
+    root = os.getcwd()
+    folder, header, netlist = command_environment()
     vdd, vcc = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VCC"])
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     if not os.path.isfile(os.path.join(root, "build", "elmpa47.osdi")):
         raise MeasureError("build/elmpa47.osdi is missing: run make build")
-    folder = os.path.abspath(folder)
 
     deck = os.path.join(folder, "macro.sp")
     open(deck, "w").write(macro_deck(root, header, netlist, vdd))

@@ -120,7 +120,7 @@ def trim(build, doc):
     right.set_xlabel("time, us")
     for axis in (left, right):
         axis.grid(alpha=0.3)
-    left.set_title("Trim search at tt, transistors with the extracted core and the controller")
+    left.set_title("Trim search from power-down at tt, extracted core and controller")
     save(figure, os.path.join(doc, "trim.png"))
 
 

@@ -199,6 +199,25 @@ def iq_error_pct(current, target):
     return 100.0 * abs(current - target) / target
 
 
+def trim_reads(untrimmed, trimmed, code):
+    """Currents of the operating points after the search, once their pins are shown to be set.
+
+    Each read is (current, code on the pins, EN, TRIM), pin levels as fractions of VDD. The
+    untrimmed read must sit at code 10000, the trimmed one at the searched code, both with EN high
+    and TRIM low.
+    """
+    searched = round(code)
+    if not (abs(code - searched) < 0.05 and 0 <= searched <= 31):
+        raise MeasureError(f"searched code {code:g} is not a 5-bit code")
+    for name, read, expected in (("untrimmed", untrimmed, 16), ("trimmed", trimmed, searched)):
+        current, pins, enable, trim = read
+        if abs(pins - expected) > 0.05:
+            raise MeasureError(f"{name} read at code {pins:g} on the pins, not {expected}")
+        if not (enable > 0.9 and trim < 0.1):
+            raise MeasureError(f"{name} read with EN at {enable:g} and TRIM at {trim:g} of VDD")
+    return untrimmed[0], trimmed[0]
+
+
 def held_error_pct(table, target):
     """Worst error of the held-code reads, rows of (temperature, VDD, current)."""
     if len(table) == 0:
@@ -231,7 +250,7 @@ def probe_margins(path, names):
 
 def main(argv):
     if len(argv) < 2:
-        raise MeasureError("usage: rfmeas.py stability|compression|gain|iq|held|wakeup FILE ...")
+        raise MeasureError("usage: rfmeas.py stability|compression|gain|held|wakeup FILE ...")
     folder = os.environ.get("SIGNOFF_DIR", ".")
     kind, path = argv[0], os.path.join(folder, argv[1])
     if kind == "stability":
@@ -259,13 +278,6 @@ def main(argv):
         freq, start, stop, source = (float(x) for x in argv[2:6])
         time, (vout,) = read_waves(path, 1)
         print(f"gain_db = {transducer_gain_db(tone_amplitude(time, vout, freq, start, stop), source):.3f}")
-    elif kind == "iq":
-        target = float(argv[2])
-        table = read_columns(path, 4, least=1)
-        untrimmed, trimmed = table[-1, 1], table[-1, 3]
-        print(f"note: output-stage current {untrimmed * 1e3:.3f} mA untrimmed, {trimmed * 1e3:.3f} mA trimmed")
-        print(f"iq_error_pct = {iq_error_pct(trimmed, target):.3f}")
-        print(f"iq_error_untrimmed_pct = {iq_error_pct(untrimmed, target):.3f}")
     elif kind == "held":
         target = float(argv[2])
         table = read_columns(path, 6, least=2)[:, 1::2]

@@ -361,19 +361,35 @@ def test_gain_script_on_synthetic_tone(tmp_path):
     assert figure(result.stdout, "gain_db") == pytest.approx(20 * math.log10(2 * 0.2 / 0.01), abs=0.05)
 
 
-def test_iq_script_reads_untrimmed_then_trimmed(tmp_path):
-    (tmp_path / "iq.txt").write_text("0 0.0285 0 0.0251\n")
-    result = run_script("iq", "iq.txt", "25e-3", folder=str(tmp_path))
-    assert result.returncode == 0, result.stderr
-    assert figure(result.stdout, "iq_error_untrimmed_pct") == pytest.approx(14.0, abs=1e-3)
-    assert figure(result.stdout, "iq_error_pct") == pytest.approx(0.4, abs=1e-3)
+# reads as (current, code on the pins, EN, TRIM)
+UNTRIMMED = (0.0285, 16.0, 1.0, 0.0)
 
 
-def test_iq_script_fails_on_garbled_file(tmp_path):
-    (tmp_path / "iq.txt").write_text("0 0.0285 0\n1 0.0285 1 x\n")
-    result = run_script("iq", "iq.txt", "25e-3", folder=str(tmp_path))
-    assert result.returncode != 0
-    assert "iq_error_pct" not in result.stdout
+def test_trim_reads_returns_untrimmed_then_trimmed():
+    untrimmed, trimmed = rfmeas.trim_reads(UNTRIMMED, (0.0251, 11.0, 1.0, 0.0), 11.0)
+    assert (untrimmed, trimmed) == (0.0285, 0.0251)
+    assert rfmeas.iq_error_pct(untrimmed, 25e-3) == pytest.approx(14.0)
+    assert rfmeas.iq_error_pct(trimmed, 25e-3) == pytest.approx(0.4)
+
+
+def test_trim_reads_accepts_pin_levels_near_the_rails():
+    _, trimmed = rfmeas.trim_reads((0.0285, 16.00003, 0.99, 0.002), (0.0235, 31.00002, 0.998, 1e-9), 30.99998)
+    assert trimmed == 0.0235
+
+
+@pytest.mark.parametrize("untrimmed, trimmed, code", [
+    (UNTRIMMED, (0.025, 10.0, 1.0, 0.0), 11.0),        # trimmed read off the searched code
+    ((0.0285, 0.0, 1.0, 0.0), (0.025, 11.0, 1.0, 0.0), 11.0),   # untrimmed read not at 10000
+    ((0.025, 11.0, 1.0, 0.0), (0.0285, 16.0, 1.0, 0.0), 11.0),  # reads swapped
+    (UNTRIMMED, (0.025, 10.5, 1.0, 0.0), 10.5),        # search ended between codes
+    (UNTRIMMED, (0.025, 32.0, 1.0, 0.0), 32.0),        # beyond 5 bits
+    (UNTRIMMED, (0.025, -1.0, 1.0, 0.0), -1.0),
+    (UNTRIMMED, (0.025, 11.0, 0.0, 0.0), 11.0),        # EN low
+    ((0.0285, 16.0, 1.0, 1.0), (0.025, 11.0, 1.0, 0.0), 11.0),  # TRIM high
+])
+def test_trim_reads_fail_when_a_read_is_not_at_its_code(untrimmed, trimmed, code):
+    with pytest.raises(MeasureError):
+        rfmeas.trim_reads(untrimmed, trimmed, code)
 
 
 # held-code reads

@@ -1,0 +1,115 @@
+#!/usr/bin/env python3
+"""Trim bench: the controller's search from power-down, then the settled current at its code.
+
+d_cosim runs one analysis a process, so the operating points come from a second deck whose
+circuit is the first one's, line for line, and draws the same mismatch from the same seed.
+"""
+
+import os
+import re
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import rfmeas  # noqa: E402
+from model import command_environment, ngspice, stdcells  # noqa: E402
+from rfmeas import MeasureError  # noqa: E402
+
+TARGET = 25e-3
+FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
+# relayed from the search's log as signoff's figures
+RELAYED = ("code_final", "t_done_ns", "iq_after_ma", "lv_vg_max_v", "lv_vds_on_max_v", "lv_vds_off_max_v")
+
+
+def figures(log):
+    """Lines 'name = number' of an ngspice log; a repeated name or a bad number fails."""
+    values = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line.strip())
+        if not match:
+            continue
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasureError(f"not a number: {line.strip()[:80]}") from None
+        if name in values:
+            raise MeasureError(f"{name} printed twice")
+        values[name] = value
+    return values
+
+
+def deck(root, folder, header, netlist, title, read, code, control, before=(), after=()):
+    lines = [
+        title,
+        f".include {header}",
+        f".include {netlist}",
+        f".include {stdcells()}",
+        f".include {root}/cells/elmpa47.sp",
+        f".include {root}/benches/harness.sp",
+        f".param read={read} code_read={code}",
+        f".include {folder}/trim_sequence.sp",
+        f".include {root}/benches/trim.sp",
+        *before,
+        f".include {root}/benches/{control}",
+        *after,
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def read_table(path):
+    """The two reads, code 10000 then the searched code: (current, pins, EN, TRIM) each."""
+    table = rfmeas.read_columns(path, 8, least=2)
+    if len(table) != 2:
+        raise MeasureError(f"{path}: {len(table)} reads, expected 2")
+    return table[:, 1::2]
+
+
+def run(args):
+    root = os.getcwd()
+    folder, header, netlist = command_environment()
+    # the header carries plot under --at plot=1 (make plots)
+    plot = [] if "SIGNOFF_PLOT" in os.environ else [".param plot=0"]
+    for needed in ("build/elmpa47_ctrl.vvp", "build/lvmos_save.sp", "build/lvmos_stress.sp"):
+        if not os.path.isfile(os.path.join(root, needed)):
+            raise MeasureError(f"{needed} is missing: run make build")
+
+    sequence = open(os.path.join(root, "benches", "trim_sequence.sp")).read()
+    open(os.path.join(folder, "trim_sequence.sp"), "w").write(sequence.replace("$ROOT", root))
+
+    path = os.path.join(folder, "search.sp")
+    open(path, "w").write(deck(
+        root, folder, header, netlist, "trim search from power-down", 0, 0, "trim_search.sp",
+        before=plot + [f".include {root}/build/lvmos_save.sp"],
+        after=[f".include {root}/build/lvmos_stress.sp", f".include {root}/benches/cputime.sp"]))
+    search = figures(ngspice(path, os.path.join(folder, "search.log")))
+    missing = [name for name in RELAYED if name not in search]
+    if missing:
+        raise MeasureError(f"search.log has no {', '.join(missing)}")
+    for name in RELAYED:
+        print(f"{name} = {search[name]:.6g}")
+    code = round(search["code_final"])
+
+    path = os.path.join(folder, "read.sp")
+    open(path, "w").write(deck(root, folder, header, netlist, "trim reads", 1, code, "trim_read.sp"))
+    ngspice(path, os.path.join(folder, "read.log"))
+    untrimmed, trimmed = rfmeas.trim_reads(*read_table(os.path.join(folder, "read.txt")), search["code_final"])
+    print(f"note: output-stage current {untrimmed * 1e3:.3f} mA at code 10000, {trimmed * 1e3:.3f} mA at code "
+          f"{code}, operating points; {search['iq_after_ma']:.3f} mA in the transient from 60 ns after done")
+    print(f"settle_error_pct = {abs(search['iq_after_ma'] * 1e-3 - trimmed) / trimmed * 100:.3f}")
+    print(f"iq_error_pct = {rfmeas.iq_error_pct(trimmed, TARGET):.3f}")
+    print(f"iq_error_untrimmed_pct = {rfmeas.iq_error_pct(untrimmed, TARGET):.3f}")
+
+
+def main(argv):
+    if argv[:1] != ["run"]:
+        raise MeasureError("usage: trim.py run")
+    run(argv[1:])
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except MeasureError as error:
+        print(f"trim: {error}", file=sys.stderr)
+        sys.exit(1)
