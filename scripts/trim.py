@@ -15,9 +15,11 @@ from model import command_environment, ngspice, stdcells  # noqa: E402
 from rfmeas import MeasureError  # noqa: E402
 
 TARGET = 25e-3
+# reltol of the wake-up, 25 to 200 ns, tried in turn while a search stops with timestep too small
+WAKE_RELTOL = (1e-3, 5e-4, 3e-4, 2e-3)
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 # relayed from the search's log as signoff's figures
-RELAYED = ("code_final", "t_done_ns", "iq_after_ma", "lv_vg_max_v", "lv_vds_on_max_v", "lv_vds_off_max_v")
+RELAYED = ("code_final", "t_done_ns", "lv_vg_max_v", "lv_vds_on_max_v", "lv_vds_off_max_v")
 
 
 def figures(log):
@@ -38,7 +40,7 @@ def figures(log):
     return values
 
 
-def deck(root, folder, header, netlist, title, read, code, control, before=(), after=()):
+def deck(root, folder, header, netlist, title, read, code, control, before=(), after=(), wake=WAKE_RELTOL[0]):
     lines = [
         title,
         f".include {header}",
@@ -46,7 +48,7 @@ def deck(root, folder, header, netlist, title, read, code, control, before=(), a
         f".include {stdcells()}",
         f".include {root}/cells/elmpa47.sp",
         f".include {root}/benches/harness.sp",
-        f".param read={read} code_read={code}",
+        f".param read={read} code_read={code} wake_reltol={wake:g}",
         f".include {folder}/trim_sequence.sp",
         f".include {root}/benches/trim.sp",
         *before,
@@ -55,6 +57,11 @@ def deck(root, folder, header, netlist, title, read, code, control, before=(), a
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def stopped(log):
+    """Whether an ngspice log ends its transient with timestep too small."""
+    return os.path.isfile(log) and "Timestep too small" in open(log, errors="replace").read()
 
 
 def read_table(path):
@@ -77,15 +84,24 @@ def run(args):
     sequence = open(os.path.join(root, "benches", "trim_sequence.sp")).read()
     open(os.path.join(folder, "trim_sequence.sp"), "w").write(sequence.replace("$ROOT", root))
 
-    path = os.path.join(folder, "search.sp")
-    open(path, "w").write(deck(
-        root, folder, header, netlist, "trim search from power-down", 0, 0, "trim_search.sp",
-        before=plot + [f".include {root}/build/lvmos_save.sp"],
-        after=[f".include {root}/build/lvmos_stress.sp", f".include {root}/benches/cputime.sp"]))
-    search = figures(ngspice(path, os.path.join(folder, "search.log")))
+    for attempt, wake in enumerate(WAKE_RELTOL, 1):
+        path = os.path.join(folder, f"search{attempt}.sp")
+        log = os.path.join(folder, f"search{attempt}.log")
+        open(path, "w").write(deck(
+            root, folder, header, netlist, "trim search from power-down", 0, 0, "trim_search.sp",
+            before=plot + [f".include {root}/build/lvmos_save.sp"],
+            after=[f".include {root}/build/lvmos_stress.sp", f".include {root}/benches/cputime.sp"], wake=wake))
+        try:
+            search = figures(ngspice(path, log))
+            break
+        except MeasureError:
+            if not stopped(log) or attempt == len(WAKE_RELTOL):
+                raise
+            print(f"note: the search stopped with timestep too small at wake-up reltol {wake:g}, see {log}")
+    print(f"note: search ended with the wake-up at reltol {wake:g}")
     missing = [name for name in RELAYED if name not in search]
     if missing:
-        raise MeasureError(f"search.log has no {', '.join(missing)}")
+        raise MeasureError(f"{log} has no {', '.join(missing)}")
     for name in RELAYED:
         print(f"{name} = {search[name]:.6g}")
     code = round(search["code_final"])
@@ -94,9 +110,8 @@ def run(args):
     open(path, "w").write(deck(root, folder, header, netlist, "trim reads", 1, code, "trim_read.sp"))
     ngspice(path, os.path.join(folder, "read.log"))
     untrimmed, trimmed = rfmeas.trim_reads(*read_table(os.path.join(folder, "read.txt")), search["code_final"])
-    print(f"note: output-stage current {untrimmed * 1e3:.3f} mA at code 10000, {trimmed * 1e3:.3f} mA at code "
-          f"{code}, operating points; {search['iq_after_ma']:.3f} mA in the transient from 60 ns after done")
-    print(f"settle_error_pct = {abs(search['iq_after_ma'] * 1e-3 - trimmed) / trimmed * 100:.3f}")
+    print(f"note: output-stage current {untrimmed * 1e3:.3f} mA at code 10000 and {trimmed * 1e3:.3f} mA at code "
+          f"{code}, operating points")
     print(f"iq_error_pct = {rfmeas.iq_error_pct(trimmed, TARGET):.3f}")
     print(f"iq_error_untrimmed_pct = {rfmeas.iq_error_pct(untrimmed, TARGET):.3f}")
 

@@ -61,3 +61,12 @@ def test_run_fails_outside_signoff(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(MeasureError):
         trim.main(["run"])
+
+
+def test_stopped_finds_a_transient_stop_only(tmp_path):
+    log = tmp_path / "search1.log"
+    log.write_text("doAnalyses: TRAN:  Timestep too small; time = 3.45e-08, timestep = 2.5e-21\n")
+    assert trim.stopped(str(log))
+    log.write_text("Error: measure  t_done  when(WHEN) : out of interval\n")
+    assert not trim.stopped(str(log))
+    assert not trim.stopped(str(tmp_path / "search2.log"))

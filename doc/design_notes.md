@@ -53,12 +53,20 @@ Each of the three mirror references is now a diode-connected unit: the pin curre
 | The 10 ns compression levels still took 20 CPU minutes at tt, and 3 ns levels moved P1dB by 0.105 dB at slow_hot when doubled | a slow drift of the bias under drive (output-stage current up 5.4% over the sweep at slow_hot) carries each level's history into the next, and the soft compression at slow_hot (0.2 dB of gain a dB of input near the 1 dB point) turns a 0.02 dB gain change into 0.1 dB of P1dB | 4 ns levels read after 1.33 ns at a 1.25 ps step, about 25,600 time points: P1dB 6.433 dBm against 6.518 dBm with 8 ns levels at slow_hot, 6.1 CPU minutes |
 | The trim bench took over 10 CPU minutes and stopped with timestep too small at the EN edge | ngspice cuts trtol to 1 whenever XSPICE devices are present | `set xtrtol=7` in the d_cosim benches |
 | The compression bench's lowest level read 1.17 dB below its own ac gain at slow_hot (15.13 against 16.30 dB), and the system bench 1.55 dB below S21, while tt agreed within 0.2 dB | the integration rule warps frequency: gear at 0.5 ps, like the trapezoidal rule at 1 ps, shows the tanks a tone 0.7% above 46.8 GHz, and at slow_hot the gain falls about 1.3 dB a percent above the band centre (S21 is 16.30 dB at 46.8 GHz and 16.04 dB at the band edge). Block runs at slow_hot, lowest level: gear 0.5 ps -1.15 dB, gear 0.25 ps -0.28 dB, trapezoidal 1 ps -0.96 dB, trapezoidal 0.25 ps -0.08 dB. Interpolating the record onto a grid before the Fourier sum cost another 0.06 dB at 1 ps | the tone record runs by the trapezoidal rule at a fixed step h (1.25 ps), with the source at atan(pi f h)/(pi h) so that the rule maps it onto 46.8 GHz, and the tone is read by a trapezoidal Fourier sum on the simulator's own points: -0.02 dB in the block run (1 ps) and 0.020 dB at slow_hot in the bench, row tone_gain |
-| The trim bench took 2.8 to 4.5 CPU minutes a run (7.0 at tt on this machine) and started from an operating point in power-down, where 10 of 60 mismatch runs stopped | 1760 ns at a 0.2 ns step limit, most of it before the search; the power-down operating point has nodes that float at zero current | the transient starts from the PA on at code 10000 (a bench hold on EN and CODE4 through kit OR cells until the controller has them), the untrimmed figure is the transient's own operating point, the search starts at the second clock, the step limit is 2 ns and only the read nodes are saved: 53 s at tt and slow_cold, and all 12 fast_hot mismatch samples ended (53 s each) |
+| The trim bench took 2.8 to 4.5 CPU minutes a run (7.0 at tt on this machine) and started from an operating point in power-down, where 10 of 60 mismatch runs stopped | 1760 ns at a 0.2 ns step limit, most of it before the search; the power-down operating point has nodes that float at zero current | the transient starts from the PA on at code 10000 (a bench hold on EN and CODE4 through kit OR cells until the controller has them), the untrimmed figure is the transient's own operating point, the search starts at the second clock, the step limit is 2 ns and only the read nodes are saved: 53 s at tt and slow_cold, and all 12 fast_hot mismatch samples ended (53 s each). The search has since gone back to power-down (below) |
 | Once past its operating point, fast_hot mismatch sample 9 stopped 0.14 ns after done, as TRIM fell (trouble in the replica CE) | the tester current followed TRIM's 50 ps edge, while the compare side still carried the replica current until the VCC side turned on. The pin fell 0.6 V and pulled the replica CBs 0.5 V into saturation (rep 1.17 V against 1.66 V on their bases in sample 1) | the tester current follows TRIM through a 2 ns lag and the clamp takes it meanwhile, so the pin stays above 2.46 V and rep above 1.44 V (fast_hot samples 1 and 9). With a 0.5 ns lag the trim runs also ended, but the system bench then stopped at tt when its tone started (timestep too small in cas_bias's saturated switch XQSW). It ended with the lag alone and with the cell change of the row above alone, so that stop hangs on small changes anywhere in the macro. The system gain reads 25.812 dB at tt in every case |
 | A separate op ahead of the transient left the controller dead ("This VVP simulation has already run and can not be reused") | d_cosim starts Icarus once a deck | no analysis ahead of the transient in the d_cosim benches |
 | The trim bench's ideal IREF source drove the pin to 3.1 V, above VCC, while TRIM was low (380 to 420 ns and 1550 to 1630 ns) | the source ran on a fixed schedule around the search, and the interface has no path for IREF with TRIM low | the tester source is scaled by the TRIM pin and clamped by a diode to a rail at VCC: the pin stays below VCC + 18 mV (fast_hot) throughout |
 | After the frequency warp was found, the system bench still read 14.53 dB at slow_hot with gear (ac gain 16.30 dB at its code, 20), and took 5.2 CPU minutes | gear's warp at the time steps that its error control picks for the tone (about 0.6 ps); d_cosim allows one analysis a deck, so the tone cannot get its own fixed-step run | the system bench runs by the trapezoidal rule with XSPICE's own trtol of 1, which picks shorter steps for the tone, and reads the tone from 0.5 to 2 ns after it starts: 16.13 dB (-0.17 dB) at slow_hot, the same to 0.002 dB in any 1 ns window from 1 to 4 ns. A fixed-step tone run needs a second ngspice run with the trimmed code restored, that is a command bench |
 | In the CI run on commit a374423 one trim mismatch run (slow_hot sample 2) stopped 38.7 ns in, with timestep too small in the pre-driver CE, while the tester current ramped in over 10 ns | not found. A 40 ns ramp, a 0.5 ns step limit and xtrtol 5 each let that run end, so the stop hangs on small changes like the ones above | the trim bench ramps the tester current in over 40 ns (all 65 trim runs end). The system bench keeps 10 ns, because with 40 ns it stopped at slow_cold and fast_cold |
+| The trim bench started with the PA on and read the trimmed current in the transient 60 to 110 ns after done, so it judged neither production test from power-down nor the settled current at the searched code | d_cosim runs one analysis a process, so the deck could take no operating point after its search | trim is a command bench (scripts/trim.py). The search deck starts in power-down and the controller raises EN. A second deck with the same circuit, line for line, reads code 10000 and the searched code in a two-point DC sweep with EN high and TRIM low, and checks the code, EN and TRIM on the pins |
+| The second deck must draw the same devices as the first | the kit draws mismatch instance by instance as the netlist is read | both decks share every instance line and differ only after them. Forced to code 10000 with EN high, the search deck's own first point read 26.0649 mA at slow_cold sample 1, as the read deck did; a copy without the controller's file read 25.866 mA |
+| From power-down at reltol 1e-4 a trim run took 7 CPU minutes, 14,000 of its 16,900 time points in the first 200 ns at slow_cold | a ring of about 3 mV at 43 GHz on the driver collector (xdut.c2) and the output units' collectors, steady in amplitude from EN (30 ns) to 43 ns and again from 50 to 55 ns, followed in 1.3 ps steps. abstol 1e-9, vntol 0.1 mV and TRIM held low left it, and gear order 1 was slower. In a fast_hot draw the same ring ran from 20 to 24 ns, in power-down with the stages at zero current, after the breakpoints at 20 ns, so it is the integrator's and not the circuit's | the wake-up, 25 to 200 ns, runs at reltol 1e-3 (518 time points) and the rest of the transient at 1e-4, by stop and resume: about 1 minute a run, with the codes of the PA-on bench at all five corners (11, 12, 18, 7 and 7) |
+| At reltol 1e-3 throughout, slow_cold sample 1 ended on code 22 (11.97%), and at 1e-4 with xtrtol 70 on code 16; with xtrtol 30, and at 1e-4 with xtrtol 7, it ended on code 12 | the StrongARM decided against its inputs: on operating points the same draw drops bit 4 with 30 mV at the comparator and ends on code 12. A regenerating latch integrated at long steps can come out with either sign | the search runs at 1e-4 from 200 ns on, ahead of the first strobe |
+| At reltol 1e-3 from the start, slow_hot and fast_hot stopped 13 ns in, in power-down (timestep too small in the pre-driver CE) | the zero-current pre-driver with self-heating, as in the rows above | the first 25 ns, up to trim_start, run at 1e-4 |
+| In the CI run on commit e20deca, 11 of the 60 mismatch runs stopped with timestep too small in the pre-driver CE: 7 at fast_hot 4.5 ns after EN, 3 at slow_hot 9 ns after EN, and slow_hot sample 3 as TRIM fell after done. One stopped run was resumed and ran on for over half an hour | not found. Which draws stop moves with the wake-up reltol: in runs to 220 ns of the 10 that stopped at wake-up, 2e-3 let 4 end, 5e-4 let 9 and 3e-4 all 10, and a wake-up from 15 ns at 2e-3 or 5e-4 stopped others in power-down | scripts/trim.py tries the wake-up at 1e-3, 5e-4, 3e-4 and 2e-3 in turn while a search stops with timestep too small, and says so in its notes; a stopped transient is not resumed |
+| slow_hot sample 3 stopped 17.5 ns after done at each of the four wake-up values (timestep too small in the pre-driver CE as TRIM fell); with the tail after done at reltol 1e-3 it ended, at 5e-4 and 2e-3 it did not | not found, like the stops above | the transient ends 9 ns after done; the settled current comes from the read deck and the settling from the codestep bench |
+| The reads' code overrides drove the OR cells' inputs to -2 to -12 V during the search | ngspice splices a braced expression into a B-source as text, so {a - b} lost its parentheses | each braced difference has parentheses of its own; the reads' pin check caught it (code 13 on the pins for 12) |
 | Each bench that set the code at DC spent about 35 s reloading the circuit | optrim set each bit by alterparam and reset, and a reset reloads the kit's models | optrim alters the code sources in place |
 | With the extracted core, the system bench stopped at slow_hot as its tone started (timestep too small in a replica CB) | the tone started at full slope, and the trapezoidal rule rang on the core's small wiring capacitors | the tone's amplitude ramps up over 0.2 ns: 14.73 dB at slow_hot with the matches of the time |
 | The stability bench's probe copy could drift from cells/elmpa47.sp | it rebuilt the top netlist's wiring by hand | the AC probes drive the macro's own interstage nodes (xdut.b1 to xdut.c3) |
@@ -312,6 +320,6 @@ A first cut of the repairs R16, R17 and R19 and of the AM-PM corrector (R22) was
 | Failure | Cause | Status |
 |---|---|---|
 | Three benches stopped with timestep too small in the whole CI run: system at fast_cold (280 ns, replica CB xcb_rep3), wakeup at slow_hot (13.5 ns after EN, replica CE xce_rep2) and 6 of the 60 trim mismatch runs (tt sample 3 at 50 ns, pre-driver CE, and five more) | not found. Each bench had passed one run a corner while designing, and the trim bench 2 samples at slow_cold and fast_cold | open |
-| The cut was charged 506 CPU minutes for elmpa47, 290 of them in 65 trim runs of up to 9.7 minutes, against the 150 minute budget | started in power-down, the trim transient follows a ringing of about 1 mV at 40 to 65 GHz in the core bases and replica emitters while the cascode bias comes up, 20 to 32 ns after EN, in 1 ps steps at XSPICE's xtrtol of 7. At xtrtol 12, and with the trapezoidal rule, runs stopped at some corners or samples | open. A shorter search does not help, because the ringing costs most of the steps |
+| The cut was charged 506 CPU minutes for elmpa47, 290 of them in 65 trim runs of up to 9.7 minutes, against the 150 minute budget | started in power-down, the trim transient follows a ringing of about 1 mV at 40 to 65 GHz in the core bases and replica emitters while the cascode bias comes up, 20 to 32 ns after EN, in 1 ps steps at XSPICE's xtrtol of 7. At xtrtol 12, and with the trapezoidal rule, runs stopped at some corners or samples | the trim bench on main runs its wake-up at reltol 1e-3 (Benches). The same ring runs in power-down with the stages at zero current, so it is the integrator's |
 | The corrector missed its 3 degree row at slow_cold (-6.95) and slow_hot (-7.49 degrees) and cost 2 dB of S21 at slow_hot and 3.5 dB at tt | taking capacitance off the driver collector also raises the driver's gain at slow_hot, so the output compresses at a higher drive with the same lag; the same capacitance moves the phase 2.7 times as much at tt as at slow_hot. Kit varicaps on the output collector gave no lead at P1dB and stop ngspice's transient at 60 C and above (the well-substrate diode's card) | open, three attempts recorded in that cut |
 | P1dB at slow_hot fell from 6.60 to 5.96 dBm | the EM figure of the output feed (38.4 pH against 33 pH) moves the collectors' load, and match_out was not retuned | open |
