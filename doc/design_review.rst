@@ -203,11 +203,11 @@ a run named as a make target is too long for CI and its recorded result is given
      - high
      - The cause is bias_dac's bit switches, pass NMOS with 0.41 V of gate drive at slow_cold that
        charge the bit gates through tens of megohms; a bit switch at the foot of each bit's
-       degeneration removes it. On main with R27; the 20 us wake-up bench and the trim bench from
-       power-down are not.
-     - Open. In the first cut, wakeup runs of 20 us drifted at most 0.15% from 200 ns on. With the
-       foot switches on main, code 31 wakes in 53.8 ns at slow_cold (101.5 ns before) and settles
-       on its operating-point current (wakeup bench, single run).
+       degeneration removes it. On main with R27, with the trim bench from power-down; the 20 us
+       wake-up bench is not.
+     - Open for the 20 us bench. CI on 3452e5b: every trim run from power-down ends within 2.54% on
+       its operating point, code steps settle within 0.12% by the strobe, codes 0 and 31 wake
+       within 55.7 ns.
    * - R18
      - ``make`` in a fresh clone failed (no module gdstk).
      - medium
@@ -234,6 +234,7 @@ a run named as a make target is too long for CI and its recorded result is given
        table and 248.3 in the run on commit 4a60132 on this machine, with another ``make`` running
        for its first 12 minutes. The first cut of R16, R17 and R22 was charged 506 CPU minutes for
        elmpa47 in one run, 290 of them in the trim bench from power-down (design notes, "Open work").
+       Main on 3452e5b, idle: 264.0, with 103.2 in the trim bench from power-down.
    * - R21
      - Our 1.32 V lv rows miss by a few mV at the fast corners, where VDD is 1.32 V, and by 0.22 V on
        trim_cmp's supply switch at slow_cold.

@@ -35,7 +35,7 @@ model/elmpa47.va is an OpenVAF model of the macro: gain against trim code, AM-AM
 
 ## Results
 
-Worst figure of each row over the five corners (tt, slow_cold, slow_hot, fast_cold, fast_hot) and, where a row asks for it, 12 fixed-seed mismatch samples at each. The figures come from one run of `.ci/run` on a clean clone of commit d5fdf50 with an empty HOME and ../shared beside it (exit 0, 2,064 s, SIGNOFF OPEN for elmpa47, SIGNOFF PASS for pa_out_core). Every macro row comes from the macro with pa_out_core's extracted netlist and the schematics of the other cells ("extracted core" below; signoff's own line says "on the schematic" for these). The model row compares the model, with parameters from block runs of that same netlist, against it. The logic rows come from the controller's RTL in Icarus, and the flow rows from the routed controller. The core's own row comes from its extracted layout alone. Rows that are not met stand in signoff/pending with their reasons. Later commits change documents only.
+Worst figure of each row over the five corners (tt, slow_cold, slow_hot, fast_cold, fast_hot) and, where a row asks for it, 12 fixed-seed mismatch samples at each. The figures come from one run of `.ci/run` on a clean clone of commit 3452e5b with an empty HOME and ../shared beside it (exit 0, 2,230 s, SIGNOFF OPEN for elmpa47, SIGNOFF PASS for pa_out_core). Every macro row comes from the macro with pa_out_core's extracted netlist and the schematics of the other cells ("extracted core" below; signoff's own line says "on the schematic" for these). The model row compares the model, with parameters from block runs of that same netlist, against it. The logic rows come from the controller's RTL in Icarus, and the flow rows from the routed controller. The core's own row comes from its extracted layout alone. Rows that are not met stand in signoff/pending with their reasons. Later commits change documents only.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -49,8 +49,8 @@ Worst figure of each row over the five corners (tt, slow_cold, slow_hot, fast_co
 | Rollett K, 1 to 100 GHz, trim codes 0 and 31 | at least 1 | 1668 |  | fast_cold code=31 | 1668 | 9113.5 | met, extracted core |
 | abs(delta), 1 to 100 GHz, trim codes 0 and 31 | at most 1 | 0.8964 |  | slow_hot code=0 | 0.865 | 0.8964 | met, extracted core |
 | Output-stage collector current within 10% of settled after EN rises | at most 100 | 52.474 | ns | slow_cold | 16.416 | 52.474 | met, extracted core |
-| Output-stage quiescent current error after trim | at most 6 | 0.683 | % | fast_hot | 0.339 | 0.683 | met, extracted core |
-| Output-stage quiescent current error after trim, mismatch samples | at most 6 | 3.318 | % | slow_cold sample 2 | 0.042 | 3.318 | met, extracted core |
+| Output-stage quiescent current error after trim | at most 6 | 0.679 | % | fast_hot | 0.308 | 0.679 | met, extracted core |
+| Output-stage quiescent current error after trim, mismatch samples | at most 6 | 2.543 | % | slow_cold sample 11 | 0.065 | 2.543 | met, extracted core |
 | Output-stage quiescent current error before trim, reported only | no limit | 7.118 | % | tt | 1.919 | 12.758 | measured, extracted core (stretch) |
 | DC power when on, both supplies | at most 120 | 118.78 | mW | tt | 118.78 | 118.78 | met, extracted core |
 | RF-supply current in power-down at 125 C | at most 2 | 1.489 | uA | fast_cold temp=125 | 0.46632 | 1.489 | met, extracted core |
@@ -72,13 +72,15 @@ Worst figure of each row over the five corners (tt, slow_cold, slow_hot, fast_co
 | Largest gate-to-terminal voltage of any lv MOS, power-down and EN rising | at most 1.32 | 1.5499 | V | slow_cold | 1.2346 | 1.5499 | missed, extracted core |
 | Largest drain-source voltage of any conducting lv MOS, power-down and EN rising | at most 1.32 | 1.5326 | V | slow_cold | 1.2736 | 1.5326 | missed, extracted core |
 | Largest drain-source voltage of any lv MOS while off, power-down and EN rising | at most 1.8 | 1.5317 | V | slow_cold | 1.2223 | 1.5317 | met, extracted core |
-| Largest gate-to-terminal voltage of any lv MOS, the trim search | at most 1.32 | 1.3443 | V | slow_cold | 1.2521 | 1.3443 | missed, extracted core |
-| Largest drain-source voltage of any conducting lv MOS, the trim search | at most 1.32 | 1.2974 | V | slow_cold | 1.1554 | 1.2974 | met, extracted core |
-| Largest drain-source voltage of any lv MOS while off, the trim search | at most 1.8 | 1.3443 | V | slow_cold | 1.2521 | 1.3443 | met, extracted core |
+| Largest gate-to-terminal voltage of any lv MOS, the trim search | at most 1.32 | 1.546 | V | slow_cold | 1.2522 | 1.546 | missed, extracted core |
+| Largest drain-source voltage of any conducting lv MOS, the trim search | at most 1.32 | 1.5297 | V | slow_cold | 1.2814 | 1.5297 | missed, extracted core |
+| Largest drain-source voltage of any lv MOS while off, the trim search | at most 1.8 | 1.5288 | V | slow_cold | 1.2522 | 1.5288 | met, extracted core |
 | Output-stage quiescent current error at the code found at 27 C, VCC 2.5 V and VDD 1.2 V, held at the corner's temperature and VCC with VDD at the corner's value and at the other end of its range | at most 6 | 4.159 | % | slow_hot | 0.705 | 4.159 | met, extracted core |
 | The same, mismatch samples | at most 6 | 7.346 | % | slow_hot sample 3 | 0.43 | 7.346 | missed, extracted core |
+| Output-stage current 100 ns after a code step of 16 to 24 and back, against its operating point at the new code (the comparator strobes 100 ns after a trial bit is set) | at most 0.25 | 0.12202 | % | slow_hot | 0.06353 | 0.12202 | met, extracted core |
 | Least of VCC less each mirror reference pin (output, pre-driver, driver) at codes 0, 16 and 31, for bias_dac's PMOS turn-around to stay saturated | at least 0.5 | 0.823 | V | slow_cold | 0.823 | 1.5238 | met, extracted core |
 | Peak collector current per output-stage emitter after EN rises, codes 0 and 31 | at most 3 | 2.1113 | mA | fast_cold code=31 | 1.2885 | 2.1113 | met, extracted core |
+| Output-stage collector current within 10% of settled after EN rises, codes 0 and 31 | at most 100 | 55.652 | ns | slow_hot code=31 | 15.966 | 55.652 | met, extracted core |
 
 The core alone, on its extracted layout (signoff/pa_out_core.toml):
 
@@ -86,7 +88,7 @@ The core alone, on its extracted layout (signoff/pa_out_core.toml):
 |---|---|---|---|---|---|---|---|
 | abs(output-unit current over the replica current scaled by the unit count, less one), core alone, code-16 reference, trim-mode voltages | at most 4 | 2.3151 | % | slow_hot sample 6 | 0.00015033 | 2.3151 | met on the extracted layout |
 
-All 60 mismatch trim runs end. The worst trimmed error is 3.32% (slow_cold sample 2), and the final codes run from 6 to 14 at tt, 8 to 16 at slow_cold, 13 to 23 at slow_hot, 4 to 11 at fast_cold and 2 to 10 at fast_hot, so every search ends at least 2 codes from either end. The replica match comes from 200 ohm of emitter ballast in every core unit (doc/attempts/iq_trim_mismatch-2.md). Production test runs the search once, at 27 C with VCC 2.5 V and VDD 1.2 V, and the code is then held over the whole range. The held bench repeats that on settled operating points, with the controller's rule on the comparator's inputs, and reads the output-stage current with the code held at each corner's temperature and VCC, with VDD at the corner's value and at the other end of its range. The nominal die stays within 4.16% (slow_hot), but 3 of the 60 mismatch samples at slow_hot miss 6%, the worst by 7.35%: between 27 and 125 C the output stage loses 4 to 5% at a held code, because the core's diode-connected reference also feeds the bases of the other 20 units and beta falls, and those draws were trimmed 2 to 3% low by their replica's mismatch (doc/attempts/iq_held_mismatch-1.md). No lv MOS whose nodes are all driven passes the kit's 1.65 V rating at the locked corners. The largest lv figures, 1.55 V gate to terminal and 1.53 V conducting drain-source at slow_cold against our 1.32 V design rule, are on trim_cmp's interface switch xp_sw, whose drain is on vsw. vsw floats in power-down, so xp_sw's stress there, and on the EN edge that starts from it, is set by leakage and is not known. In the benches the configuration's 1 pA/V shunt sets it. The "Worst" column of a stretch row without a limit shows its first value, not a worst one.
+The trim bench runs production test as the chip sees it. The macro starts in power-down, the controller raises EN and TRIM at trim_start and searches, and a second deck with the same circuit and draw then reads the output-stage current at code 10000 and at the searched code from operating points, which give the two trim rows. All 65 trim runs end. Eleven of them, at slow_hot and fast_hot, stopped with timestep too small in the pre-driver CE at the first wake-up setting and ended at the second or third (design notes, Benches). The worst trimmed error is 2.54% (slow_cold sample 11), and the final codes run from 8 to 13 at tt, 10 to 15 at slow_cold, 15 to 21 at slow_hot, 6 to 10 at fast_cold and 5 to 9 at fast_hot. The nominal die ends on the same code at every corner as the same search started with the PA on (11, 12, 18, 7 and 7). A code step of 16 to 24 and back settles to within 0.12% of its operating point 100 ns after the step, when the comparator strobes (codestep bench, slow_hot), and codes 0 and 31 wake within 55.7 ns (slow_hot, code 31). The replica match comes from 200 ohm of emitter ballast in every core unit (doc/attempts/iq_trim_mismatch-2.md). Production test runs the search once, at 27 C with VCC 2.5 V and VDD 1.2 V, and the code is then held over the whole range. The held bench repeats that on settled operating points, with the controller's rule on the comparator's inputs, and reads the output-stage current with the code held at each corner's temperature and VCC, with VDD at the corner's value and at the other end of its range. The nominal die stays within 4.16% (slow_hot), but 3 of the 60 mismatch samples at slow_hot miss 6%, the worst by 7.35%: between 27 and 125 C the output stage loses 4 to 5% at a held code, because the core's diode-connected reference also feeds the bases of the other 20 units and beta falls, and those draws were trimmed 2 to 3% low by their replica's mismatch (doc/attempts/iq_held_mismatch-1.md). No lv MOS whose nodes are all driven passes the kit's 1.65 V rating at the locked corners. The largest lv figures, 1.55 V gate to terminal and 1.53 V conducting drain-source at slow_cold against our 1.32 V design rule, are on trim_cmp's interface switch xp_sw, whose drain is on vsw, in the wakeup bench and, since the search starts in power-down, in the trim bench too. vsw floats in power-down, so xp_sw's stress there, and on the EN edge that starts from it, is set by leakage and is not known. In the benches the configuration's 1 pA/V shunt sets it. The "Worst" column of a stretch row without a limit shows its first value, not a worst one.
 
 ## CPU time
 
@@ -94,25 +96,26 @@ Minutes of run time of every bench run in the CI run above, fault runs included,
 
 | Configuration | Bench | Runs | Longest | Sum |
 |---|---|---|---|---|
-| elmpa47 | compression | 5 | 8.75 | 36.15 |
-| elmpa47 | flow | 1 | 3.06 | 3.06 |
-| elmpa47 | held | 65 | 0.63 | 32.02 |
-| elmpa47 | logic | 2 | 0.08 | 0.15 |
-| elmpa47 | loops | 10 | 0.26 | 1.89 |
-| elmpa47 | model | 5 | 5.33 | 23.50 |
-| elmpa47 | power | 10 | 0.96 | 6.91 |
-| elmpa47 | refpins | 5 | 0.31 | 1.11 |
-| elmpa47 | sparams | 15 | 1.01 | 9.65 |
-| elmpa47 | stability | 10 | 0.84 | 5.88 |
-| elmpa47 | startup | 5 | 0.32 | 1.38 |
-| elmpa47 | system | 5 | 4.82 | 20.00 |
-| elmpa47 | trim | 65 | 1.29 | 63.90 |
-| elmpa47 | wakeup | 15 | 2.52 | 32.35 |
-| pa_out_core | ratio | 60 | 0.02 | 0.78 |
-| all benches | | | | 238.73 |
-| whole commands, CPU | | | | 237.89 |
+| elmpa47 | codestep | 5 | 0.41 | 1.69 |
+| elmpa47 | compression | 5 | 8.56 | 32.93 |
+| elmpa47 | flow | 1 | 2.77 | 2.77 |
+| elmpa47 | held | 65 | 0.58 | 28.98 |
+| elmpa47 | logic | 2 | 0.09 | 0.17 |
+| elmpa47 | loops | 10 | 0.27 | 1.82 |
+| elmpa47 | model | 5 | 4.93 | 21.25 |
+| elmpa47 | power | 10 | 0.83 | 6.37 |
+| elmpa47 | refpins | 5 | 0.24 | 1.00 |
+| elmpa47 | sparams | 15 | 0.89 | 8.98 |
+| elmpa47 | stability | 10 | 0.81 | 5.42 |
+| elmpa47 | startup | 5 | 0.31 | 1.21 |
+| elmpa47 | system | 5 | 4.08 | 16.94 |
+| elmpa47 | trim | 65 | 5.54 | 103.15 |
+| elmpa47 | wakeup | 15 | 2.36 | 30.33 |
+| pa_out_core | ratio | 60 | 0.02 | 0.73 |
+| all benches | | | | 263.73 |
+| whole commands, CPU | | | | 264.01 |
 
-A deck's row is ngspice's own run time, which is wall-clock time; the command benches (model, logic, flow) print none, so their rows are the time between signoff starting the command and its log's last write. The budget figure is the CPU time that the operating system charged to each whole `signoff run` (user and system time of every child): 236.4 CPU minutes for elmpa47 and 1.5 for pa_out_core, 237.9 in all, against the budget of 150. The machine ran nothing else during this run but a pip install of a few seconds into another venv. The held bench, new in this run, takes 32 of those minutes; the rest is within the spread of the earlier runs on this machine. On 2 cores the same work would take about 2 hours, estimated from the CPU time and not run.
+A deck's row is ngspice's own run time, which is wall-clock time; the command benches (model, trim, logic, flow) print none, so their rows are the time between signoff starting the command and its log's last write. The budget figure is the CPU time that the operating system charged to each whole `signoff run` (user and system time of every child): 262.6 CPU minutes for elmpa47 and 1.4 for pa_out_core, 264.0 in all, against the budget of 150. The machine ran nothing else during this run. The trim bench takes 103 of those minutes, 39 more than with the PA on at the start: a search that ends takes 52 to 74 s on average at four corners and 133 s at fast_hot (82 minutes in all), and the operating-point decks and 13 stopped tries cost the rest. On 2 cores the same work would take about 2.2 hours, estimated from the CPU time and not run.
 
 | Commit | Machine | Whole commands, CPU minutes | Wall time |
 |---|---|---|---|
@@ -121,6 +124,7 @@ A deck's row is ngspice's own run time, which is wall-clock time; the command be
 | 54d9522 | 8 cores, idle | 128.2 | 1,075 s |
 | 4a60132 | 8 cores, a `make` of four benches running for the first 12 minutes | 248.3 (compression 50.5, trim 76.4, wakeup 40.2, system 31.4, model 29.3 minutes of run time) | 2,269 s |
 | d5fdf50 | 8 cores, idle | 237.9 (trim 63.9, compression 36.2, wakeup 32.4, held 32.0, model 23.5, system 20.0) | 2,064 s |
+| 3452e5b | 8 cores, idle | 264.0 (trim 103.2, compression 32.9, wakeup 30.3, held 29.0, model 21.3, system 16.9) | 2,230 s |
 
 The runs from 4a60132 on ran on a machine that the review of the built design found 1.4 to 1.7 times slower than those before. They are above the 150 CPU minute budget, and the budget stays open.
 

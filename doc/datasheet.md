@@ -48,21 +48,23 @@ IREF is 6.25 mA, a quarter of the 25 mA output-stage target (four replica units 
 | Clock (50 MHz) | Time | Event |
 |---|---|---|
 | 0 | 0 | trim_start seen: en and trim high, code 10000, done low |
-| 1 to 16 | 20 to 320 ns | bias settles (the slowest wake-up is 52 ns, slow_cold) |
+| 1 to 16 | 20 to 320 ns | the PA wakes from power-down and the bias settles: within 10% of the operating-point current 52 ns after EN at the trimmed code (slow_cold) and 56 ns at code 31 (slow_hot) at worst |
 | 24, 32, 40, 48 | 480 to 960 ns | bits 4 to 1 decided, each after cmp_clk has been high for the two clocks before; the trial bit is kept while cmp is high, and the next bit is set |
 | 56 | 1.12 us | bit 0 decided: trim low, done high, en follows pa_on |
 
+Each trial code settles well inside its bit slot: 100 ns after a code step of 16 to 24 and back, when the comparator strobes, the output-stage current is within 0.12% of its operating point at the new code (codestep bench, slow_hot), against an LSB of about 1.2%.
+
 Outside a search en follows pa_on within a clock, the code holds, and code_load loads code_in; code_load is ignored during a search. The logic bench checks each of these (benches/ctrl_tb.sv).
 
-Production test runs the search once, at 27 C with VCC at 2.5 V and VDD at 1.2 V. The code is then held: the controller keeps it, or the chip loads a stored copy through code_load, and the amplifier runs on it over the whole supply and temperature range. With the code held, the output-stage current moves 0.4% from VDD 1.08 to 1.32 V at tt, but it follows temperature through the core's mirror. From 27 to 125 C at slow_hot it falls by 4.0 to 4.8%, because the diode-connected reference also feeds the bases of the other 20 units and beta falls. The held bench repeats production test on settled operating points (the controller's rule on the comparator's inputs at the test conditions) and then reads the current at each corner's temperature and VCC with VDD at either end. In the CI run on commit d5fdf50 (transistors, extracted core) the nominal die stays within 4.16% (slow_hot), and 3 of the 60 mismatch samples at slow_hot miss the 6% limit, at worst 7.35%. Those draws were trimmed 2 to 3% low at 27 C by their replica's mismatch.
+Production test runs the search once, at 27 C with VCC at 2.5 V and VDD at 1.2 V. The code is then held: the controller keeps it, or the chip loads a stored copy through code_load, and the amplifier runs on it over the whole supply and temperature range. With the code held, the output-stage current moves 0.4% from VDD 1.08 to 1.32 V at tt, but it follows temperature through the core's mirror. From 27 to 125 C at slow_hot it falls by 4.0 to 4.8%, because the diode-connected reference also feeds the bases of the other 20 units and beta falls. The trim bench runs that sequence on the transistors at every corner and mismatch sample: the macro starts in power-down, the controller raises EN and TRIM, and the trimmed current is the operating point at the code that the search ends on. The held bench repeats production test on settled operating points (the controller's rule on the comparator's inputs at the test conditions) and then reads the current at each corner's temperature and VCC with VDD at either end. In the CI run on commit 3452e5b (transistors, extracted core) the nominal die stays within 4.16% (slow_hot), and 3 of the 60 mismatch samples at slow_hot miss the 6% limit, at worst 7.35%. Those draws were trimmed 2 to 3% low at 27 C by their replica's mismatch.
 
-The search on the transistors with the extracted core at tt (the `make plots` runs on the cells of commit d5fdf50; transistors, extracted core): 16, 8, 12, 10, 11, ending at 25.16 mA. Each step settles within its bit slot.
+The search from power-down at tt (the trim bench of commit 3452e5b with its record written, `signoff sim signoff/elmpa47.toml trim --corner tt --at plot=1`; transistors, extracted core): 16, 8, 12, 10, 11, ending at 25.15 mA on the operating point.
 
 ![trim search](trim.png)
 
 ## Performance
 
-Worst figure of each row over the five corners (tt: tt, typ, VCC 2.5 V, VDD 1.2 V, 27 C; slow_cold: ss, wcs, 2.25 V, 1.08 V, -40 C; slow_hot: ss, wcs, 2.25 V, 1.08 V, 125 C; fast_cold: ff, bcs, 2.75 V, 1.32 V, -40 C; fast_hot: ff, bcs, 2.75 V, 1.32 V, 125 C) and, where the row asks, 12 fixed-seed mismatch samples at each. Source: "extracted core" is the macro with pa_out_core's extracted netlist and the schematics of the other blocks; "model" is model/elmpa47.va with parameters from that corner's block runs; "RTL" is the controller in Icarus; "flow" is the routed controller. Every figure comes from `.ci/run` on a clean clone of commit d5fdf50 unless the row says otherwise.
+Worst figure of each row over the five corners (tt: tt, typ, VCC 2.5 V, VDD 1.2 V, 27 C; slow_cold: ss, wcs, 2.25 V, 1.08 V, -40 C; slow_hot: ss, wcs, 2.25 V, 1.08 V, 125 C; fast_cold: ff, bcs, 2.75 V, 1.32 V, -40 C; fast_hot: ff, bcs, 2.75 V, 1.32 V, 125 C) and, where the row asks, 12 fixed-seed mismatch samples at each. Source: "extracted core" is the macro with pa_out_core's extracted netlist and the schematics of the other blocks; "model" is model/elmpa47.va with parameters from that corner's block runs; "RTL" is the controller in Icarus; "flow" is the routed controller. Every figure comes from `.ci/run` on a clean clone of commit 3452e5b unless the row says otherwise.
 
 | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -75,9 +77,11 @@ Worst figure of each row over the five corners (tt: tt, typ, VCC 2.5 V, VDD 1.2 
 | abs(delta), 1 to 100 GHz, codes 0 and 31 | below 1 | 0.896 | slow_hot, code 0 | extracted core |
 | Interstage resonance, real part of the driving-point impedance | at least 0 ohm | 6.96 ohm | slow_hot, code 0 | extracted core |
 | Wake-up: output-stage current within 10% after EN | at most 100 ns | 52.5 ns | slow_cold | extracted core |
+| Same, codes 0 and 31 | at most 100 ns | 55.7 ns | slow_hot, code 31 | extracted core |
 | Peak current per output emitter after EN, codes 0 and 31 | at most 3 mA | 2.11 mA | fast_cold, code 31 | extracted core |
-| Quiescent current error after trim | at most 6% | 0.68% | fast_hot | extracted core |
-| Same, 12 mismatch samples a corner | at most 6% | 3.32% | slow_cold, sample 2 | extracted core |
+| Quiescent current error after trim, search from power-down, operating point at the searched code | at most 6% | 0.68% | fast_hot | extracted core |
+| Same, 12 mismatch samples a corner | at most 6% | 2.54% | slow_cold, sample 11 | extracted core |
+| Current 100 ns after a code step of 16 to 24 and back, against its operating point | at most 0.25% | 0.12% | slow_hot | extracted core |
 | Quiescent current error before trim | reported | 12.8% (7.1% at tt) | | extracted core |
 | Quiescent current error with the code found at 27 C, VCC 2.5 V, VDD 1.2 V held, VDD at either end | at most 6% | 4.16% | slow_hot | extracted core |
 | Same, 12 mismatch samples a corner | at most 6% | 7.35%, missed | slow_hot, sample 3 | extracted core |
@@ -93,9 +97,9 @@ Worst figure of each row over the five corners (tt: tt, typ, VCC 2.5 V, VDD 1.2 
 | lv MOS gate to any terminal, power-down and EN rising | at most 1.32 V | 1.550 V, missed | slow_cold | extracted core |
 | lv MOS drain-source conducting, same | at most 1.32 V | 1.533 V, missed | slow_cold | extracted core |
 | lv MOS drain-source off, same | at most 1.8 V | 1.532 V | slow_cold | extracted core |
-| lv MOS gate to any terminal, trim search | at most 1.32 V | 1.344 V, missed | slow_cold | extracted core |
-| lv MOS drain-source conducting, same | at most 1.32 V | 1.297 V | slow_cold | extracted core |
-| lv MOS drain-source off, same | at most 1.8 V | 1.344 V | slow_cold | extracted core |
+| lv MOS gate to any terminal, trim search from power-down | at most 1.32 V | 1.546 V, missed | slow_cold | extracted core |
+| lv MOS drain-source conducting, same | at most 1.32 V | 1.530 V, missed | slow_cold | extracted core |
+| lv MOS drain-source off, same | at most 1.8 V | 1.529 V | slow_cold | extracted core |
 | Replica against output units, core alone, 12 samples a corner | at most 4% | 2.32% | slow_hot, sample 6 | extracted layout of pa_out_core |
 | abs(S21 of the model - S21 of the transistors) at 46.8 GHz | at most 0.5 dB | 0.037 dB | fast_hot | model against extracted core |
 | Controller bench failures (311 searches and sequencing) | 0 | 0 | | RTL around the model's SystemVerilog copy |
@@ -104,7 +108,7 @@ Worst figure of each row over the five corners (tt: tt, typ, VCC 2.5 V, VDD 1.2 
 | Worst hold slack, same | at least 0 ns | 0.126 ns | fast | flow |
 | Detailed-route and antenna violations | 0 | 0 | | flow |
 
-The lv MOS rows are our design rule of 1.32 V, against the kit's absolute rating of 1.65 V (SG13G2 Process Specification, section 2.1), which no lv MOS whose nodes are all driven passes at these corners. trim_cmp's interface switch xp_sw has its drain on vsw, which floats in power-down, so its stress there is set by leakage and is not known; the benches' 1 pA/V shunt puts it at 1.55 V gate to terminal at slow_cold. The five missed lv rows stand in signoff/pending, each with three or more recorded attempts in doc/attempts/. The trim row's worst (pa_out_core's enable switch, off with its drain on the bias bus) came with the 200 ohm emitter ballast, after that row's three attempts, and has no attempt of its own.
+The lv MOS rows are our design rule of 1.32 V, against the kit's absolute rating of 1.65 V (SG13G2 Process Specification, section 2.1), which no lv MOS whose nodes are all driven passes at these corners. trim_cmp's interface switch xp_sw has its drain on vsw, which floats in power-down, so its stress there is set by leakage and is not known; the benches' 1 pA/V shunt puts it at 1.55 V gate to terminal at slow_cold. The six missed lv rows stand in signoff/pending, each with three or more recorded attempts in doc/attempts/. The trim search starts in power-down, so its rows see the same xp_sw stress as the wakeup rows, and cas_bias's shunt cascode xmk on the EN edge at the other corners.
 
 ![S-parameters](sparams.png)
 

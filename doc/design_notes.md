@@ -61,7 +61,7 @@ Each of the three mirror references is now a diode-connected unit: the pin curre
 | In the CI run on commit a374423 one trim mismatch run (slow_hot sample 2) stopped 38.7 ns in, with timestep too small in the pre-driver CE, while the tester current ramped in over 10 ns | not found. A 40 ns ramp, a 0.5 ns step limit and xtrtol 5 each let that run end, so the stop hangs on small changes like the ones above | the trim bench ramps the tester current in over 40 ns (all 65 trim runs end). The system bench keeps 10 ns, because with 40 ns it stopped at slow_cold and fast_cold |
 | The trim bench started with the PA on and read the trimmed current in the transient 60 to 110 ns after done, so it judged neither production test from power-down nor the settled current at the searched code | d_cosim runs one analysis a process, so the deck could take no operating point after its search | trim is a command bench (scripts/trim.py). The search deck starts in power-down and the controller raises EN. A second deck with the same circuit, line for line, reads code 10000 and the searched code in a two-point DC sweep with EN high and TRIM low, and checks the code, EN and TRIM on the pins |
 | The second deck must draw the same devices as the first | the kit draws mismatch instance by instance as the netlist is read | both decks share every instance line and differ only after them. Forced to code 10000 with EN high, the search deck's own first point read 26.0649 mA at slow_cold sample 1, as the read deck did; a copy without the controller's file read 25.866 mA |
-| From power-down at reltol 1e-4 a trim run took 7 CPU minutes, 14,000 of its 16,900 time points in the first 200 ns at slow_cold | a ring of about 3 mV at 43 GHz on the driver collector (xdut.c2) and the output units' collectors, steady in amplitude from EN (30 ns) to 43 ns and again from 50 to 55 ns, followed in 1.3 ps steps. abstol 1e-9, vntol 0.1 mV and TRIM held low left it, and gear order 1 was slower. In a fast_hot draw the same ring ran from 20 to 24 ns, in power-down with the stages at zero current, after the breakpoints at 20 ns, so it is the integrator's and not the circuit's | the wake-up, 25 to 200 ns, runs at reltol 1e-3 (518 time points) and the rest of the transient at 1e-4, by stop and resume: about 1 minute a run, with the codes of the PA-on bench at all five corners (11, 12, 18, 7 and 7) |
+| From power-down at reltol 1e-4 a trim run took 7 CPU minutes, 14,000 of its 16,900 time points in the first 200 ns at slow_cold | a ring of about 3 mV at 43 GHz on the driver collector (xdut.c2) and the output units' collectors, steady in amplitude from EN (30 ns) to 43 ns and again from 50 to 55 ns, followed in 1.3 ps steps. abstol 1e-9, vntol 0.1 mV and TRIM held low left it, and gear order 1 was slower. In a fast_hot draw the same ring ran from 20 to 24 ns, in power-down with the stages at zero current, after the breakpoints at 20 ns, so it is the integrator's and not the circuit's | the wake-up, 25 to 200 ns, runs at reltol 1e-3 (518 time points) and the rest of the transient at 1e-4, by stop and resume: 52 to 133 s a search on average over the corners in the CI run on commit 3452e5b, with the codes of the PA-on bench at all five corners (11, 12, 18, 7 and 7) |
 | At reltol 1e-3 throughout, slow_cold sample 1 ended on code 22 (11.97%), and at 1e-4 with xtrtol 70 on code 16; with xtrtol 30, and at 1e-4 with xtrtol 7, it ended on code 12 | the StrongARM decided against its inputs: on operating points the same draw drops bit 4 with 30 mV at the comparator and ends on code 12. A regenerating latch integrated at long steps can come out with either sign | the search runs at 1e-4 from 200 ns on, ahead of the first strobe |
 | At reltol 1e-3 from the start, slow_hot and fast_hot stopped 13 ns in, in power-down (timestep too small in the pre-driver CE) | the zero-current pre-driver with self-heating, as in the rows above | the first 25 ns, up to trim_start, run at 1e-4 |
 | In the CI run on commit e20deca, 11 of the 60 mismatch runs stopped with timestep too small in the pre-driver CE: 7 at fast_hot 4.5 ns after EN, 3 at slow_hot 9 ns after EN, and slow_hot sample 3 as TRIM fell after done. One stopped run was resumed and ran on for over half an hour | not found. Which draws stop moves with the wake-up reltol: in runs to 220 ns of the 10 that stopped at wake-up, 2e-3 let 4 end, 5e-4 let 9 and 3e-4 all 10, and a wake-up from 15 ns at 2e-3 or 5e-4 stopped others in power-down | scripts/trim.py tries the wake-up at 1e-3, 5e-4, 3e-4 and 2e-3 in turn while a search stops with timestep too small, and says so in its notes; a stopped transient is not resumed |
