@@ -10,8 +10,8 @@ set num_threads=1
 set xtrtol=7
 * The wake-up, 25 to 200 ns, runs at wake_reltol and the rest at the configuration's 1e-4. At 1e-4
 * the transient follows a 3 mV, 43 GHz ring on the driver and core collectors in 1.3 ps steps, even
-* in power-down with every device off, so the ring is the integrator's (14,000 time points in the
-* first 200 ns at slow_cold, 518 at 1e-3). The decisions need 1e-4: at 1e-3 the StrongARM decided
+* in power-down with the stages at zero current, so the ring is the integrator's (14,000 time points
+* in the first 200 ns at slow_cold, 518 at 1e-3). The decisions need 1e-4: at 1e-3 the StrongARM decided
 * against its inputs in a mismatch draw. scripts/trim.py tries wake-up values in turn, because the
 * pre-driver CE stops some hot draws with timestep too small at one value or another.
 save vvcco#branch done code4 code3 code2 code1 code0 vdd IREF VCC TRIM
