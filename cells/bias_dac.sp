@@ -49,9 +49,8 @@ XCKD kicky ydrv cap_cmim w=6.7u l=6.7u
 * power-down clamp
 XMZ1 ibias enb gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* output DAC, 66 fixed units and 5 binary bits, weak inversion, 5% above the diode
-* 66 rather than 64 fixed units make up the current of the mirror gate bleed.
-XMU dout ibias su gnd sg13_lv_nmos w=0.21u l=2u ng=1 m=66 as=0.0714p ad=0.0714p ps=1.1u pd=1.1u
+* output DAC, 62 fixed units and 5 binary bits, weak inversion, 5% above the diode
+XMU dout ibias su gnd sg13_lv_nmos w=0.21u l=2u ng=1 m=62 as=0.0714p ad=0.0714p ps=1.1u pd=1.1u
 XMB4 dout ibias s4 gnd sg13_lv_nmos w=0.21u l=2u ng=1 m=16 as=0.0714p ad=0.0714p ps=1.1u pd=1.1u
 XMB3 dout ibias s3 gnd sg13_lv_nmos w=0.21u l=2u ng=1 m=8 as=0.0714p ad=0.0714p ps=1.1u pd=1.1u
 XMB2 dout ibias s2 gnd sg13_lv_nmos w=0.21u l=2u ng=1 m=4 as=0.0714p ad=0.0714p ps=1.1u pd=1.1u
@@ -65,7 +64,7 @@ XMFH dhalf ibias shalf gnd sg13_lv_nmos w=0.1961u l=2u ng=1 m=40 as=0.06667p ad=
 
 * source degeneration, 0.1 V on every unit, 95 kohm on the copies against 100 kohm on the diode
 XRN1 sn1 gnd gnd rppd w=0.5u l=192u b=0 m=20
-XRU su gnd gnd rppd w=0.5u l=182u b=0 m=66
+XRU su gnd gnd rppd w=0.5u l=182u b=0 m=62
 XRB4 s4 f4 gnd rppd w=0.5u l=182u b=0 m=16
 XRB3 s3 f3 gnd rppd w=0.5u l=182u b=0 m=8
 XRB2 s2 f2 gnd rppd w=0.5u l=182u b=0 m=4
@@ -96,9 +95,9 @@ XQCPE ypre enl dpre gnd npn13G2 Nx=1
 XQCDE ydrv enl ddrv gnd npn13G2 Nx=1
 XQCHE ihalf enl dhalf gnd npn13G2 Nx=1
 
-* turn-around mirrors, 1:22 for the output and 1:20 for the stages, Vdsat near 0.2 V
+* turn-around mirrors, 1:20, Vdsat near 0.2 V
 XMDO yout yout vcc vcc sg13_lv_pmos w=8.33u l=0.5u ng=1 m=3 as=2.832p ad=2.832p ps=17.34u pd=17.34u
-XM1O aout yout vcc vcc sg13_lv_pmos w=8.33u l=0.5u ng=1 m=66 as=2.832p ad=2.832p ps=17.34u pd=17.34u
+XM1O aout yout vcc vcc sg13_lv_pmos w=8.33u l=0.5u ng=1 m=60 as=2.832p ad=2.832p ps=17.34u pd=17.34u
 XMDP ypre ypre vcc vcc sg13_lv_pmos w=1u l=0.3u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM1P apre ypre vcc vcc sg13_lv_pmos w=1u l=0.3u ng=1 m=40 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMDD ydrv ydrv vcc vcc sg13_lv_pmos w=2u l=0.3u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -134,7 +133,10 @@ Cwyp ypre gnd 10f
 Cwyd ydrv gnd 10f
 
 * mirror gate bleeds, gate lines to VCC in power-down
-XRYO vcc yout gnd rppd w=0.5u l=192u b=0
+* 200 kohm on the output line. At 100 kohm its 5 uA followed VSG and lifted the held output
+* current by 0.8% from 27 to 125 C at fast_hot. At 500 kohm the line rose so slowly that the
+* macro still drew 2.4 uA from VCC 1 us after EN fell (fast_cold at 125 C).
+XRYO vcc yout gnd rppd w=0.5u l=384u b=0
 XRYP vcc ypre gnd rppd w=0.5u l=962u b=0
 XRYD vcc ydrv gnd rppd w=0.5u l=962u b=0
 
@@ -168,5 +170,27 @@ Cwo iref_out gnd 40f
 Cwp iref_pre gnd 40f
 Cwd iref_drv gnd 40f
 Cwh ihalf gnd 30f
+
+* base-current compensation of the output line
+* pa_out_core's reference is diode-connected, so the 20 other bases in the core draw on the pin
+* current, and at a held code the output stage fell 4 to 5% from 27 to 125 C at slow_hot as beta
+* fell. xqs runs at an eighth of a core unit's density, where beta is 1.42 to 1.47 times a unit's
+* at every corner and temperature, so its base current follows theirs. That current is drawn
+* through xmsd alone, and 15 copies sunk from dout return 20 times over from the pin.
+* sense current, a copy of the pre-driver's reference unit on its bias line
+XQSI es bsi esi gnd npn13G2 Nx=1
+XRSIE esi gnd gnd rppd w=0.5u l=2.65u
+XRSIB iref_pre bsi gnd rppd w=0.5u l=5.5u
+* sense device, about 0.8 V from collector to emitter like the core's units, short of avalanche
+XQS cs bs es gnd npn13G2 Nx=1
+XRSC vcc cs gnd rppd w=1u l=7.7u
+XMSD bs bs vcc vcc sg13_lv_pmos w=1u l=2u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* copy, stacked like the other lines
+XMSC sa bs vcc vcc sg13_lv_pmos w=1u l=2u ng=1 m=15 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSM sx vhold sa sa sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSK sn vcg sx sx sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* turned round into the output line
+XMSN sn sn gnd gnd sg13_lv_nmos w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSO dout sn gnd gnd sg13_lv_nmos w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends bias_dac
