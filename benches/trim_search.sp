@@ -3,23 +3,27 @@
 .tran 0.2n {58*t_clk} 0 2n
 .csparam plot_set={plot}
 .csparam wake_set={wake_reltol}
+.csparam wake_start_set={wake_start}
 
 .control
 set num_threads=1
 * XSPICE devices pull trtol down to 1, which stalls the HBT self-heating nodes
 set xtrtol=7
-* The wake-up, 25 to 200 ns, runs at wake_reltol and the rest at the configuration's 1e-4. At 1e-4
+* The wake-up, from wake_start (25 ns) to 200 ns, runs at wake_reltol and the rest at the
+* configuration's 1e-4. At 1e-4
 * the transient follows a 3 mV, 43 GHz ring on the driver and core collectors in 1.3 ps steps, even
 * in power-down with the stages at zero current, so the ring is the integrator's (14,000 time points
 * in the first 200 ns at slow_cold, 518 at 1e-3). The decisions need 1e-4: at 1e-3 the StrongARM decided
 * against its inputs in a mismatch draw. scripts/trim.py tries wake-up values in turn, because the
-* pre-driver CE stops some hot draws with timestep too small at one value or another.
+* pre-driver CE stops some hot draws with timestep too small at one value or another, and then a
+* switch at 20 or 30 ns, because some draws stop at the switch itself whatever the value.
 save vvcco#branch done code4 code3 code2 code1 code0 vdd IREF VCC TRIM
-stop when time > 25n
+set wake_start_value = "$&wake_start_set"
+stop when time > $wake_start_value
 run
 * A run that stopped short is not resumed, which would retry it for tens of minutes.
 let t_now = time[length(time)-1]
-if t_now < 24.9n
+if t_now < wake_start_set - 0.1n
   quit
 end
 * Each stop is cleared before the run resumes, since it would hold at once again.

@@ -118,7 +118,8 @@ XQHD vcc vcc hdiode gnd npn13G2 Nx=1 selft=0
 XRHD hdiode vhold gnd rppd w=0.5u l=28.9u b=0
 XRHT vhold vholdc gnd rppd w=0.5u l=44u b=0
 XRHS vholdc hsw gnd rppd w=0.5u l=148u b=0
-XQHS hsw qhb gnd gnd npn13G2 Nx=1
+* hv NMOS sink switch, as in cas_bias
+XQHS hsw qhb gnd gnd sg13_hv_nmos w=10u l=0.45u ng=1 m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XRHB enl qhb gnd rppd w=0.5u l=38.5u b=0
 XMZH qhb enb gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -176,21 +177,33 @@ Cwh ihalf gnd 30f
 * current, and at a held code the output stage fell 4 to 5% from 27 to 125 C at slow_hot as beta
 * fell. xqs runs at an eighth of a core unit's density, where beta is 1.42 to 1.47 times a unit's
 * at every corner and temperature, so its base current follows theirs. That current is drawn
-* through xmsd alone, and 15 copies sunk from dout return 20 times over from the pin.
+* through xmsd alone, and 15 copies sunk from dout return 20 times over from the pin. The gain is
+* split 3 and 5 between the PMOS and NMOS mirrors, because xmsd's gate line falls from VCC at
+* wake-up on the base current alone (0.1 to 0.7 uA), which took 130 ns at slow_hot with 15 PMOS.
 * sense current, a copy of the pre-driver's reference unit on its bias line
 XQSI es bsi esi gnd npn13G2 Nx=1
 XRSIE esi gnd gnd rppd w=0.5u l=2.65u
 XRSIB iref_pre bsi gnd rppd w=0.5u l=5.5u
+* The pre-driver's bias line carries some of the RF on its CE base, so the copy's base is bypassed.
+XCSIB bsi gnd cap_cmim w=10u l=10u
 * sense device, about 0.8 V from collector to emitter like the core's units, short of avalanche
 XQS cs bs es gnd npn13G2 Nx=1
 XRSC vcc cs gnd rppd w=1u l=7.7u
 XMSD bs bs vcc vcc sg13_lv_pmos w=1u l=2u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * copy, stacked like the other lines
-XMSC sa bs vcc vcc sg13_lv_pmos w=1u l=2u ng=1 m=15 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSC sa bs vcc vcc sg13_lv_pmos w=1u l=2u ng=1 m=3 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMSM sx vhold sa sa sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMSK sn vcg sx sx sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * turned round into the output line
 XMSN sn sn gnd gnd sg13_lv_nmos w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSO dout sn gnd gnd sg13_lv_nmos w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSO dout sn gnd gnd sg13_lv_nmos w=1u l=4u ng=1 m=5 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* estimated wire capacitance
+Cwse es gnd 10f
+Cwsi bsi gnd 10f
+Cwsc cs gnd 10f
+Cwsb bs gnd 10f
+Cwsa sa gnd 10f
+Cwsx sx gnd 10f
+Cwsn sn gnd 10f
 
 .ends bias_dac

@@ -15,8 +15,9 @@ from model import command_environment, ngspice, stdcells  # noqa: E402
 from rfmeas import MeasureError  # noqa: E402
 
 TARGET = 25e-3
-# reltol of the wake-up, 25 to 200 ns, tried in turn while a search stops with timestep too small
-WAKE_RELTOL = (1e-3, 5e-4, 3e-4, 2e-3)
+# reltol and start of the wake-up phase (to 200 ns), tried in turn while a search stops with
+# timestep too small
+WAKE_TRIES = ((1e-3, 25e-9), (5e-4, 25e-9), (3e-4, 25e-9), (2e-3, 25e-9), (1e-3, 20e-9), (1e-3, 30e-9))
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 # relayed from the search's log as signoff's figures
 RELAYED = ("code_final", "t_done_ns", "lv_vg_max_v", "lv_vds_on_max_v", "lv_vds_off_max_v")
@@ -40,7 +41,7 @@ def figures(log):
     return values
 
 
-def deck(root, folder, header, netlist, title, read, code, control, before=(), after=(), wake=WAKE_RELTOL[0]):
+def deck(root, folder, header, netlist, title, read, code, control, before=(), after=(), wake=WAKE_TRIES[0]):
     lines = [
         title,
         f".include {header}",
@@ -48,7 +49,7 @@ def deck(root, folder, header, netlist, title, read, code, control, before=(), a
         f".include {stdcells()}",
         f".include {root}/cells/elmpa47.sp",
         f".include {root}/benches/harness.sp",
-        f".param read={read} code_read={code} wake_reltol={wake:g}",
+        f".param read={read} code_read={code} wake_reltol={wake[0]:g} wake_start={wake[1]:g}",
         f".include {folder}/trim_sequence.sp",
         f".include {root}/benches/trim.sp",
         *before,
@@ -84,7 +85,7 @@ def run(args):
     sequence = open(os.path.join(root, "benches", "trim_sequence.sp")).read()
     open(os.path.join(folder, "trim_sequence.sp"), "w").write(sequence.replace("$ROOT", root))
 
-    for attempt, wake in enumerate(WAKE_RELTOL, 1):
+    for attempt, wake in enumerate(WAKE_TRIES, 1):
         path = os.path.join(folder, f"search{attempt}.sp")
         log = os.path.join(folder, f"search{attempt}.log")
         open(path, "w").write(deck(
@@ -95,10 +96,11 @@ def run(args):
             search = figures(ngspice(path, log))
             break
         except MeasureError:
-            if not stopped(log) or attempt == len(WAKE_RELTOL):
+            if not stopped(log) or attempt == len(WAKE_TRIES):
                 raise
-            print(f"note: the search stopped with timestep too small at wake-up reltol {wake:g}, see {log}")
-    print(f"note: search ended with the wake-up at reltol {wake:g}")
+            print(f"note: the search stopped with timestep too small with the wake-up from {wake[1] * 1e9:g} ns "
+                  f"at reltol {wake[0]:g}, see {log}")
+    print(f"note: search ended with the wake-up from {wake[1] * 1e9:g} ns at reltol {wake[0]:g}")
     missing = [name for name in RELAYED if name not in search]
     if missing:
         raise MeasureError(f"{log} has no {', '.join(missing)}")
