@@ -5,7 +5,7 @@ The plan was reviewed before design work, by reading it against the specificatio
 model cards. Findings R1 to R8 came from that review, R9 and R10 from a second read of the plan,
 R11 to R15 from a review of the first cut's netlists and CI figures, R16 to R21 from a review of the
 built design (its netlists, the records of a CI run on commit cb72199, a 20 us wake-up run, an EM
-solve and ``make`` in a fresh clone), R22 to R26 from a review of the plan's next parts, and R27 from a run that held a trimmed code over the corners. Each row gives the failing
+solve and ``make`` in a fresh clone), R22 to R26 from a review of the plan's next parts, R27 from a run that held a trimmed code over the corners, and R28 from its mismatch samples. Each row gives the failing
 case, its severity, the fix and the run that covers it, with the result of that run on the
 schematic unless it says otherwise. Runs named as ``signoff sim`` were single runs while designing;
 a run named as a make target is too long for CI and its recorded result is given here.
@@ -119,7 +119,7 @@ a run named as a make target is too long for CI and its recorded result is given
      - The three mirror references are diode-connected units, without beta helper or reference
        CB, so each pin sits one VBE and the ballast above ground. The base currents of the other
        units now come out of the reference current (1 to 10% over the corners, trimmed out in the
-       output stage), and the output turn-around is 1:22 to keep the search near mid-range.
+       output stage, and added back by bias_dac since R28).
        Four replica instances, each with its own CB, at 6.25 mA, with IREF and ihalf (40 uA)
        doubled.
      - Row ``ref_pin_headroom`` (refpins bench, codes 0, 16 and 31): VCC less the lowest pin is
@@ -127,7 +127,7 @@ a run named as a make target is too long for CI and its recorded result is given
        1.06% at slow_cold, code 11 and 0.24% at tt, code 6 and 0.16% at fast_hot (samples 2 and
        3 ended on codes 5 and 9, sample 1 stopped at the power-down operating point). Op-based search over 12 samples ends on
        codes 21 to 25 at slow_cold, 18 to 27 at slow_hot, 5 to 11 at fast_cold and 5 to 10 at
-       fast_hot, all before the final 1:22 ratio (1:21.7), which moves them down about one code.
+       fast_hot, all with a 1:21.7 output turn-around (1:20 since R28).
    * - R12
      - The core input is about 4.3 - j17 ohm at 46.8 GHz. A 16-way feed of 50 to 100 um carries 25
        to 50 pH, which capacitance-only extraction does not see: 50 pH takes S21 from 25.8 to 16.9
@@ -234,7 +234,8 @@ a run named as a make target is too long for CI and its recorded result is given
        table and 248.3 in the run on commit 4a60132 on this machine, with another ``make`` running
        for its first 12 minutes. The first cut of R16, R17 and R22 was charged 506 CPU minutes for
        elmpa47 in one run, 290 of them in the trim bench from power-down (design notes, "Open work").
-       Main on 3452e5b, idle: 264.0, with 103.2 in the trim bench from power-down.
+       Main on 3452e5b, idle: 264.0, with 103.2 in the trim bench from power-down. Main on
+       2ac356d, idle: 146.2 on a machine about twice as fast (README, CPU time).
    * - R21
      - Our 1.32 V lv rows miss by a few mV at the fast corners, where VDD is 1.32 V, and by 0.22 V on
        trim_cmp's supply switch at slow_cold.
@@ -279,7 +280,12 @@ a run named as a make target is too long for CI and its recorded result is given
        enable-line cascodes starved its units.
      - high
      - Cascode pairs, one on cas_bias's 0.7 tap.
-     - Held bench: nominal met, samples miss at slow_hot.
+     - Held bench: nominal met; samples met since R28.
+   * - R28
+     - Held code: slow_hot loses 4.2% to 125 C as beta falls.
+     - high
+     - Base-current compensation of the output line.
+     - CI on 2ac356d: slow_hot within 3.53%; fast_hot sample 10 6.34%, open.
 
 Crossed corners
 ---------------

@@ -35,52 +35,52 @@ model/elmpa47.va is an OpenVAF model of the macro: gain against trim code, AM-AM
 
 ## Results
 
-Worst figure of each row over the five corners (tt, slow_cold, slow_hot, fast_cold, fast_hot) and, where a row asks for it, 12 fixed-seed mismatch samples at each. The figures come from one run of `.ci/run` on a clean clone of commit 3452e5b with an empty HOME and ../shared beside it (exit 0, 2,230 s, SIGNOFF OPEN for elmpa47, SIGNOFF PASS for pa_out_core). Every macro row comes from the macro with pa_out_core's extracted netlist and the schematics of the other cells ("extracted core" below; signoff's own line says "on the schematic" for these). The model row compares the model, with parameters from block runs of that same netlist, against it. The logic rows come from the controller's RTL in Icarus, and the flow rows from the routed controller. The core's own row comes from its extracted layout alone. Rows that are not met stand in signoff/pending with their reasons. Later commits change documents only.
+Worst figure of each row over the five corners (tt, slow_cold, slow_hot, fast_cold, fast_hot) and, where a row asks for it, 12 fixed-seed mismatch samples at each. The figures come from one run of `.ci/run` on a clean clone of commit 2ac356d with an empty HOME and ../shared beside it (exit 0, 1,229 s, SIGNOFF OPEN for elmpa47, SIGNOFF PASS for pa_out_core). Every macro row comes from the macro with pa_out_core's extracted netlist and the schematics of the other cells ("extracted core" below; signoff's own line says "on the schematic" for these). The model row compares the model, with parameters from block runs of that same netlist, against it. The logic rows come from the controller's RTL in Icarus, and the flow rows from the routed controller. The core's own row comes from its extracted layout alone. Rows that are not met stand in signoff/pending with their reasons. Later commits change documents only.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain at 46.8 GHz of the whole circuit after its own trim, transient | at least 12 | 26.23 | dB | tt | 26.23 | 26.23 | met, extracted core |
-| Gain at 46.8 GHz of the whole circuit after its own trim, transient, every corner | at least 12 | 17.509 | dB | slow_hot | 17.509 | 26.23 | met, extracted core |
-| S21, 46.7 to 46.9 GHz, trimmed bias | at least 12 | 17.393 | dB | fast_hot | 17.393 | 25.776 | met, extracted core |
-| S11, 46.7 to 46.9 GHz, trimmed bias | at most -8 | -11.891 | dB | slow_hot | -25.58 | -11.891 | met, extracted core |
-| Output P1dB at 46.8 GHz, 1 dB input steps | at least 5 | 6.399 | dBm | slow_hot | 6.399 | 11.317 | met, extracted core |
-| Peak VCE of every CE HBT at full swing (BVCEO) | at most 1.6 | 1.0678 | V | slow_hot | 0.84262 | 1.0678 | met, extracted core |
-| Peak VCE of every CB HBT at full swing (BVCBO minimum) | at most 3.8 | 3.5394 | V | fast_cold | 2.5367 | 3.5394 | met, extracted core |
-| Rollett K, 1 to 100 GHz, trim codes 0 and 31 | at least 1 | 1668 |  | fast_cold code=31 | 1668 | 9113.5 | met, extracted core |
-| abs(delta), 1 to 100 GHz, trim codes 0 and 31 | at most 1 | 0.8964 |  | slow_hot code=0 | 0.865 | 0.8964 | met, extracted core |
-| Output-stage collector current within 10% of settled after EN rises | at most 100 | 52.474 | ns | slow_cold | 16.416 | 52.474 | met, extracted core |
-| Output-stage quiescent current error after trim | at most 6 | 0.679 | % | fast_hot | 0.308 | 0.679 | met, extracted core |
-| Output-stage quiescent current error after trim, mismatch samples | at most 6 | 2.543 | % | slow_cold sample 11 | 0.065 | 2.543 | met, extracted core |
-| Output-stage quiescent current error before trim, reported only | no limit | 7.118 | % | tt | 1.919 | 12.758 | measured, extracted core (stretch) |
-| DC power when on, both supplies | at most 120 | 118.78 | mW | tt | 118.78 | 118.78 | met, extracted core |
-| RF-supply current in power-down at 125 C | at most 2 | 1.489 | uA | fast_cold temp=125 | 0.46632 | 1.489 | met, extracted core |
-| Least phase margin of every bias feedback loop (cascode-bias regulator, beta-helper mirrors), trim codes 0 and 31 | at least 45 | 59.36 | deg | slow_hot code=31 | 59.36 | 67.6 | met, extracted core |
+| Gain at 46.8 GHz of the whole circuit after its own trim, transient | at least 12 | 26.244 | dB | tt | 26.244 | 26.244 | met, extracted core |
+| Gain at 46.8 GHz of the whole circuit after its own trim, transient, every corner | at least 12 | 17.511 | dB | slow_hot | 17.511 | 26.244 | met, extracted core |
+| S21, 46.7 to 46.9 GHz, trimmed bias | at least 12 | 17.395 | dB | fast_hot | 17.395 | 25.772 | met, extracted core |
+| S11, 46.7 to 46.9 GHz, trimmed bias | at most -8 | -11.894 | dB | slow_hot | -25.585 | -11.894 | met, extracted core |
+| Output P1dB at 46.8 GHz, 1 dB input steps | at least 5 | 6.418 | dBm | slow_hot | 6.418 | 11.319 | met, extracted core |
+| Peak VCE of every CE HBT at full swing (BVCEO) | at most 1.6 | 1.0662 | V | slow_hot | 0.84213 | 1.0662 | met, extracted core |
+| Peak VCE of every CB HBT at full swing (BVCBO minimum) | at most 3.8 | 3.5393 | V | fast_cold | 2.5393 | 3.5393 | met, extracted core |
+| Rollett K, 1 to 100 GHz, trim codes 0 and 31 | at least 1 | 1679.2 |  | fast_cold code=31 | 1679.2 | 9112.1 | met, extracted core |
+| abs(delta), 1 to 100 GHz, trim codes 0 and 31 | at most 1 | 0.8964 |  | slow_hot code=0 | 0.8655 | 0.8964 | met, extracted core |
+| Output-stage collector current within 10% of settled after EN rises | at most 100 | 69.386 | ns | slow_hot | 17.958 | 69.386 | met, extracted core |
+| Output-stage quiescent current error after trim | at most 6 | 0.748 | % | fast_hot | 0.092 | 0.748 | met, extracted core |
+| Output-stage quiescent current error after trim, mismatch samples | at most 6 | 3.11 | % | slow_hot sample 2 | 0.021 | 3.11 | met, extracted core |
+| Output-stage quiescent current error before trim, reported only | no limit | 0.563 | % | tt | 0.563 | 5.678 | measured, extracted core (stretch) |
+| DC power when on, both supplies | at most 120 | 119.18 | mW | tt | 119.18 | 119.18 | met, extracted core |
+| RF-supply current in power-down at 125 C | at most 2 | 1.694 | uA | fast_cold temp=125 | 0.73157 | 1.694 | met, extracted core |
+| Least phase margin of every bias feedback loop (cascode-bias regulator, beta-helper mirrors), trim codes 0 and 31 | at least 45 | 59.54 | deg | slow_hot code=31 | 59.54 | 67.8 | met, extracted core |
 | Output-stage current and cascode bias within 10% of settled, time after the end of a 1 us VCC ramp with EN high | at most 100 | 0 | ns | tt | 0 | 0 | met, extracted core |
-| s21_stretch | at least 15 | 25.776 | dB | tt | 25.776 | 25.776 | met, extracted core (stretch) |
-| p1db_stretch | at least 8 | 9.521 | dBm | tt | 9.521 | 9.521 | met, extracted core (stretch) |
-| abs(S21 of the model - S21 of the transistors) at 46.8 GHz, same corner | at most 0.5 | 0.037 | dB | fast_hot | 0.002 | 0.037 | met, model against extracted core |
+| s21_stretch | at least 15 | 25.772 | dB | tt | 25.772 | 25.772 | met, extracted core (stretch) |
+| p1db_stretch | at least 8 | 9.524 | dBm | tt | 9.524 | 9.524 | met, extracted core (stretch) |
+| abs(S21 of the model - S21 of the transistors) at 46.8 GHz, same corner | at most 0.5 | 0.028 | dB | fast_cold | 0 | 0.028 | met, model against extracted core |
 | Self-checking controller bench around the analog model, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met, RTL |
 | Outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met, RTL |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 | 13.38 | ns | tt | 13.38 | 13.38 | met, routed controller |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.126 | ns | tt | 0.126 | 0.126 | met, routed controller |
 | Detailed-route and antenna violations of the routed controller | at most 0 | 0 |  | tt | 0 | 0 | met, routed controller |
-| Real part of the driving-point impedance at every interstage parallel resonance, 1 to 100 GHz, codes 0 and 31 | at least 0 | 6.96 | ohm | slow_hot code=0 | 6.96 | 9.685 | met, extracted core |
+| Real part of the driving-point impedance at every interstage parallel resonance, 1 to 100 GHz, codes 0 and 31 | at least 0 | 6.96 | ohm | slow_hot code=0 | 6.96 | 9.686 | met, extracted core |
 | Gain of the lowest compression level against the same bench's ac gain at 46.8 GHz, magnitude | at most 0.2 | 0.01 | dB | slow_hot | 0.004 | 0.01 | met, extracted core |
-| Largest gate-to-terminal voltage of any lv MOS, on, EN falling and power-down at 125 C | at most 1.32 | 1.3317 | V | fast_hot | 1.2209 | 1.3317 | missed, extracted core |
-| Largest drain-source voltage of any conducting lv MOS, on, EN falling and power-down at 125 C | at most 1.32 | 1.3896 | V | slow_cold | 1.2199 | 1.3896 | missed, extracted core |
-| Largest drain-source voltage of any lv MOS while off, on, EN falling and power-down at 125 C | at most 1.8 | 1.542 | V | fast_cold | 1.2581 | 1.542 | met, extracted core |
-| Largest gate-to-terminal voltage of any lv MOS, power-down and EN rising | at most 1.32 | 1.5499 | V | slow_cold | 1.2346 | 1.5499 | missed, extracted core |
-| Largest drain-source voltage of any conducting lv MOS, power-down and EN rising | at most 1.32 | 1.5326 | V | slow_cold | 1.2736 | 1.5326 | missed, extracted core |
-| Largest drain-source voltage of any lv MOS while off, power-down and EN rising | at most 1.8 | 1.5317 | V | slow_cold | 1.2223 | 1.5317 | met, extracted core |
-| Largest gate-to-terminal voltage of any lv MOS, the trim search | at most 1.32 | 1.546 | V | slow_cold | 1.2522 | 1.546 | missed, extracted core |
-| Largest drain-source voltage of any conducting lv MOS, the trim search | at most 1.32 | 1.5297 | V | slow_cold | 1.2814 | 1.5297 | missed, extracted core |
-| Largest drain-source voltage of any lv MOS while off, the trim search | at most 1.8 | 1.5288 | V | slow_cold | 1.2522 | 1.5288 | met, extracted core |
-| Output-stage quiescent current error at the code found at 27 C, VCC 2.5 V and VDD 1.2 V, held at the corner's temperature and VCC with VDD at the corner's value and at the other end of its range | at most 6 | 4.159 | % | slow_hot | 0.705 | 4.159 | met, extracted core |
-| The same, mismatch samples | at most 6 | 7.346 | % | slow_hot sample 3 | 0.43 | 7.346 | missed, extracted core |
-| Output-stage current 100 ns after a code step of 16 to 24 and back, against its operating point at the new code (the comparator strobes 100 ns after a trial bit is set) | at most 0.25 | 0.12202 | % | slow_hot | 0.06353 | 0.12202 | met, extracted core |
-| Least of VCC less each mirror reference pin (output, pre-driver, driver) at codes 0, 16 and 31, for bias_dac's PMOS turn-around to stay saturated | at least 0.5 | 0.823 | V | slow_cold | 0.823 | 1.5238 | met, extracted core |
-| Peak collector current per output-stage emitter after EN rises, codes 0 and 31 | at most 3 | 2.1113 | mA | fast_cold code=31 | 1.2885 | 2.1113 | met, extracted core |
-| Output-stage collector current within 10% of settled after EN rises, codes 0 and 31 | at most 100 | 55.652 | ns | slow_hot code=31 | 15.966 | 55.652 | met, extracted core |
+| Largest gate-to-terminal voltage of any lv MOS, on, EN falling and power-down at 125 C | at most 1.32 | 1.3317 | V | fast_hot | 1.219 | 1.3317 | missed, extracted core |
+| Largest drain-source voltage of any conducting lv MOS, on, EN falling and power-down at 125 C | at most 1.32 | 1.3829 | V | slow_cold | 1.218 | 1.3829 | missed, extracted core |
+| Largest drain-source voltage of any lv MOS while off, on, EN falling and power-down at 125 C | at most 1.8 | 1.5427 | V | fast_cold | 1.313 | 1.5427 | met, extracted core |
+| Largest gate-to-terminal voltage of any lv MOS, power-down and EN rising | at most 1.32 | 1.55 | V | slow_cold | 1.2408 | 1.55 | missed, extracted core |
+| Largest drain-source voltage of any conducting lv MOS, power-down and EN rising | at most 1.32 | 1.5325 | V | slow_cold | 1.2881 | 1.5325 | missed, extracted core |
+| Largest drain-source voltage of any lv MOS while off, power-down and EN rising | at most 1.8 | 1.5313 | V | slow_cold | 1.2181 | 1.5313 | met, extracted core |
+| Largest gate-to-terminal voltage of any lv MOS, the trim search | at most 1.32 | 1.5465 | V | slow_cold | 1.2475 | 1.5465 | missed, extracted core |
+| Largest drain-source voltage of any conducting lv MOS, the trim search | at most 1.32 | 1.5295 | V | slow_cold | 1.295 | 1.5295 | missed, extracted core |
+| Largest drain-source voltage of any lv MOS while off, the trim search | at most 1.8 | 1.5287 | V | slow_cold | 1.2475 | 1.5287 | met, extracted core |
+| Output-stage quiescent current error at the code found at 27 C, VCC 2.5 V and VDD 1.2 V, held at the corner's temperature and VCC with VDD at the corner's value and at the other end of its range | at most 6 | 4.448 | % | fast_hot | 0.659 | 4.448 | met, extracted core |
+| The same, mismatch samples | at most 6 | 6.337 | % | fast_hot sample 10 | 0.089 | 6.337 | missed, extracted core |
+| Output-stage current 100 ns after a code step of 16 to 24 and back, against its operating point at the new code (the comparator strobes 100 ns after a trial bit is set) | at most 0.25 | 0.12251 | % | slow_hot | 0.063855 | 0.12251 | met, extracted core |
+| Least of VCC less each mirror reference pin (output, pre-driver, driver) at codes 0, 16 and 31, for bias_dac's PMOS turn-around to stay saturated | at least 0.5 | 0.85967 | V | slow_cold | 0.85967 | 1.5554 | met, extracted core |
+| Peak collector current per output-stage emitter after EN rises, codes 0 and 31 | at most 3 | 1.9371 | mA | fast_hot code=31 | 1.2719 | 1.9371 | met, extracted core |
+| Output-stage collector current within 10% of settled after EN rises, codes 0 and 31 | at most 100 | 72.436 | ns | slow_hot code=31 | 17.058 | 72.436 | met, extracted core |
 
 The core alone, on its extracted layout (signoff/pa_out_core.toml):
 
@@ -88,7 +88,11 @@ The core alone, on its extracted layout (signoff/pa_out_core.toml):
 |---|---|---|---|---|---|---|---|
 | abs(output-unit current over the replica current scaled by the unit count, less one), core alone, code-16 reference, trim-mode voltages | at most 4 | 2.3151 | % | slow_hot sample 6 | 0.00015033 | 2.3151 | met on the extracted layout |
 
-The trim bench runs production test as the chip sees it. The macro starts in power-down, the controller raises EN and TRIM at trim_start and searches, and a second deck with the same circuit and draw then reads the output-stage current at code 10000 and at the searched code from operating points, which give the two trim rows. All 65 trim runs end. Eleven of them, at slow_hot and fast_hot, stopped with timestep too small in the pre-driver CE at the first wake-up setting and ended at the second or third (design notes, Benches). The worst trimmed error is 2.54% (slow_cold sample 11), and the final codes run from 8 to 13 at tt, 10 to 15 at slow_cold, 15 to 21 at slow_hot, 6 to 10 at fast_cold and 5 to 9 at fast_hot. The nominal die ends on the same code at every corner as the same search started with the PA on (11, 12, 18, 7 and 7). A code step of 16 to 24 and back settles to within 0.12% of its operating point 100 ns after the step, when the comparator strobes (codestep bench, slow_hot), and codes 0 and 31 wake within 55.7 ns (slow_hot, code 31). The replica match comes from 200 ohm of emitter ballast in every core unit (doc/attempts/iq_trim_mismatch-2.md). Production test runs the search once, at 27 C with VCC 2.5 V and VDD 1.2 V, and the code is then held over the whole range. The held bench repeats that on settled operating points, with the controller's rule on the comparator's inputs, and reads the output-stage current with the code held at each corner's temperature and VCC, with VDD at the corner's value and at the other end of its range. The nominal die stays within 4.16% (slow_hot), but 3 of the 60 mismatch samples at slow_hot miss 6%, the worst by 7.35%: between 27 and 125 C the output stage loses 4 to 5% at a held code, because the core's diode-connected reference also feeds the bases of the other 20 units and beta falls, and those draws were trimmed 2 to 3% low by their replica's mismatch (doc/attempts/iq_held_mismatch-1.md). No lv MOS whose nodes are all driven passes the kit's 1.65 V rating at the locked corners. The largest lv figures, 1.55 V gate to terminal and 1.53 V conducting drain-source at slow_cold against our 1.32 V design rule, are on trim_cmp's interface switch xp_sw, whose drain is on vsw, in the wakeup bench and, since the search starts in power-down, in the trim bench too. vsw floats in power-down, so xp_sw's stress there, and on the EN edge that starts from it, is set by leakage and is not known. In the benches the configuration's 1 pA/V shunt sets it. The "Worst" column of a stretch row without a limit shows its first value, not a worst one.
+The trim bench runs production test as the chip sees it. The macro starts in power-down, the controller raises EN and TRIM at trim_start and searches, and a second deck with the same circuit and draw then reads the output-stage current at code 10000 and at the searched code from operating points, which give the two trim rows. All 65 trim runs end. Nine of them, at slow_hot and fast_hot, stopped with timestep too small in the pre-driver CE at the first wake-up setting (fast_hot sample 12 at the second too) and ended at the second or third (design notes, Benches). The worst trimmed error is 3.11% (slow_hot sample 2), and the final codes run from 12 to 22 at tt, 14 to 26 at slow_cold, 14 to 27 at slow_hot, 12 to 20 at fast_cold and 8 to 17 at fast_hot (16, 18, 18, 15 and 12 for the nominal die). A code step of 16 to 24 and back settles to within 0.12% of its operating point 100 ns after the step, when the comparator strobes (codestep bench, slow_hot), and codes 0 and 31 wake within 72.4 ns (slow_hot, code 31). The replica match comes from 200 ohm of emitter ballast in every core unit (doc/attempts/iq_trim_mismatch-2.md).
+
+Production test runs the search once, at 27 C with VCC 2.5 V and VDD 1.2 V, and the code is then held over the whole range. The held bench repeats that on settled operating points, with the controller's rule on the comparator's inputs, and reads the output-stage current with the code held at each corner's temperature and VCC, with VDD at the corner's value and at the other end of its range. pa_out_core's diode-connected reference also feeds the bases of the other 20 units, so the held current used to follow beta, and bias_dac now adds a current that follows those base currents to its output line (design notes, bias_dac). From the test conditions to slow_hot the held current now moves -1.75 to -0.28% (it lost 4.0 to 4.8% before). The nominal die stays within 4.45% (fast_hot), but fast_hot sample 10 misses 6% by 0.34%: at fast_hot the held current rises 2.5 to 4.5%, in bias_dac's output line and its turn-around, and that draw was trimmed 1.8% high (doc/attempts/iq_held_mismatch-2.md).
+
+No lv MOS whose nodes are all driven passes the kit's 1.65 V rating at the locked corners. The largest lv figures, 1.55 V gate to terminal and 1.53 V conducting drain-source at slow_cold against our 1.32 V design rule, are on trim_cmp's interface switch xp_sw, whose drain is on vsw, in the wakeup bench and, since the search starts in power-down, in the trim bench too. vsw floats in power-down, so xp_sw's stress there, and on the EN edge that starts from it, is set by leakage and is not known. In the benches the configuration's 1 pA/V shunt sets it. The "Worst" column of a stretch row without a limit shows its first value, not a worst one.
 
 ## CPU time
 
@@ -96,26 +100,26 @@ Minutes of run time of every bench run in the CI run above, fault runs included,
 
 | Configuration | Bench | Runs | Longest | Sum |
 |---|---|---|---|---|
-| elmpa47 | codestep | 5 | 0.41 | 1.69 |
-| elmpa47 | compression | 5 | 8.56 | 32.93 |
-| elmpa47 | flow | 1 | 2.77 | 2.77 |
-| elmpa47 | held | 65 | 0.58 | 28.98 |
-| elmpa47 | logic | 2 | 0.09 | 0.17 |
-| elmpa47 | loops | 10 | 0.27 | 1.82 |
-| elmpa47 | model | 5 | 4.93 | 21.25 |
-| elmpa47 | power | 10 | 0.83 | 6.37 |
-| elmpa47 | refpins | 5 | 0.24 | 1.00 |
-| elmpa47 | sparams | 15 | 0.89 | 8.98 |
-| elmpa47 | stability | 10 | 0.81 | 5.42 |
-| elmpa47 | startup | 5 | 0.31 | 1.21 |
-| elmpa47 | system | 5 | 4.08 | 16.94 |
-| elmpa47 | trim | 65 | 5.54 | 103.15 |
-| elmpa47 | wakeup | 15 | 2.36 | 30.33 |
-| pa_out_core | ratio | 60 | 0.02 | 0.73 |
-| all benches | | | | 263.73 |
-| whole commands, CPU | | | | 264.01 |
+| elmpa47 | codestep | 5 | 0.25 | 1.01 |
+| elmpa47 | compression | 5 | 3.90 | 17.10 |
+| elmpa47 | flow | 1 | 1.40 | 1.40 |
+| elmpa47 | held | 65 | 0.37 | 15.73 |
+| elmpa47 | logic | 2 | 0.03 | 0.06 |
+| elmpa47 | loops | 10 | 0.17 | 1.01 |
+| elmpa47 | model | 5 | 2.61 | 11.55 |
+| elmpa47 | power | 10 | 0.52 | 3.67 |
+| elmpa47 | refpins | 5 | 0.16 | 0.60 |
+| elmpa47 | sparams | 15 | 0.48 | 4.21 |
+| elmpa47 | stability | 10 | 0.44 | 3.00 |
+| elmpa47 | startup | 5 | 0.13 | 0.57 |
+| elmpa47 | system | 5 | 1.66 | 6.77 |
+| elmpa47 | trim | 65 | 3.75 | 62.95 |
+| elmpa47 | wakeup | 15 | 1.36 | 15.73 |
+| pa_out_core | ratio | 60 | 0.01 | 0.43 |
+| all benches | | | | 145.80 |
+| whole commands, CPU | | | | 146.16 |
 
-A deck's row is ngspice's own run time, which is wall-clock time; the command benches (model, trim, logic, flow) print none, so their rows are the time between signoff starting the command and its log's last write. The budget figure is the CPU time that the operating system charged to each whole `signoff run` (user and system time of every child): 262.6 CPU minutes for elmpa47 and 1.4 for pa_out_core, 264.0 in all, against the budget of 150. The machine ran nothing else during this run. The trim bench takes 103 of those minutes, 39 more than with the PA on at the start: a search that ends takes 52 to 74 s on average at four corners and 133 s at fast_hot (82 minutes in all), and the operating-point decks and 13 stopped tries cost the rest. On 2 cores the same work would take about 2.2 hours, estimated from the CPU time and not run.
+A deck's row is ngspice's own run time, which is wall-clock time; the command benches (model, trim, logic, flow) print none, so their rows are the time between signoff starting the command and its log's last write. The budget figure is the CPU time that the operating system charged to each whole `signoff run` (user and system time of every child): 145.3 CPU minutes for elmpa47 and 0.9 for pa_out_core, 146.2 in all, against the budget of 150. The machine ran nothing else during this run. It is faster than the one of the 3452e5b run: the compression bench, whose decks did not change, took 17.1 minutes against 32.9 there, so on that machine this commit would take about 280 CPU minutes, estimated and not run. The trim bench takes 63 of the 146 minutes. On 2 cores the same work would take about 1.3 hours, estimated from the CPU time and not run.
 
 | Commit | Machine | Whole commands, CPU minutes | Wall time |
 |---|---|---|---|
@@ -125,8 +129,9 @@ A deck's row is ngspice's own run time, which is wall-clock time; the command be
 | 4a60132 | 8 cores, a `make` of four benches running for the first 12 minutes | 248.3 (compression 50.5, trim 76.4, wakeup 40.2, system 31.4, model 29.3 minutes of run time) | 2,269 s |
 | d5fdf50 | 8 cores, idle | 237.9 (trim 63.9, compression 36.2, wakeup 32.4, held 32.0, model 23.5, system 20.0) | 2,064 s |
 | 3452e5b | 8 cores, idle | 264.0 (trim 103.2, compression 32.9, wakeup 30.3, held 29.0, model 21.3, system 16.9) | 2,230 s |
+| 2ac356d | 8 cores, idle, about twice as fast as the 3452e5b run's | 146.2 (trim 63.0, compression 17.1, wakeup 15.7, held 15.7, model 11.6, system 6.8) | 1,229 s |
 
-The runs from 4a60132 on ran on a machine that the review of the built design found 1.4 to 1.7 times slower than those before. They are above the 150 CPU minute budget, and the budget stays open.
+The runs from 4a60132 to 3452e5b ran on a machine that the review of the built design found 1.4 to 1.7 times slower than those before, and they are above the 150 CPU minute budget. The run on 2ac356d is under it only because its machine is faster, so the budget stays open.
 
 ## Running it
 

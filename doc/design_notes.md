@@ -31,7 +31,7 @@ Failures met while building the macro, each with its cause and the fix. Figures 
 
 ## Mirror references and replica
 
-Each of the three mirror references is now a diode-connected unit: the pin current enters the reference collector, which is tied to the bias bus. With the beta helper the pin stood a helper VBE (0.87 V) and a unit VBE (0.97 V) above ground at slow_cold, so bias_dac's turn-around had 0.2 to 0.3 V and ran out at code 31. Now the pin sits one VBE and the emitter ballast up, about 1.1 V. The price is the base current of the other units, which comes out of the reference current. In pa_out_core that is 20 bases against one reference, 1% of the current at fast_cold and about 10% at slow_hot. It moves the replica and the output units alike, so the trim takes it out, but it widens the untrimmed spread over the corners. The output turn-around was raised from 1:20 to 1:22 (66 output devices against 3) so that the search ends near the middle of the code range at every corner.
+Each of the three mirror references is now a diode-connected unit: the pin current enters the reference collector, which is tied to the bias bus. With the beta helper the pin stood a helper VBE (0.87 V) and a unit VBE (0.97 V) above ground at slow_cold, so bias_dac's turn-around had 0.2 to 0.3 V and ran out at code 31. Now the pin sits one VBE and the emitter ballast up, about 1.1 V. The price is the base current of the other units, which the pin current also carries. In pa_out_core that is 20 bases against one reference, 1% of the current at fast_cold and about 12% at slow_hot. It moves the replica and the output units alike, so the trim takes it out at 27 C, but with the code held it made the output stage follow beta over temperature. bias_dac therefore adds a current that follows those base currents to the output line (see bias_dac).
 
 | Failure | Cause | Fix |
 |---|---|---|
@@ -66,6 +66,7 @@ Each of the three mirror references is now a diode-connected unit: the pin curre
 | At reltol 1e-3 from the start, slow_hot and fast_hot stopped 13 ns in, in power-down (timestep too small in the pre-driver CE) | the zero-current pre-driver with self-heating, as in the rows above | the first 25 ns, up to trim_start, run at 1e-4 |
 | In the CI run on commit e20deca, 11 of the 60 mismatch runs stopped with timestep too small in the pre-driver CE: 7 at fast_hot 4.5 ns after EN, 3 at slow_hot 9 ns after EN, and slow_hot sample 3 as TRIM fell after done. One stopped run was resumed and ran on for over half an hour | not found. Which draws stop moves with the wake-up reltol: in runs to 220 ns of the 10 that stopped at wake-up, 2e-3 let 4 end, 5e-4 let 9 and 3e-4 all 10, and a wake-up from 15 ns at 2e-3 or 5e-4 stopped others in power-down | scripts/trim.py tries the wake-up at 1e-3, 5e-4, 3e-4 and 2e-3 in turn while a search stops with timestep too small, and says so in its notes; a stopped transient is not resumed |
 | slow_hot sample 3 stopped 17.5 ns after done at each of the four wake-up values (timestep too small in the pre-driver CE as TRIM fell); with the tail after done at reltol 1e-3 it ended, at 5e-4 and 2e-3 it did not | not found, like the stops above | the transient ends 9 ns after done; the settled current comes from the read deck and the settling from the codestep bench |
+| With the base-current compensation, tt sample 12 stopped at 25 ns, the switch to the wake-up reltol, at all four values (timestep too small in a replica CE) | not found, like the stops above | scripts/trim.py then tries the switch at 20 and 30 ns (reltol 1e-3), which both end that draw |
 | The reads' code overrides drove the OR cells' inputs to -2 to -12 V during the search | ngspice splices a braced expression into a B-source as text, so {a - b} lost its parentheses | each braced difference has parentheses of its own; the reads' pin check caught it (code 13 on the pins for 12) |
 | Each bench that set the code at DC spent about 35 s reloading the circuit | optrim set each bit by alterparam and reset, and a reset reloads the kit's models | optrim alters the code sources in place |
 | With the extracted core, the system bench stopped at slow_hot as its tone started (timestep too small in a replica CB) | the tone started at full slope, and the trapezoidal rule rang on the core's small wiring capacitors | the tone's amplitude ramps up over 0.2 ns: 14.73 dB at slow_hot with the matches of the time |
@@ -73,11 +74,13 @@ Each of the three mirror references is now a diode-connected unit: the pin curre
 
 ## bias_dac
 
-The DAC is an lv NMOS mirror from IBIAS, 66 fixed units and five binary bits, with 0.1 V of rppd source degeneration on every unit. The units run in weak inversion with their drains near 0.5 V at every corner. In weak inversion the DIBL shift between the diode (0.23 V drain) and the units (0.5 V) moved the copies by 10% between corners, and the degeneration cuts that about four times (95 kohm on the copies against 100 kohm on the diode). Units and resistors are scaled 5% above the diode, which centres the untrimmed output in the trim range.
+The DAC is an lv NMOS mirror from IBIAS, 62 fixed units and five binary bits, with 0.1 V of rppd source degeneration on every unit. The units run in weak inversion with their drains near 0.5 V at every corner. In weak inversion the DIBL shift between the diode (0.23 V drain) and the units (0.5 V) moved the copies by 10% between corners, and the degeneration cuts that about four times (95 kohm on the copies against 100 kohm on the diode). Units and resistors are scaled 5% above the diode, which centres the untrimmed output in the trim range.
 
-Each output line has a pair of npn cascodes, which stand the VCC-side swing. One takes its base from cas_bias's 0.7 tap, a VBE-referenced line that does not depend on VDD, so the NMOS drains sit near 0.5 V whatever VDD is. The other takes its base from the enable buffer and lifts the drains as soon as EN rises, 20 to 45 ns before cas_bias is up. At VDD 1.32 V the two share the current, with the drains between 0.45 and 0.6 V. The bits switch at the foot of their degeneration, so every unit gate sits on the gate bus. With both bases at ground in power-down no VCC current reaches the DAC. The PMOS turn-around mirrors run at about 3 uA/um with Vdsat near 0.2 V. The output side is 1:22 rather than 1:20, because the diode-connected reference in pa_out_core also carries the base currents of the other 20 units, and the extra 10% keeps the search near mid-range at every corner.
+Each output line has a pair of npn cascodes, which stand the VCC-side swing. One takes its base from cas_bias's 0.7 tap, a VBE-referenced line that does not depend on VDD, so the NMOS drains sit near 0.5 V whatever VDD is. The other takes its base from the enable buffer and lifts the drains as soon as EN rises, 20 to 45 ns before cas_bias is up. At VDD 1.32 V the two share the current, with the drains between 0.45 and 0.6 V. The bits switch at the foot of their degeneration, so every unit gate sits on the gate bus. With both bases at ground in power-down no VCC current reaches the DAC. The PMOS turn-around mirrors run at about 3 uA/um with Vdsat near 0.2 V, 1:20 on every line.
 
-Each VCC stack has three PMOS. In power-down the top device is off with its gate at VCC, and in a two-device stack its drain fell to about VDD, 1.5 V below the gate at fast_hot. The middle devices sit on a hold line a few tenths below VCC (VCC - VBE - 0.2 V while on), so the node under the top device stays near VCC. The hold line's sink is a saturated npn with its base shorted in power-down, so its diode carries no current then. A MIM to ground keeps the middle gates from coupling the line up towards VCC as the stack drains after EN falls, and a kick moves it most of the way on the rising edge. cas_bias's pull-up stacks take their middle gates from a tap 0.3 V further down the same chain (vholdc), which carries no current in power-down and so sits at the hold line's level there. The output cascode gates sit on a line at 0.65 VDD while the DAC is on. With the gates on VDD each cascode conducted with 1.7 V across it while its pin was still low after EN rose, and the lower line keeps xout near 1.2 V. In power-down the line's divider foot opens and the line rests at VDD, which holds xout near 1.25 V under the middle devices. A MIM from enb moves the line between the two levels on the EN edges, ahead of the mirror kicks.
+The output line carries a base-current compensation. pa_out_core's reference is diode-connected, so the pin current is the reference's collector current plus the base currents of all 21 units, and with the code held the output stage followed 1/(1 + 21/beta). A sense npn (XQS, Nx=1) runs at the pre-driver reference's current, an eighth of a core unit's density, on a copy of that reference (XQSI on the pre-driver's bias line). At that density beta is 1.42 to 1.47 times a core unit's at every corner from -40 to 125 C (npn13G2 Nx=1 swept alone, 0.2 mA against 1.56 mA), so the sense device's base current follows the core's. It is drawn from VCC through one PMOS diode (XMSD) and nothing else. Three PMOS copies (XMSC) go down a three-device stack like the other lines, and an NMOS mirror of 1:5 sinks the result from dout, so it enters the line ahead of the 1:20 turn-around and returns from the pin as the 21 bases' current. The gain of 15 was set on the held bench: the compensation is about 95% of the base currents at slow_hot. It is split between the two mirrors because the PMOS diode's gate line falls from VCC at wake-up on the sense base current alone, 0.1 to 0.7 uA, so its capacitance sets how soon the compensation arrives. At slow_hot the output stage reaches 20 mA 45 ns after EN and creeps to 25 mA over the next 100 ns as the compensation comes in (wakeup bench in `make plots`, doc/wakeup.png); the 10% band is reached at 69 ns. The sense device's collector sits 2 kohm below VCC, which keeps it near 0.8 V collector-emitter like the core's units. At 1.5 V avalanche lowered its base current, and beta read 1.7 to 7.6 times a unit's. With the compensation the turn-around went back to 1:20, and 62 fixed units put the trimmed codes between 10 and 22.
+
+Each VCC stack has three PMOS. In power-down the top device is off with its gate at VCC, and in a two-device stack its drain fell to about VDD, 1.5 V below the gate at fast_hot. The middle devices sit on a hold line a few tenths below VCC (VCC - VBE - 0.2 V while on), so the node under the top device stays near VCC. The hold line's sink is an hv NMOS switch with its gate shorted in power-down, so its diode carries no current then. A MIM to ground keeps the middle gates from coupling the line up towards VCC as the stack drains after EN falls, and a kick moves it most of the way on the rising edge. cas_bias's pull-up stacks take their middle gates from a tap 0.3 V further down the same chain (vholdc), which carries no current in power-down and so sits at the hold line's level there. The output cascode gates sit on a line at 0.65 VDD while the DAC is on. With the gates on VDD each cascode conducted with 1.7 V across it while its pin was still low after EN rose, and the lower line keeps xout near 1.2 V. In power-down the line's divider foot opens and the line rests at VDD, which holds xout near 1.25 V under the middle devices. A MIM from enb moves the line between the two levels on the EN edges, ahead of the mirror kicks.
 
 IBIAS alone needs about 20 ns to lift the 0.5 pF gate bus, and the reference about 15 ns to pull the 2.5 pF mirror gate down, so MIM kicks driven from the EN edge move each line most of the way, sized to stop short of the settled value at every corner. The bus kick's driver falls slowly, so the falling EN edge cannot pull the gate bus below ground. On the falling edge the output-stage mirror drags each pin down within about 1 ns, so the pull-downs wait a few ns and never conduct with the pin still high. rppd bleeds hold each mirror gate line at VCC in power-down with no current left in them.
 
@@ -87,15 +90,19 @@ IBIAS alone needs about 20 ns to lift the 0.5 pF gate bus, and the reference abo
 | Wake-up to 10% took 24 ns | 20 uA charging a 3 pF bias bus | shorter units and small MIM kicks driven from the EN edge |
 | A 1.2 pF kick overshot the output by 18% and pulled the bus to -0.12 V on the falling edge | kick too large, driven by a minimum inverter | 0.2 pF kick with its own slow-fall driver |
 | VCC current was still 3.8 uA 200 ns after EN fell | a floating diode-connected PMOS gate decays only as 1/t | rppd gate bleeds to VCC and falling-edge kicks |
+| With 11 compensation copies and the 1:22 turn-around, the held output current still fell 1.7% from 27 to 125 C at slow_hot | the core's units run hotter and at 0.6 V collector-emitter, so their beta is 1.72 times lower than the sense device's, not 1.43 | 15 copies with the 1:20 turn-around, 95% of the base currents at slow_hot (scratch operating-point deck on the held bench's netlist) |
+| With the compensation, fast_hot sample 10 read 6.24% on the held bench (+4.3% from test to 125 C, VCC 2.75 V) | the output line rises 1.2% from 27 to 125 C at ff while the unit drains rise 67 mV (DIBL, by its size; not isolated), the 100 kohm gate bleed's 5 uA follows VSG (+0.85%), and XM1O's drain-source follows VCC (+1.3% at 2.75 V) | the bleed at 200 kohm; the DIBL and VCC terms are left (doc/attempts/iq_held_mismatch-2.md) |
+| With a 500 kohm output bleed, VCC current 1 us after EN fell read 2.43 uA at fast_cold and 125 C | the mirror gate line took over a microsecond to rise to VCC | 200 kohm, 1.79 uA |
+| With all 15 compensation copies in the PMOS mirror, code 0 took 104.7 ns to wake at slow_hot | the PMOS diode's gate line, 16 devices, fell from VCC on 0.7 uA, so the compensation arrived about 130 ns after EN | gain 3 in the PMOS mirror and 5 in the NMOS one: 67.3 ns at code 0 and 72.4 ns at code 31 (slow_hot) |
 | Top PMOS of each VCC stack sees 1.34 V (tt) to 1.53 V (fast_hot) gate to drain in power-down | the middle node of a two-device stack floats to about VDD, and two oxides cannot hold 2.75 V | a third PMOS in each stack, its gate held one npn diode below VCC by a line whose sink is off in power-down |
 | The middle device squeezed the mirrors (iref_out 10% low at fast_hot) | hold line at exactly VCC - VBE | 15 kohm below the diode |
-| The hold line floated 0.14 V below VCC in power-down | its sink leaked too little with the emitter open | a saturated npn switch with its emitter on ground, a 1 pF MIM and a kick from the enable edge |
+| The hold line floated 0.14 V below VCC in power-down | its sink leaked too little with the emitter open | a saturated npn switch with its emitter on ground, a 1 pF MIM and a kick from the enable edge; the switch is an hv NMOS now (cas_bias) |
 | The untrimmed output at code 16 sat at -18% at slow_cold, near the edge of the trim range | turn-around headroom at VCC 2.25 V | units scaled 5% above the diode |
 | A code found at 27 C and VDD 1.2 V gave 8.4% less output-stage current at VDD 1.08 V and -40 C (ss die, code 14), 10.4% from 1.08 to 1.32 V, and held bench reads up to 9.67% off under mismatch | the cascode bases sat on the enable line at VDD, which left the output units 0.13 V drain-source at VDD 1.08 V and -40 C, out of saturation | a second npn cascode on each line with its base on cas_bias's 0.7 tap; the drains sit at the higher base less VBE, and the current moves 0.4% over VDD at tt (held bench) |
 | With the cascodes on the tap alone, the output stage overshot by 20% after EN, and the wake-up took 56 ns at tt and 44 ns at fast_cold (29 and 19 ns before) | the tap comes up with cas_bias, 20 to 45 ns after EN. The gate bus rose over unit drains at 0 V and lifted itself by about 0.1 V when they rose | the enable-line cascodes stay in parallel and lift the drains at once |
 | After such a lift the output stage held 7% high after wake-up at slow_cold and 23% high after the VCC ramp of the startup bench (code 16) | the bit gates sat behind pass switches with 0.4 V of gate drive at slow_cold, which charged them past the bus and could not discharge them for microseconds | the bits switch at the foot of their degeneration, with the bit gates on the bus and the code inverters removed |
 | A clamp that held the gate bus low until the tap was up took the wake-up at slow_cold to 102 ns | the bus, the DAC and the turn-around then started only after cas_bias, and the clamp's sense node settled at 0.45 V, half on | not taken |
-| With the cascode pairs, 3 of the 60 held samples at slow_hot still miss 6%, at worst 7.35% (CI run on commit d5fdf50) | at a held code the core's mirror ratio falls 4.2% from 27 to 125 C at wcs, because its diode-connected reference also feeds the other 20 units' bases and beta falls; those draws were trimmed 2 to 3% low by their replica | open, doc/attempts/iq_held_mismatch-1.md |
+| With the cascode pairs, 3 of the 60 held samples at slow_hot still miss 6%, at worst 7.35% (CI run on commit d5fdf50) | at a held code the core's mirror ratio falls 4.2% from 27 to 125 C at wcs, because its diode-connected reference also feeds the other 20 units' bases and beta falls; those draws were trimmed 2 to 3% low by their replica | base-current compensation of the output line (doc/attempts/iq_held_mismatch-2.md) |
 | The late pull-down enable PMOS (XPE4) conducted with 1.41 V at fast_cold as EN fell | the NMOS's channel charge and the PMOS gate capacitance pulled enbd 90 mV below ground on the 0.1 ns EN edge | 130 kohm of rppd from enb in its place (XRE4) |
 | The middle devices (XMMO, XMMP, XMMD) saw 1.62 V gate to drain in power-down at fast_hot | xout settled just below the 0.65 VDD cascode line, at 0.80 V, with the hold line at 2.43 V | the cascode line rests at VDD in power-down (foot switch XMCGF) and a 0.7 pF MIM from enb (XCKG) drops it as EN rises |
 | The pin pull-down cascodes (XMKO1, XMKP1, XMKD1) saw 1.36 V gate to source as EN rose (fast_hot) | gates on VDD while the falling enable kicked their sources 45 mV below ground | gates on the cascode line, which is at VDD in power-down and dips as EN rises |
@@ -105,7 +112,7 @@ IBIAS alone needs about 20 ns to lift the 0.5 pF gate bus, and the reference abo
 
 cas_bias is a shunt regulator. A PMOS mirror pulls vcas_out up with 11 times the reference current, and an npn shunt (QF driving QS through an NMOS cascode) sinks whatever the load does not take, so the output holds whether the CB bases draw current or push it back. The error pair is a 1:8 delta-VBE cell on the 0.51 tap of the sense divider. Its PTAT share makes vcas_out fall about 0.7 mV/K, like the VBE of a CB device at 1.5 mA per emitter, so the CE collectors stay near 0.9 V over temperature.
 
-The reference has two shares. 40 uA come from VCC through rref and an npn switch that runs saturated from a 20 kohm base feed, so that share is set by VCC and rref alone. In power-down the switch base is shorted, so it stands VCC as BVCES, not as an open-base device. Another 15 uA come from an emitter follower on the 0.7 tap. This bootstrap share grows at slow_hot, where the CB base current is largest, and its own emitter switch breaks the loop when EN falls. Note that the bootstrap loop alone has a gain of about 40, so the regulator is only stable with its main loop closed. The loops bench therefore breaks the regulator at the top of the sense divider, which both loops pass through.
+The reference has two shares. 40 uA come from VCC through rref and an hv NMOS switch (3.3 V oxide) with its gate on the enable line, so that share is set by VCC and rref alone. In power-down the switch gate is shorted and the switch stands VCC. Another 15 uA come from an emitter follower on the 0.7 tap. This bootstrap share grows at slow_hot, where the CB base current is largest, and its own emitter switch breaks the loop when EN falls. Note that the bootstrap loop alone has a gain of about 40, so the regulator is only stable with its main loop closed. The loops bench therefore breaks the regulator at the top of the sense divider, which both loops pass through.
 
 Each pull-up stack (the regulator pull-up and the pair load mirror's output) has three PMOS, like bias_dac's. The middle device's gate is on a tap of bias_dac's hold line (vholdc), which sits near VCC in power-down, so the node under the top device stays within a few tenths of VCC (2.08 V at fast_cold) while the node above the cascode stays near VDD. While on, the tap is 0.3 V below the hold line, which leaves 0.35 V across the pull-up's top device and 0.51 V across the mirror's at slow_hot. On the hold line itself they had 0.25 V, the pair balanced 46 mV higher on the sense tap, and vcas_out rose by 95 mV. The pull-up cascode has its gate on its own node (gcas), which rppd holds at VDD. When EN rises, vcas_out is still at 0 V, and with the gate on VDD the cascode would carry the whole of VCC less one VSG. A 0.6 pF MIM from the pull-up gate (pr) pulls gcas down by about 0.37 V (fast_cold) while pr falls, and gcas comes back with a time constant near 40 ns, by which time vcas_out is well above 1 V. For example, at fast_cold the middle node (xup) peaks at 1.38 V while vcas_out is at 20 mV, so the cascode takes 1.37 V and the top and middle PMOS share the other 1.36 V. A 0.5 pF MIM on xup holds it at its power-down level until the top PMOS conducts. Note that gcas carries no DC current, so it sits exactly at VDD in power-down and on, and the operating points are unchanged.
 
@@ -125,6 +132,7 @@ In a macro run at fast_hot the regulator sank 0.5 mA pushed into vcas_out with a
 | The pull-up cascode (xmupc) conducted with 1.71 V drain-source (fast_cold) and 1.58 V (fast_hot) for a few ns after EN rose, past the kit's 1.65 V rating at fast_cold | vcas_out starts from 0 V with about 3.6 pF of CB bypass on it, while the cascode source sat at VDD plus its VSG | the cascode gate dips about 0.37 V while the pull-up turns on (1.37 V at fast_cold, 1.28 V at fast_hot, doc/attempts/lv_vds_on_wakeup-5.md). A pre-bias of vcas_out from VDD was not taken, because vcas_out then overshot to 2.5 V at fast_cold and the shunt's NMOS cascode took 1.65 V instead (-1 to -3) |
 | A dip of the cascode gate driven from the enable edge put the top PMOS at 1.67 V | the dip came before the pull-up gate fell, so the cascode drained xup to 1.09 V | dip driven from the pull-up gate, and a MIM that holds xup until the top PMOS conducts (-4) |
 | The top PMOS of each pull-up stack saw 1.49 to 1.53 V gate to drain in power-down at fast_hot | two oxides cannot split 2.75 V at 1.32 V each with the stack's bottom at ground, and a hold line of cas_bias's own stopped the power-down operating point | a middle PMOS in each stack (XMUM, XMPL2M) on a tap of bias_dac's hold line (vholdc), a port of both cells: 1.3318 V at fast_hot in the power bench, set by trim_cmp (doc/attempts/lv_gate_wakeup-3.md) |
+| With bias_dac's base-current compensation in, the system bench stopped at fast_cold and the trim bench's fast_hot sample 7 as EN rose, with timestep too small in the reference switch XQSW (CI run on commit 4d69807) | a saturated npn: it fell 2.4 V in 0.5 ns as it turned on and then sat 13 mV from ground with a forced beta near 2. Without self-heating, or with a 200 kohm base feed, the stops moved to other times. With XQSW replaced, the system deck stopped in bias_dac's hold-line switch XQHS, the same kind of device | both switches are hv NMOS (3.3 V oxide), gate on the enable line through the same 20 kohm and shorted in power-down; every system corner ends |
 
 ## trim_cmp and controller
 
