@@ -90,7 +90,7 @@ The core alone, on its extracted layout (signoff/pa_out_core.toml):
 
 The trim bench runs production test as the chip sees it. The macro starts in power-down, the controller raises EN and TRIM at trim_start and searches, and a second deck with the same circuit and draw then reads the output-stage current at code 10000 and at the searched code from operating points, which give the two trim rows. All 65 trim runs end. Nine of them, at slow_hot and fast_hot, stopped with timestep too small in the pre-driver CE at the first wake-up setting (fast_hot sample 12 at the second too) and ended at the second or third (design notes, Benches). The worst trimmed error is 3.11% (slow_hot sample 2), and the final codes run from 12 to 22 at tt, 14 to 26 at slow_cold, 14 to 27 at slow_hot, 12 to 20 at fast_cold and 8 to 17 at fast_hot (16, 18, 18, 15 and 12 for the nominal die). A code step of 16 to 24 and back settles to within 0.12% of its operating point 100 ns after the step, when the comparator strobes (codestep bench, slow_hot), and codes 0 and 31 wake within 72.4 ns (slow_hot, code 31). The replica match comes from 200 ohm of emitter ballast in every core unit (doc/attempts/iq_trim_mismatch-2.md).
 
-Production test runs the search once, at 27 C with VCC 2.5 V and VDD 1.2 V, and the code is then held over the whole range. The held bench repeats that on settled operating points, with the controller's rule on the comparator's inputs, and reads the output-stage current with the code held at each corner's temperature and VCC, with VDD at the corner's value and at the other end of its range. pa_out_core's diode-connected reference also feeds the bases of the other 20 units, so the held current used to follow beta, and bias_dac now adds a current that follows those base currents to its output line (design notes, bias_dac). From the test conditions to slow_hot the held current now moves -1.75 to -0.28% (it lost 4.0 to 4.8% before). The nominal die stays within 4.45% (fast_hot), but fast_hot sample 10 misses 6% by 0.34%: at fast_hot the held current rises 2.5 to 4.5%, in bias_dac's output line and its turn-around, and that draw was trimmed 1.8% high (doc/attempts/iq_held_mismatch-2.md).
+Production test runs the search once, at 27 C with VCC 2.5 V and VDD 1.2 V, and the code is then held over the whole range. The held bench repeats that on settled operating points, with the controller's rule on the comparator's inputs, and reads the output-stage current with the code held at each corner's temperature and VCC, with VDD at the corner's value and at the other end of its range. pa_out_core's diode-connected reference also feeds the bases of the other 20 units, so the held current used to follow beta, and bias_dac now adds a current that follows those base currents to its output line (design notes, bias_dac). From the test conditions to slow_hot the held current now moves -1.75 to -0.28% (it lost 4.0 to 4.8% before). The nominal die stays within 4.45% (fast_hot), but fast_hot sample 10 misses 6% by 0.34%: at fast_hot the held current rises 2.5 to 4.5%, in bias_dac's output line and its turn-around, and that draw was trimmed 1.8% high (doc/attempts/iq_held_mismatch-2.md and -3.md).
 
 No lv MOS whose nodes are all driven passes the kit's 1.65 V rating at the locked corners. The largest lv figures, 1.55 V gate to terminal and 1.53 V conducting drain-source at slow_cold against our 1.32 V design rule, are on trim_cmp's interface switch xp_sw, whose drain is on vsw, in the wakeup bench and, since the search starts in power-down, in the trim bench too. vsw floats in power-down, so xp_sw's stress there, and on the EN edge that starts from it, is set by leakage and is not known. In the benches the configuration's 1 pA/V shunt sets it. The "Worst" column of a stretch row without a limit shows its first value, not a worst one.
 

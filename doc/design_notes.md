@@ -91,7 +91,7 @@ IBIAS alone needs about 20 ns to lift the 0.5 pF gate bus, and the reference abo
 | A 1.2 pF kick overshot the output by 18% and pulled the bus to -0.12 V on the falling edge | kick too large, driven by a minimum inverter | 0.2 pF kick with its own slow-fall driver |
 | VCC current was still 3.8 uA 200 ns after EN fell | a floating diode-connected PMOS gate decays only as 1/t | rppd gate bleeds to VCC and falling-edge kicks |
 | With 11 compensation copies and the 1:22 turn-around, the held output current still fell 1.7% from 27 to 125 C at slow_hot | the core's units run hotter and at 0.6 V collector-emitter, so their beta is 1.72 times lower than the sense device's, not 1.43 | 15 copies with the 1:20 turn-around, 95% of the base currents at slow_hot (scratch operating-point deck on the held bench's netlist) |
-| With the compensation, fast_hot sample 10 read 6.24% on the held bench (+4.3% from test to 125 C, VCC 2.75 V) | the output line rises 1.2% from 27 to 125 C at ff while the unit drains rise 67 mV (DIBL, by its size; not isolated), the 100 kohm gate bleed's 5 uA follows VSG (+0.85%), and XM1O's drain-source follows VCC (+1.3% at 2.75 V) | the bleed at 200 kohm; the DIBL and VCC terms are left (doc/attempts/iq_held_mismatch-2.md) |
+| With the compensation, fast_hot sample 10 read 6.24% on the held bench (+4.3% from test to 125 C, VCC 2.75 V) | the output line rises 1.2% from 27 to 125 C at ff while the unit drains rise 67 mV (DIBL, by its size; not isolated), the 100 kohm gate bleed's 5 uA follows VSG (+0.85%), and XM1O's drain-source follows VCC (+1.3% at 2.75 V) | the bleed at 200 kohm; the DIBL and VCC terms are left (doc/attempts/iq_held_mismatch-2.md). With the output line's cascode on the pre-driver's bias line, dout stayed near 0.3 V and fast_hot read 4.17% at worst, but slow_hot read 7.82%: the DAC ratio has a temperature coefficient of its own that differs between ss and ff, and the rising drains had cancelled it at ss. Not taken (-3.md) |
 | With a 500 kohm output bleed, VCC current 1 us after EN fell read 2.43 uA at fast_cold and 125 C | the mirror gate line took over a microsecond to rise to VCC | 200 kohm, 1.79 uA |
 | With all 15 compensation copies in the PMOS mirror, code 0 took 104.7 ns to wake at slow_hot | the PMOS diode's gate line, 16 devices, fell from VCC on 0.7 uA, so the compensation arrived about 130 ns after EN | gain 3 in the PMOS mirror and 5 in the NMOS one: 67.3 ns at code 0 and 72.4 ns at code 31 (slow_hot) |
 | Top PMOS of each VCC stack sees 1.34 V (tt) to 1.53 V (fast_hot) gate to drain in power-down | the middle node of a two-device stack floats to about VDD, and two oxides cannot hold 2.75 V | a third PMOS in each stack, its gate held one npn diode below VCC by a line whose sink is off in power-down |
