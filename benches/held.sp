@@ -88,6 +88,26 @@ let vdd_read = v(vdd)
 let die = 0*vdd_read + $temp
 let iq_read = -i(vvcco)
 wrdata held.txt die vdd_read iq_read
+
+* the same code at every crossing of -40, 27 and 125 C with both ends of VCC and VDD, on this
+* corner's process
+shell rm -f held_cross.txt
+set appendwrite
+foreach cross_temp -40 27 125
+  option temp=$cross_temp
+  foreach cross_vcc 2.25 2.75
+    alter vvcc dc=$cross_vcc
+    alter vvcco dc=$cross_vcc
+    alter vrail dc=$cross_vcc
+    dc vvdd 1.08 1.32 0.24
+    let vdd_read = v(vdd)
+    let die = 0*vdd_read + $cross_temp
+    let vcc_read = v(vcc)
+    let iq_read = -i(vvcco)
+    wrdata held_cross.txt die vcc_read vdd_read iq_read
+  end
+end
+unset appendwrite
 .endc
 .include benches/cputime.sp
 .end

@@ -85,12 +85,17 @@ XMS0 f0 c0f gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68
 * npn cascodes, a pair on each line
 * The pair on cas_bias's 0.7 tap (vcdac) holds the NMOS drains near 0.5 V at every corner and VDD.
 * The pair on the enable line lifts the drains as EN rises, 20 to 45 ns before the tap is up, so
-* the gate bus never rises over drains at 0 V. At VDD 1.32 V the two pairs share the current.
+* the gate bus never rises over drains at 0 V. On the three fixed lines the two pairs share the
+* current at VDD 1.32 V.
 XQCO yout vcdac dout gnd npn13G2 Nx=1
 XQCP ypre vcdac dpre gnd npn13G2 Nx=1
 XQCD ydrv vcdac ddrv gnd npn13G2 Nx=1
 XQCH ihalf vcdac dhalf gnd npn13G2 Nx=1
-XQCOE yout enl dout gnd npn13G2 Nx=1
+* The output line's enable cascode takes 0.85 VDD from a 100 kohm divider, so it stays below
+* XQCO at every corner and VDD: the units follow their drains by about 1% per 100 mV.
+XQCOE yout enlo dout gnd npn13G2 Nx=1
+XRCOT enl enlo gnd rppd w=0.5u l=28.8u b=0
+XRCOB enlo gnd gnd rppd w=0.5u l=163.2u b=0
 XQCPE ypre enl dpre gnd npn13G2 Nx=1
 XQCDE ydrv enl ddrv gnd npn13G2 Nx=1
 XQCHE ihalf enl dhalf gnd npn13G2 Nx=1
@@ -108,14 +113,14 @@ XMMO xout vhold aout aout sg13_lv_pmos w=5u l=0.13u ng=1 m=60 as=1.7p ad=1.7p ps
 XMMP xpre vhold apre apre sg13_lv_pmos w=2u l=0.13u ng=1 m=16 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMMD xdrv vhold adrv adrv sg13_lv_pmos w=2u l=0.13u ng=1 m=32 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* hold line, about VCC - VBE - 0.2 V while on
+* hold line, VCC - 0.43 VSG(XMDO) - VBE while on
+* The follower's base is on a tap of the output line's gate bleed, so XM1O's drain-source voltage
+* does not follow VCC: a drop set by the chain current did, by 91 mV from VCC 2.25 to 2.75 V.
 * cas_bias's pull-up stacks take a tap 0.3 V lower while on, because on vhold itself their middle
 * devices squeezed the top devices to 0.25 V at slow_hot. Both lines sit near VCC in power-down.
-* The diode has base and collector on VCC. The operating-point search pulls its emitter towards
-* ground, and its self-heating then stopped the search in some mismatch draws. It dissipates about
-* 10 uW, so it runs without self-heating.
-XQHD vcc vcc hdiode gnd npn13G2 Nx=1 selft=0
-XRHD hdiode vhold gnd rppd w=0.5u l=28.9u b=0
+* The operating-point search pulls the follower's emitter towards ground, and its self-heating then
+* stopped the search in some mismatch draws. It dissipates about 10 uW, so it runs without.
+XQHD vcc ytap vhold gnd npn13G2 Nx=1 selft=0
 XRHT vhold vholdc gnd rppd w=0.5u l=44u b=0
 XRHS vholdc hsw gnd rppd w=0.5u l=148u b=0
 * hv NMOS sink switch, as in cas_bias
@@ -132,12 +137,15 @@ Cwvh vhold gnd 20f
 Cwyo yout gnd 10f
 Cwyp ypre gnd 10f
 Cwyd ydrv gnd 10f
+Cwyt ytap gnd 5f
+Cwco enlo gnd 5f
 
 * mirror gate bleeds, gate lines to VCC in power-down
-* 200 kohm on the output line. At 100 kohm its 5 uA followed VSG and lifted the held output
+* 200 kohm on the output line, tapped for the hold follower. At 100 kohm its 5 uA followed VSG and lifted the held output
 * current by 0.8% from 27 to 125 C at fast_hot. At 500 kohm the line rose so slowly that the
 * macro still drew 2.4 uA from VCC 1 us after EN fell (fast_cold at 125 C).
-XRYO vcc yout gnd rppd w=0.5u l=384u b=0
+XRYOT vcc ytap gnd rppd w=0.5u l=165u b=0
+XRYOB ytap yout gnd rppd w=0.5u l=219u b=0
 XRYP vcc ypre gnd rppd w=0.5u l=962u b=0
 XRYD vcc ydrv gnd rppd w=0.5u l=962u b=0
 

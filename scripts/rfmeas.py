@@ -229,6 +229,33 @@ def held_error_pct(table, target):
     return max(errors)
 
 
+CROSS_TEMPS = (-40.0, 27.0, 125.0)
+CROSS_VCC = (2.25, 2.75)
+CROSS_VDD = (1.08, 1.32)
+
+
+def held_cross_error_pct(table, target):
+    """Worst error of the held-code reads at every crossing, rows of (temperature, VCC, VDD, current)."""
+    wanted = [(t, c, d) for t in CROSS_TEMPS for c in CROSS_VCC for d in CROSS_VDD]
+    seen = {}
+    for temp, vcc, vdd, current in table:
+        key = None
+        for cross in wanted:
+            if abs(temp - cross[0]) < 0.5 and abs(vcc - cross[1]) < 1e-3 and abs(vdd - cross[2]) < 1e-3:
+                key = cross
+        if key is None:
+            raise MeasureError(f"read at {temp:g} C, VCC {vcc:g} V, VDD {vdd:g} V is no crossing")
+        if key in seen:
+            raise MeasureError(f"crossing {key} read twice")
+        seen[key] = iq_error_pct(current, target)
+    missing = [cross for cross in wanted if cross not in seen]
+    if missing:
+        raise MeasureError(f"crossings not read: {missing}")
+    for (temp, vcc, vdd), error in seen.items():
+        print(f"note: {temp:.0f} C, VCC {vcc:.2f} V, VDD {vdd:.2f} V: {error:.2f}%")
+    return max(seen.values())
+
+
 # command line for benches' post scripts
 
 def probe_margins(path, names):
@@ -282,6 +309,9 @@ def main(argv):
         target = float(argv[2])
         table = read_columns(path, 6, least=2)[:, 1::2]
         print(f"iq_error_pct = {held_error_pct(table, target):.3f}")
+        if len(argv) > 3:
+            cross = read_columns(os.path.join(folder, argv[3]), 8, least=12)[:, 1::2]
+            print(f"cross_error_pct = {held_cross_error_pct(cross, target):.3f}")
     elif kind == "wakeup":
         time, (enable, current) = read_waves(path, 2)
         edge = crossing_time(time, enable, 0.5 * float(np.max(enable)))

@@ -423,6 +423,74 @@ def test_held_script_fails_on_missing_or_garbled_reads(tmp_path, text):
     assert "iq_error_pct" not in result.stdout
 
 
+def cross_rows(current_at):
+    # rows as wrdata writes them: (scale, temperature, scale, VCC, scale, VDD, scale, current)
+    rows = []
+    for temp in (-40, 27, 125):
+        for vcc in (2.25, 2.75):
+            for vdd in (1.08, 1.32):
+                rows.append([vdd, temp, vdd, vcc, vdd, vdd, vdd, current_at(temp, vcc, vdd)])
+    return rows
+
+
+def write_held(tmp_path, cross):
+    np.savetxt(tmp_path / "held.txt", np.array([[1.08, 27, 1.08, 1.08, 1.08, 25.0e-3],
+                                                [1.32, 27, 1.32, 1.32, 1.32, 25.0e-3]]))
+    np.savetxt(tmp_path / "held_cross.txt", np.array(cross))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_held_cross_reports_worst_crossing_in_either_order(tmp_path, order):
+    # 125 C, 2.75 V, 1.32 V reads 26.5 mA (6%), -40 C, 2.25 V, 1.08 V reads 24 mA (4%)
+    def current(temp, vcc, vdd):
+        if (temp, vcc, vdd) == (125, 2.75, 1.32):
+            return 26.5e-3
+        if (temp, vcc, vdd) == (-40, 2.25, 1.08):
+            return 24.0e-3
+        return 25.1e-3
+    write_held(tmp_path, cross_rows(current)[::order])
+    result = run_script("held", "held.txt", "25e-3", "held_cross.txt", folder=str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "iq_error_pct") == pytest.approx(0.0, abs=1e-3)
+    assert figure(result.stdout, "cross_error_pct") == pytest.approx(6.0, abs=1e-3)
+
+
+def test_held_cross_takes_the_current_not_the_supplies(tmp_path):
+    write_held(tmp_path, cross_rows(lambda temp, vcc, vdd: 24.5e-3))
+    result = run_script("held", "held.txt", "25e-3", "held_cross.txt", folder=str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "cross_error_pct") == pytest.approx(2.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("change", ["drop", "twice", "off_grid", "nan", "short_row"])
+def test_held_cross_fails_on_missing_or_garbled_crossings(tmp_path, change):
+    rows = cross_rows(lambda temp, vcc, vdd: 25.0e-3)
+    if change == "drop":
+        rows = rows[:-1]
+    elif change == "twice":
+        rows[-1] = rows[0][:]
+    elif change == "off_grid":
+        rows[3][3] = 2.5
+    elif change == "nan":
+        rows[5][7] = float("nan")
+    write_held(tmp_path, rows)
+    if change == "short_row":
+        text = (tmp_path / "held_cross.txt").read_text().splitlines()
+        text[2] = " ".join(text[2].split()[:7])
+        (tmp_path / "held_cross.txt").write_text("\n".join(text) + "\n")
+    result = run_script("held", "held.txt", "25e-3", "held_cross.txt", folder=str(tmp_path))
+    assert result.returncode != 0
+    assert "cross_error_pct" not in result.stdout
+
+
+def test_held_cross_fails_without_its_file(tmp_path):
+    np.savetxt(tmp_path / "held.txt", np.array([[1.08, 27, 1.08, 1.08, 1.08, 25.0e-3],
+                                                [1.32, 27, 1.32, 1.32, 1.32, 25.0e-3]]))
+    result = run_script("held", "held.txt", "25e-3", "held_cross.txt", folder=str(tmp_path))
+    assert result.returncode != 0
+    assert "cross_error_pct" not in result.stdout
+
+
 def test_held_script_fails_without_its_file(tmp_path):
     result = run_script("held", "held.txt", "25e-3", folder=str(tmp_path))
     assert result.returncode != 0
