@@ -4,6 +4,7 @@
 .csparam plot_set={plot}
 .csparam wake_set={wake_reltol}
 .csparam wake_start_set={wake_start}
+.csparam noopiter_set={op_noopiter}
 
 .control
 set num_threads=1
@@ -18,6 +19,10 @@ set xtrtol=7
 * pre-driver CE stops some hot draws with timestep too small at one value or another, and then a
 * switch at 20 or 30 ns, because some draws stop at the switch itself whatever the value.
 save vvcco#branch done code4 code3 code2 code1 code0 vdd IREF VCC TRIM
+* set by scripts/trim.py after a stop in the power-down operating point
+if noopiter_set > 0
+  option noopiter
+end
 set wake_start_value = "$&wake_start_set"
 stop when time > $wake_start_value
 run

@@ -119,11 +119,16 @@ def need(values, *names):
 
 def ngspice(deck_path, log_path):
     with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck_path], stdout=log, stderr=subprocess.STDOUT,
-                                cwd=os.path.dirname(deck_path))
+        # line-buffered, or a stderr note can land inside a printed figure
+        result = subprocess.run(["stdbuf", "-oL", "-eL", "ngspice", "-b", deck_path], stdout=log,
+                                stderr=subprocess.STDOUT, cwd=os.path.dirname(deck_path))
+    return check_log(result.returncode, log_path)
+
+
+def check_log(returncode, log_path):
     text = open(log_path, errors="replace").read()
-    if result.returncode != 0:
-        raise MeasureError(f"ngspice exited {result.returncode}, see {log_path}")
+    if returncode != 0:
+        raise MeasureError(f"ngspice exited {returncode}, see {log_path}")
     for pattern in (r"^\s*Error", r"Timestep too small", r"aborted", r"doAnalyses: .*fail"):
         if re.search(pattern, text, re.M | re.I):
             raise MeasureError(f"ngspice log matches '{pattern}', see {log_path}")

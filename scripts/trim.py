@@ -7,17 +7,19 @@ circuit is the first one's, line for line, and draws the same mismatch from the 
 
 import os
 import re
+import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import rfmeas  # noqa: E402
-from model import command_environment, ngspice, stdcells  # noqa: E402
+from model import check_log, command_environment, stdcells  # noqa: E402
 from rfmeas import MeasureError  # noqa: E402
 
 TARGET = 25e-3
 # reltol and start of the wake-up phase (to 200 ns), tried in turn while a search stops with
 # timestep too small
 WAKE_TRIES = ((1e-3, 25e-9), (5e-4, 25e-9), (3e-4, 25e-9), (2e-3, 25e-9), (1e-3, 20e-9), (1e-3, 30e-9))
+ABORTED = "simulation(s) aborted"
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 # relayed from the search's log as signoff's figures
 RELAYED = ("code_final", "t_done_ns", "lv_vg_max_v", "lv_vds_on_max_v", "lv_vds_off_max_v")
@@ -41,7 +43,8 @@ def figures(log):
     return values
 
 
-def deck(root, folder, header, netlist, title, read, code, control, before=(), after=(), wake=WAKE_TRIES[0]):
+def deck(root, folder, header, netlist, title, read, code, control, before=(), after=(), wake=WAKE_TRIES[0],
+         noopiter=False):
     lines = [
         title,
         f".include {header}",
@@ -49,7 +52,8 @@ def deck(root, folder, header, netlist, title, read, code, control, before=(), a
         f".include {stdcells()}",
         f".include {root}/cells/elmpa47.sp",
         f".include {root}/benches/harness.sp",
-        f".param read={read} code_read={code} wake_reltol={wake[0]:g} wake_start={wake[1]:g}",
+        f".param read={read} code_read={code} wake_reltol={wake[0]:g} wake_start={wake[1]:g} "
+        f"op_noopiter={int(noopiter)}",
         f".include {folder}/trim_sequence.sp",
         f".include {root}/benches/trim.sp",
         *before,
@@ -60,9 +64,48 @@ def deck(root, folder, header, netlist, title, read, code, control, before=(), a
     return "\n".join(lines) + "\n"
 
 
+def ngspice(deck_path, log_path):
+    """ngspice, ended as soon as it aborts an analysis: after an aborted transient d_cosim's Icarus
+    thread can wait for ever, with the process idle."""
+    with open(log_path, "w") as log:
+        process = subprocess.Popen(["stdbuf", "-oL", "-eL", "ngspice", "-b", deck_path], stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, cwd=os.path.dirname(deck_path), text=True,
+                                   errors="replace")
+        aborted = False
+        for line in process.stdout:
+            log.write(line)
+            if ABORTED in line:
+                aborted = True
+                process.kill()
+                break
+        process.stdout.close()
+        returncode = process.wait()
+        if aborted:
+            log.write("note: trim.py ended ngspice here\n")
+    if aborted:
+        raise MeasureError(f"ngspice aborted an analysis and was ended, see {log_path}")
+    return check_log(returncode, log_path)
+
+
 def stopped(log):
     """Whether an ngspice log ends its transient with timestep too small."""
     return os.path.isfile(log) and "Timestep too small" in open(log, errors="replace").read()
+
+
+def stopped_at_start(log):
+    """Whether the stop came in the transient's operating point, before the first time step."""
+    return stopped(log) and "initial timepoint" in open(log, errors="replace").read()
+
+
+def next_try(index, noopiter, at_start):
+    """Wake-up setting and noopiter of the search after a stop, or None when none is left. A stop in
+    the power-down operating point is tried once more with noopiter, which goes straight to gmin
+    stepping, and noopiter then stays."""
+    if at_start and not noopiter:
+        return index, True
+    if index + 1 < len(WAKE_TRIES):
+        return index + 1, noopiter
+    return None
 
 
 def read_table(path):
@@ -85,22 +128,30 @@ def run(args):
     sequence = open(os.path.join(root, "benches", "trim_sequence.sp")).read()
     open(os.path.join(folder, "trim_sequence.sp"), "w").write(sequence.replace("$ROOT", root))
 
-    for attempt, wake in enumerate(WAKE_TRIES, 1):
-        path = os.path.join(folder, f"search{attempt}.sp")
-        log = os.path.join(folder, f"search{attempt}.log")
+    index, noopiter, tries = 0, False, 0
+    while True:
+        wake = WAKE_TRIES[index]
+        tries += 1
+        path = os.path.join(folder, f"search{tries}.sp")
+        log = os.path.join(folder, f"search{tries}.log")
         open(path, "w").write(deck(
             root, folder, header, netlist, "trim search from power-down", 0, 0, "trim_search.sp",
             before=plot + [f".include {root}/build/lvmos_save.sp"],
-            after=[f".include {root}/build/lvmos_stress.sp", f".include {root}/benches/cputime.sp"], wake=wake))
+            after=[f".include {root}/build/lvmos_stress.sp", f".include {root}/benches/cputime.sp"], wake=wake,
+            noopiter=noopiter))
         try:
             search = figures(ngspice(path, log))
             break
         except MeasureError:
-            if not stopped(log) or attempt == len(WAKE_TRIES):
+            following = next_try(index, noopiter, stopped_at_start(log)) if stopped(log) else None
+            if following is None:
                 raise
-            print(f"note: the search stopped with timestep too small with the wake-up from {wake[1] * 1e9:g} ns "
-                  f"at reltol {wake[0]:g}, see {log}")
-    print(f"note: search ended with the wake-up from {wake[1] * 1e9:g} ns at reltol {wake[0]:g}")
+            where = "in the power-down operating point" if stopped_at_start(log) else "after it"
+            print(f"note: the search stopped with timestep too small {where}, with the wake-up from "
+                  f"{wake[1] * 1e9:g} ns at reltol {wake[0]:g}{' and noopiter' if noopiter else ''}, see {log}")
+            index, noopiter = following
+    print(f"note: search ended with the wake-up from {wake[1] * 1e9:g} ns at reltol {wake[0]:g}"
+          f"{' and noopiter' if noopiter else ''}")
     missing = [name for name in RELAYED if name not in search]
     if missing:
         raise MeasureError(f"{log} has no {', '.join(missing)}")

@@ -70,3 +70,56 @@ def test_stopped_finds_a_transient_stop_only(tmp_path):
     log.write_text("Error: measure  t_done  when(WHEN) : out of interval\n")
     assert not trim.stopped(str(log))
     assert not trim.stopped(str(tmp_path / "search2.log"))
+
+
+def fake_ngspice(tmp_path, monkeypatch, body):
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    script = bin_dir / "ngspice"
+    script.write_text("#!/bin/sh\n" + body)
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
+    deck = tmp_path / "search1.sp"
+    deck.write_text("* deck\n")
+    return str(deck), str(tmp_path / "search1.log")
+
+
+def test_ngspice_ends_a_run_that_hangs_after_an_aborted_transient(tmp_path, monkeypatch):
+    deck, log = fake_ngspice(tmp_path, monkeypatch, "echo 'doAnalyses: TRAN:  Timestep too small; initial timepoint'\n"
+                                                    "echo 'run simulation(s) aborted'\nexec sleep 600\n")
+    with pytest.raises(MeasureError, match="aborted"):
+        trim.ngspice(deck, log)
+    assert trim.stopped(log)
+
+
+def test_ngspice_returns_the_log_of_a_run_that_ends(tmp_path, monkeypatch):
+    deck, log = fake_ngspice(tmp_path, monkeypatch, "echo 'code_final = 12'\n")
+    assert trim.figures(trim.ngspice(deck, log))["code_final"] == 12
+
+
+@pytest.mark.parametrize("body", ["echo 'code_final = 12'\nexit 3\n", "echo 'Error: no such vector'\n"])
+def test_ngspice_fails_on_an_exit_code_or_an_error_line(tmp_path, monkeypatch, body):
+    deck, log = fake_ngspice(tmp_path, monkeypatch, body)
+    with pytest.raises(MeasureError):
+        trim.ngspice(deck, log)
+
+
+@pytest.mark.parametrize("index, noopiter, at_start, following", [
+    (0, False, True, (0, True)),    # power-down operating point: the same wake-up with noopiter
+    (0, True, True, (1, True)),     # noopiter stays, the wake-up moves on
+    (2, False, False, (3, False)),  # a stop after the operating point moves the wake-up only
+    (5, False, True, (5, True)),    # the last wake-up still gets its noopiter try
+    (5, True, True, None),
+    (5, False, False, None),
+])
+def test_next_try_moves_through_each_setting_once(index, noopiter, at_start, following):
+    assert len(trim.WAKE_TRIES) == 6
+    assert trim.next_try(index, noopiter, at_start) == following
+
+
+def test_stopped_at_start_needs_the_initial_timepoint(tmp_path):
+    log = tmp_path / "search1.log"
+    log.write_text("doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with xdut.xpre.xce\n")
+    assert trim.stopped_at_start(str(log))
+    log.write_text("doAnalyses: TRAN:  Timestep too small; time = 3.45e-08, timestep = 2.5e-21\n")
+    assert not trim.stopped_at_start(str(log))

@@ -67,6 +67,8 @@ Each of the three mirror references is now a diode-connected unit: the pin curre
 | In the CI run on commit e20deca, 11 of the 60 mismatch runs stopped with timestep too small in the pre-driver CE: 7 at fast_hot 4.5 ns after EN, 3 at slow_hot 9 ns after EN, and slow_hot sample 3 as TRIM fell after done. One stopped run was resumed and ran on for over half an hour | not found. Which draws stop moves with the wake-up reltol: in runs to 220 ns of the 10 that stopped at wake-up, 2e-3 let 4 end, 5e-4 let 9 and 3e-4 all 10, and a wake-up from 15 ns at 2e-3 or 5e-4 stopped others in power-down | scripts/trim.py tries the wake-up at 1e-3, 5e-4, 3e-4 and 2e-3 in turn while a search stops with timestep too small, and says so in its notes; a stopped transient is not resumed |
 | slow_hot sample 3 stopped 17.5 ns after done at each of the four wake-up values (timestep too small in the pre-driver CE as TRIM fell); with the tail after done at reltol 1e-3 it ended, at 5e-4 and 2e-3 it did not | not found, like the stops above | the transient ends 9 ns after done; the settled current comes from the read deck and the settling from the codestep bench |
 | With the base-current compensation, tt sample 12 stopped at 25 ns, the switch to the wake-up reltol, at all four values (timestep too small in a replica CE) | not found, like the stops above | scripts/trim.py then tries the switch at 20 and 30 ns (reltol 1e-3), which both end that draw |
+| In the CI run on commit bac82b9, trim tt sample 9 stopped in the power-down operating point (timestep too small at the initial time point, pre-driver CE) at every wake-up setting, and its first try then sat idle for 25 minutes | the wake-up settings act after the operating point; after an aborted transient d_cosim's Icarus thread and ngspice wait on each other for ever | scripts/trim.py ends ngspice at its 'simulation(s) aborted' line, and after a stop in the operating point tries the same wake-up with noopiter (straight to gmin stepping), which ended that draw |
+| The model bench at fast_hot read no v_ihalf in the same run | ngspice's buffered stdout and its unbuffered stderr share the log, and a gmin-stepping note landed inside the printed line | ngspice runs line-buffered under stdbuf in the model and trim commands |
 | The reads' code overrides drove the OR cells' inputs to -2 to -12 V during the search | ngspice splices a braced expression into a B-source as text, so {a - b} lost its parentheses | each braced difference has parentheses of its own; the reads' pin check caught it (code 13 on the pins for 12) |
 | Each bench that set the code at DC spent about 35 s reloading the circuit | optrim set each bit by alterparam and reset, and a reset reloads the kit's models | optrim alters the code sources in place |
 | With the extracted core, the system bench stopped at slow_hot as its tone started (timestep too small in a replica CB) | the tone started at full slope, and the trapezoidal rule rang on the core's small wiring capacitors | the tone's amplitude ramps up over 0.2 ns: 14.73 dB at slow_hot with the matches of the time |
@@ -76,11 +78,11 @@ Each of the three mirror references is now a diode-connected unit: the pin curre
 
 The DAC is an lv NMOS mirror from IBIAS, 62 fixed units and five binary bits, with 0.1 V of rppd source degeneration on every unit. The units run in weak inversion with their drains near 0.5 V at every corner. In weak inversion the DIBL shift between the diode (0.23 V drain) and the units (0.5 V) moved the copies by 10% between corners, and the degeneration cuts that about four times (95 kohm on the copies against 100 kohm on the diode). Units and resistors are scaled 5% above the diode, which centres the untrimmed output in the trim range.
 
-Each output line has a pair of npn cascodes, which stand the VCC-side swing. One takes its base from cas_bias's 0.7 tap, a VBE-referenced line that does not depend on VDD, so the NMOS drains sit near 0.5 V whatever VDD is. The other takes its base from the enable buffer and lifts the drains as soon as EN rises, 20 to 45 ns before cas_bias is up. At VDD 1.32 V the two share the current, with the drains between 0.45 and 0.6 V. The bits switch at the foot of their degeneration, so every unit gate sits on the gate bus. With both bases at ground in power-down no VCC current reaches the DAC. The PMOS turn-around mirrors run at about 3 uA/um with Vdsat near 0.2 V, 1:20 on every line.
+Each output line has a pair of npn cascodes, which stand the VCC-side swing. One takes its base from cas_bias's 0.7 tap, a VBE-referenced line that does not depend on VDD, so the NMOS drains sit near 0.5 V whatever VDD is. The other takes its base from the enable buffer and lifts the drains as soon as EN rises, 20 to 45 ns before cas_bias is up. On the three fixed lines the two share the current at VDD 1.32 V, with the drains between 0.45 and 0.6 V. The output line's takes 0.85 VDD from a divider, so it stays below the tap's cascode at every corner and VDD, because the units follow their drains by about 1% per 100 mV. The bits switch at the foot of their degeneration, so every unit gate sits on the gate bus. With both bases at ground in power-down no VCC current reaches the DAC. The PMOS turn-around mirrors run at about 3 uA/um with Vdsat near 0.2 V, 1:20 on every line.
 
 The output line carries a base-current compensation. pa_out_core's reference is diode-connected, so the pin current is the reference's collector current plus the base currents of all 21 units, and with the code held the output stage followed 1/(1 + 21/beta). A sense npn (XQS, Nx=1) runs at the pre-driver reference's current, an eighth of a core unit's density, on a copy of that reference (XQSI on the pre-driver's bias line). At that density beta is 1.42 to 1.47 times a core unit's at every corner from -40 to 125 C (npn13G2 Nx=1 swept alone, 0.2 mA against 1.56 mA), so the sense device's base current follows the core's. It is drawn from VCC through one PMOS diode (XMSD) and nothing else. Three PMOS copies (XMSC) go down a three-device stack like the other lines, and an NMOS mirror of 1:5 sinks the result from dout, so it enters the line ahead of the 1:20 turn-around and returns from the pin as the 21 bases' current. The gain of 15 was set on the held bench: the compensation is about 95% of the base currents at slow_hot. It is split between the two mirrors because the PMOS diode's gate line falls from VCC at wake-up on the sense base current alone, 0.1 to 0.7 uA, so its capacitance sets how soon the compensation arrives. At slow_hot the output stage reaches 20 mA 45 ns after EN and creeps to 25 mA over the next 100 ns as the compensation comes in (wakeup bench in `make plots`, doc/wakeup.png); the 10% band is reached at 69 ns. The sense device's collector sits 2 kohm below VCC, which keeps it near 0.8 V collector-emitter like the core's units. At 1.5 V avalanche lowered its base current, and beta read 1.7 to 7.6 times a unit's. With the compensation the turn-around went back to 1:20, and 62 fixed units put the trimmed codes between 10 and 22.
 
-Each VCC stack has three PMOS. In power-down the top device is off with its gate at VCC, and in a two-device stack its drain fell to about VDD, 1.5 V below the gate at fast_hot. The middle devices sit on a hold line a few tenths below VCC (VCC - VBE - 0.2 V while on), so the node under the top device stays near VCC. The hold line's sink is an hv NMOS switch with its gate shorted in power-down, so its diode carries no current then. A MIM to ground keeps the middle gates from coupling the line up towards VCC as the stack drains after EN falls, and a kick moves it most of the way on the rising edge. cas_bias's pull-up stacks take their middle gates from a tap 0.3 V further down the same chain (vholdc), which carries no current in power-down and so sits at the hold line's level there. The output cascode gates sit on a line at 0.65 VDD while the DAC is on. With the gates on VDD each cascode conducted with 1.7 V across it while its pin was still low after EN rose, and the lower line keeps xout near 1.2 V. In power-down the line's divider foot opens and the line rests at VDD, which holds xout near 1.25 V under the middle devices. A MIM from enb moves the line between the two levels on the EN edges, ahead of the mirror kicks.
+Each VCC stack has three PMOS. In power-down the top device is off with its gate at VCC, and in a two-device stack its drain fell to about VDD, 1.5 V below the gate at fast_hot. The middle devices sit on a hold line about 1 V below VCC while on, so the node under the top device stays near VCC. The line is the emitter of an npn follower whose base sits on a tap 0.43 of the way down the output line's gate bleed, so it stands 0.43 VSG(XMDO) and a VBE below VCC whatever VCC is, and XM1O's drain-source voltage does not follow VCC. In power-down the tap is at VCC. The hold line's sink is an hv NMOS switch with its gate shorted in power-down, so its diode carries no current then. A MIM to ground keeps the middle gates from coupling the line up towards VCC as the stack drains after EN falls, and a kick moves it most of the way on the rising edge. cas_bias's pull-up stacks take their middle gates from a tap 0.3 V further down the same chain (vholdc), which carries no current in power-down and so sits at the hold line's level there. The output cascode gates sit on a line at 0.65 VDD while the DAC is on. With the gates on VDD each cascode conducted with 1.7 V across it while its pin was still low after EN rose, and the lower line keeps xout near 1.2 V. In power-down the line's divider foot opens and the line rests at VDD, which holds xout near 1.25 V under the middle devices. A MIM from enb moves the line between the two levels on the EN edges, ahead of the mirror kicks.
 
 IBIAS alone needs about 20 ns to lift the 0.5 pF gate bus, and the reference about 15 ns to pull the 2.5 pF mirror gate down, so MIM kicks driven from the EN edge move each line most of the way, sized to stop short of the settled value at every corner. The bus kick's driver falls slowly, so the falling EN edge cannot pull the gate bus below ground. On the falling edge the output-stage mirror drags each pin down within about 1 ns, so the pull-downs wait a few ns and never conduct with the pin still high. rppd bleeds hold each mirror gate line at VCC in power-down with no current left in them.
 
@@ -91,7 +93,8 @@ IBIAS alone needs about 20 ns to lift the 0.5 pF gate bus, and the reference abo
 | A 1.2 pF kick overshot the output by 18% and pulled the bus to -0.12 V on the falling edge | kick too large, driven by a minimum inverter | 0.2 pF kick with its own slow-fall driver |
 | VCC current was still 3.8 uA 200 ns after EN fell | a floating diode-connected PMOS gate decays only as 1/t | rppd gate bleeds to VCC and falling-edge kicks |
 | With 11 compensation copies and the 1:22 turn-around, the held output current still fell 1.7% from 27 to 125 C at slow_hot | the core's units run hotter and at 0.6 V collector-emitter, so their beta is 1.72 times lower than the sense device's, not 1.43 | 15 copies with the 1:20 turn-around, 95% of the base currents at slow_hot (scratch operating-point deck on the held bench's netlist) |
-| With the compensation, fast_hot sample 10 read 6.24% on the held bench (+4.3% from test to 125 C, VCC 2.75 V) | the output line rises 1.2% from 27 to 125 C at ff while the unit drains rise 67 mV (DIBL, by its size; not isolated), the 100 kohm gate bleed's 5 uA follows VSG (+0.85%), and XM1O's drain-source follows VCC (+1.3% at 2.75 V) | the bleed at 200 kohm; the DIBL and VCC terms are left (doc/attempts/iq_held_mismatch-2.md). With the output line's cascode on the pre-driver's bias line, dout stayed near 0.3 V and fast_hot read 4.17% at worst, but slow_hot read 7.82%: the DAC ratio has a temperature coefficient of its own that differs between ss and ff, and the rising drains had cancelled it at ss. Not taken (-3.md) |
+| With the compensation, fast_hot sample 10 read 6.24% on the held bench (+4.3% from test to 125 C, VCC 2.75 V) | the output line rises 1.2% from 27 to 125 C at ff while the unit drains rise 67 mV (DIBL, by its size; not isolated), the 100 kohm gate bleed's 5 uA follows VSG (+0.85%), and XM1O's drain-source follows VCC (+1.3% at 2.75 V) | the bleed at 200 kohm; the DIBL and VCC terms are left (doc/attempts/iq_held_mismatch-2.md). With the output line's cascode on the pre-driver's bias line, dout stayed near 0.3 V and fast_hot read 4.17% at worst, but slow_hot read 7.82%: at 0.3 V the units leave saturation as they warm, and their ratio to the diode falls 3.8% (ff) to 5.5% (ss) to 125 C in a DAC deck alone. Not taken (-3.md, -4.md) |
+| Held at 125 C with VCC 2.75 V and VDD 1.32 V, crossings that the held bench did not read, an ff draw reached 6.26% and tt and ss draws 5.75% and 5.19% | the hold line's drop followed its chain current, so XM1O's drain-source voltage rose 91 mV from VCC 2.25 to 2.75 V (+1.25 to +1.95% at the pin), and XQCOE, on the enable line, took over from the tap above about VDD 1.2 V and lifted dout (+0.6%) | the hold diode is a follower on a tap of the output line's gate bleed, and XQCOE takes 0.85 VDD; the held bench reads every crossing: 4.94% at worst over 12 samples at every corner (doc/attempts/iq_held_mismatch-4.md) |
 | With a 500 kohm output bleed, VCC current 1 us after EN fell read 2.43 uA at fast_cold and 125 C | the mirror gate line took over a microsecond to rise to VCC | 200 kohm, 1.79 uA |
 | With all 15 compensation copies in the PMOS mirror, code 0 took 104.7 ns to wake at slow_hot | the PMOS diode's gate line, 16 devices, fell from VCC on 0.7 uA, so the compensation arrived about 130 ns after EN | gain 3 in the PMOS mirror and 5 in the NMOS one: 67.3 ns at code 0 and 72.4 ns at code 31 (slow_hot) |
 | Top PMOS of each VCC stack sees 1.34 V (tt) to 1.53 V (fast_hot) gate to drain in power-down | the middle node of a two-device stack floats to about VDD, and two oxides cannot hold 2.75 V | a third PMOS in each stack, its gate held one npn diode below VCC by a line whose sink is off in power-down |
