@@ -1,6 +1,6 @@
 * trim search from the operating point in power-down, to 9 ns after done
 * A 100 ns tail after done stopped a slow_hot draw with timestep too small at every wake-up reltol.
-.tran 0.2n {58*t_clk} 0 2n
+.tran 0.2n {58*t_clk} 0 {tran_max}
 .csparam plot_set={plot}
 .csparam wake_set={wake_reltol}
 .csparam wake_start_set={wake_start}
@@ -19,7 +19,8 @@ set xtrtol=7
 * pre-driver CE stops some hot draws with timestep too small at one value or another, and then a
 * switch at 20 or 30 ns, because some draws stop at the switch itself whatever the value.
 save vvcco#branch done code4 code3 code2 code1 code0 vdd IREF VCC TRIM
-* set by scripts/trim.py after a stop in the power-down operating point
+* set by scripts/trim.py after a stop in the power-down operating point, as tran_max (2 ns, 1 ns)
+* after a stop in the search
 if noopiter_set > 0
   option noopiter
 end

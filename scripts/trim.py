@@ -20,6 +20,11 @@ TARGET = 25e-3
 # timestep too small
 WAKE_TRIES = ((1e-3, 25e-9), (5e-4, 25e-9), (3e-4, 25e-9), (2e-3, 25e-9), (1e-3, 20e-9), (1e-3, 30e-9))
 ABORTED = "simulation(s) aborted"
+# the search's step limit, and the one tried after a stop past the wake-up phase
+STEP = 2e-9
+FINE_STEP = 1e-9
+WAKE_END = 200e-9
+STOP = re.compile(r"Timestep too small; (?:time = (\S+),|(initial timepoint))")
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 # relayed from the search's log as signoff's figures
 RELAYED = ("code_final", "t_done_ns", "lv_vg_max_v", "lv_vds_on_max_v", "lv_vds_off_max_v")
@@ -44,7 +49,7 @@ def figures(log):
 
 
 def deck(root, folder, header, netlist, title, read, code, control, before=(), after=(), wake=WAKE_TRIES[0],
-         noopiter=False):
+         noopiter=False, fine=False):
     lines = [
         title,
         f".include {header}",
@@ -53,7 +58,7 @@ def deck(root, folder, header, netlist, title, read, code, control, before=(), a
         f".include {root}/cells/elmpa47.sp",
         f".include {root}/benches/harness.sp",
         f".param read={read} code_read={code} wake_reltol={wake[0]:g} wake_start={wake[1]:g} "
-        f"op_noopiter={int(noopiter)}",
+        f"op_noopiter={int(noopiter)} tran_max={FINE_STEP if fine else STEP:g}",
         f".include {folder}/trim_sequence.sp",
         f".include {root}/benches/trim.sp",
         *before,
@@ -87,25 +92,43 @@ def ngspice(deck_path, log_path):
     return check_log(returncode, log_path)
 
 
-def stopped(log):
-    """Whether an ngspice log ends its transient with timestep too small."""
-    return os.path.isfile(log) and "Timestep too small" in open(log, errors="replace").read()
+def stop_phase(log):
+    """Where a search stopped with timestep too small: 'start' (the power-down operating point),
+    'wake' (before 200 ns) or 'search'; None when it did not."""
+    if not os.path.isfile(log):
+        return None
+    match = STOP.search(open(log, errors="replace").read())
+    if not match:
+        return None
+    if match.group(2):
+        return "start"
+    try:
+        time = float(match.group(1))
+    except ValueError:
+        raise MeasureError(f"{log}: stop time {match.group(1)!r} is not a number") from None
+    return "wake" if time < WAKE_END else "search"
 
 
-def stopped_at_start(log):
-    """Whether the stop came in the transient's operating point, before the first time step."""
-    return stopped(log) and "initial timepoint" in open(log, errors="replace").read()
-
-
-def next_try(index, noopiter, at_start):
-    """Wake-up setting and noopiter of the search after a stop, or None when none is left. A stop in
-    the power-down operating point is tried once more with noopiter, which goes straight to gmin
-    stepping, and noopiter then stays."""
-    if at_start and not noopiter:
-        return index, True
+def next_try(index, noopiter, fine, phase):
+    """Wake-up setting, noopiter and fine step of the search after a stop in phase, or None when
+    none is left. A stop in the power-down operating point is tried once more with noopiter, which
+    goes straight to gmin stepping, and one in the search with a 1 ns step limit; either then
+    stays. Any other stop moves to the next wake-up setting."""
+    if phase == "start" and not noopiter:
+        return index, True, fine
+    if phase == "search" and not fine:
+        return index, noopiter, True
     if index + 1 < len(WAKE_TRIES):
-        return index + 1, noopiter
+        return index + 1, noopiter, fine
     return None
+
+
+PHASES = {"start": "in the power-down operating point", "wake": "in the wake-up", "search": "in the search"}
+
+
+def settings(wake, noopiter, fine):
+    words = f"with the wake-up from {wake[1] * 1e9:g} ns at reltol {wake[0]:g}"
+    return words + (" and noopiter" if noopiter else "") + (f" and a {FINE_STEP * 1e9:g} ns step limit" if fine else "")
 
 
 def read_table(path):
@@ -128,7 +151,7 @@ def run(args):
     sequence = open(os.path.join(root, "benches", "trim_sequence.sp")).read()
     open(os.path.join(folder, "trim_sequence.sp"), "w").write(sequence.replace("$ROOT", root))
 
-    index, noopiter, tries = 0, False, 0
+    index, noopiter, fine, tries = 0, False, False, 0
     while True:
         wake = WAKE_TRIES[index]
         tries += 1
@@ -138,20 +161,19 @@ def run(args):
             root, folder, header, netlist, "trim search from power-down", 0, 0, "trim_search.sp",
             before=plot + [f".include {root}/build/lvmos_save.sp"],
             after=[f".include {root}/build/lvmos_stress.sp", f".include {root}/benches/cputime.sp"], wake=wake,
-            noopiter=noopiter))
+            noopiter=noopiter, fine=fine))
         try:
             search = figures(ngspice(path, log))
             break
         except MeasureError:
-            following = next_try(index, noopiter, stopped_at_start(log)) if stopped(log) else None
+            phase = stop_phase(log)
+            following = next_try(index, noopiter, fine, phase) if phase else None
             if following is None:
                 raise
-            where = "in the power-down operating point" if stopped_at_start(log) else "after it"
-            print(f"note: the search stopped with timestep too small {where}, with the wake-up from "
-                  f"{wake[1] * 1e9:g} ns at reltol {wake[0]:g}{' and noopiter' if noopiter else ''}, see {log}")
-            index, noopiter = following
-    print(f"note: search ended with the wake-up from {wake[1] * 1e9:g} ns at reltol {wake[0]:g}"
-          f"{' and noopiter' if noopiter else ''}")
+            print(f"note: the search stopped with timestep too small {PHASES[phase]}, "
+                  f"{settings(wake, noopiter, fine)}, see {log}")
+            index, noopiter, fine = following
+    print(f"note: search ended, {settings(wake, noopiter, fine)}")
     missing = [name for name in RELAYED if name not in search]
     if missing:
         raise MeasureError(f"{log} has no {', '.join(missing)}")

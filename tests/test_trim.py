@@ -63,13 +63,24 @@ def test_run_fails_outside_signoff(monkeypatch):
         trim.main(["run"])
 
 
-def test_stopped_finds_a_transient_stop_only(tmp_path):
+@pytest.mark.parametrize("text, phase", [
+    ("doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with xdut.xpre.xce\n", "start"),
+    ("doAnalyses: TRAN:  Timestep too small; time = 3.45e-08, timestep = 2.5e-21: trouble\n", "wake"),
+    ("doAnalyses: TRAN:  Timestep too small; time = 4.60891e-07, timestep = 2.5e-21: trouble\n", "search"),
+    ("Error: measure  t_done  when(WHEN) : out of interval\n", None),
+])
+def test_stop_phase_tells_where_a_search_stopped(tmp_path, text, phase):
     log = tmp_path / "search1.log"
-    log.write_text("doAnalyses: TRAN:  Timestep too small; time = 3.45e-08, timestep = 2.5e-21\n")
-    assert trim.stopped(str(log))
-    log.write_text("Error: measure  t_done  when(WHEN) : out of interval\n")
-    assert not trim.stopped(str(log))
-    assert not trim.stopped(str(tmp_path / "search2.log"))
+    log.write_text(text)
+    assert trim.stop_phase(str(log)) == phase
+
+
+def test_stop_phase_of_a_missing_log_or_garbled_time(tmp_path):
+    assert trim.stop_phase(str(tmp_path / "search2.log")) is None
+    log = tmp_path / "search1.log"
+    log.write_text("doAnalyses: TRAN:  Timestep too small; time = 4.6e-07x, timestep = 2.5e-21\n")
+    with pytest.raises(MeasureError):
+        trim.stop_phase(str(log))
 
 
 def fake_ngspice(tmp_path, monkeypatch, body):
@@ -89,7 +100,7 @@ def test_ngspice_ends_a_run_that_hangs_after_an_aborted_transient(tmp_path, monk
                                                     "echo 'run simulation(s) aborted'\nexec sleep 600\n")
     with pytest.raises(MeasureError, match="aborted"):
         trim.ngspice(deck, log)
-    assert trim.stopped(log)
+    assert trim.stop_phase(log) == "start"
 
 
 def test_ngspice_returns_the_log_of_a_run_that_ends(tmp_path, monkeypatch):
@@ -104,22 +115,18 @@ def test_ngspice_fails_on_an_exit_code_or_an_error_line(tmp_path, monkeypatch, b
         trim.ngspice(deck, log)
 
 
-@pytest.mark.parametrize("index, noopiter, at_start, following", [
-    (0, False, True, (0, True)),    # power-down operating point: the same wake-up with noopiter
-    (0, True, True, (1, True)),     # noopiter stays, the wake-up moves on
-    (2, False, False, (3, False)),  # a stop after the operating point moves the wake-up only
-    (5, False, True, (5, True)),    # the last wake-up still gets its noopiter try
-    (5, True, True, None),
-    (5, False, False, None),
+@pytest.mark.parametrize("index, noopiter, fine, phase, following", [
+    (0, False, False, "start", (0, True, False)),   # operating point: the same wake-up with noopiter
+    (0, True, False, "start", (1, True, False)),    # noopiter stays, the wake-up moves on
+    (0, False, False, "search", (0, False, True)),  # in the search: the same wake-up, 1 ns steps
+    (0, False, True, "search", (1, False, True)),
+    (2, False, False, "wake", (3, False, False)),   # in the wake-up: the wake-up setting moves only
+    (5, False, False, "start", (5, True, False)),   # the last wake-up still gets each extra try
+    (5, False, False, "search", (5, False, True)),
+    (5, True, True, "start", None),
+    (5, True, True, "search", None),
+    (5, False, False, "wake", None),
 ])
-def test_next_try_moves_through_each_setting_once(index, noopiter, at_start, following):
+def test_next_try_moves_through_each_setting_once(index, noopiter, fine, phase, following):
     assert len(trim.WAKE_TRIES) == 6
-    assert trim.next_try(index, noopiter, at_start) == following
-
-
-def test_stopped_at_start_needs_the_initial_timepoint(tmp_path):
-    log = tmp_path / "search1.log"
-    log.write_text("doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with xdut.xpre.xce\n")
-    assert trim.stopped_at_start(str(log))
-    log.write_text("doAnalyses: TRAN:  Timestep too small; time = 3.45e-08, timestep = 2.5e-21\n")
-    assert not trim.stopped_at_start(str(log))
+    assert trim.next_try(index, noopiter, fine, phase) == following

@@ -68,6 +68,7 @@ Each of the three mirror references is now a diode-connected unit: the pin curre
 | slow_hot sample 3 stopped 17.5 ns after done at each of the four wake-up values (timestep too small in the pre-driver CE as TRIM fell); with the tail after done at reltol 1e-3 it ended, at 5e-4 and 2e-3 it did not | not found, like the stops above | the transient ends 9 ns after done; the settled current comes from the read deck and the settling from the codestep bench |
 | With the base-current compensation, tt sample 12 stopped at 25 ns, the switch to the wake-up reltol, at all four values (timestep too small in a replica CE) | not found, like the stops above | scripts/trim.py then tries the switch at 20 and 30 ns (reltol 1e-3), which both end that draw |
 | In the CI run on commit bac82b9, trim tt sample 9 stopped in the power-down operating point (timestep too small at the initial time point, pre-driver CE) at every wake-up setting, and its first try then sat idle for 25 minutes | the wake-up settings act after the operating point; after an aborted transient d_cosim's Icarus thread and ngspice wait on each other for ever | scripts/trim.py ends ngspice at its 'simulation(s) aborted' line, and after a stop in the operating point tries the same wake-up with noopiter (straight to gmin stepping), which ended that draw |
+| In the next CI run, on commit 4bbfb02, slow_cold sample 4 stopped 461 ns in, in the search, at every wake-up setting (timestep too small in the pre-driver CE and the replica units) | not found, like the stops above; the wake-up settings act before 200 ns | after a stop past the wake-up phase scripts/trim.py tries the same wake-up with a 1 ns step limit, which ended that draw on code 15; xtrtol 5, reltol 8e-5 after 200 ns and abstol 1e-13 each ended it as well in scratch runs |
 | The model bench at fast_hot read no v_ihalf in the same run | ngspice's buffered stdout and its unbuffered stderr share the log, and a gmin-stepping note landed inside the printed line | ngspice runs line-buffered under stdbuf in the model and trim commands |
 | The reads' code overrides drove the OR cells' inputs to -2 to -12 V during the search | ngspice splices a braced expression into a B-source as text, so {a - b} lost its parentheses | each braced difference has parentheses of its own; the reads' pin check caught it (code 13 on the pins for 12) |
 | Each bench that set the code at DC spent about 35 s reloading the circuit | optrim set each bit by alterparam and reset, and a reset reloads the kit's models | optrim alters the code sources in place |
