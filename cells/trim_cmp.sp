@@ -90,10 +90,13 @@ xc_finn inn gnd cap_cmim w=14u l=14u
 xn_tail tail clkp gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68e-12 as=1.36e-12 pd=4.68u ps=9.36u
 xn_inp pa inp tail gnd sg13_lv_nmos w=8u l=0.5u ng=4 ad=1.36e-12 as=2.04e-12 pd=9.36u ps=14.04u
 xn_inn pb inn tail gnd sg13_lv_nmos w=8u l=0.5u ng=4 ad=1.36e-12 as=2.04e-12 pd=9.36u ps=14.04u
-xn_xa outa outb pa gnd sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2.68u
-xn_xb outb outa pb gnd sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2.68u
-xp_xa outa outb vdl vdl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2.68u
-xp_xb outb outa vdl vdl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2.68u
+* Latch pairs at 2u/0.26u for offset. A kept bit leaves only about 18 mV at the inputs at
+* fast_hot, since the summing node is clamped once the replica cannot sink IREF, and a draw of
+* the 1u/0.13u pairs decided against that at every bit.
+xn_xa outa outb pa gnd sg13_lv_nmos w=2u l=0.26u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
+xn_xb outb outa pb gnd sg13_lv_nmos w=2u l=0.26u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
+xp_xa outa outb vdl vdl sg13_lv_pmos w=2u l=0.26u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
+xp_xb outb outa vdl vdl sg13_lv_pmos w=2u l=0.26u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
 xp_rsa outa clkp vdl vdl sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17e-12 as=0.17e-12 pd=1.68u ps=1.68u
 xp_rsb outb clkp vdl vdl sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17e-12 as=0.17e-12 pd=1.68u ps=1.68u
 xp_rpa pa clkp vdl vdl sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17e-12 as=0.17e-12 pd=1.68u ps=1.68u

@@ -151,6 +151,7 @@ In a macro run at fast_hot the regulator sank 0.5 mA pushed into vcas_out with a
 | q and qb reached 1.437 V at fast_cold during the search | the edge of one latch NAND couples into the other's output through the gate-drain capacitance while that output's PMOS turn off | the latch runs from a 0.88 VDD divider (vdl) with a 2.4 pF MIM |
 | The StrongARM outputs reached 1.384 V when the strobe rose | the reset PMOS turn off before the tail conducts, so nothing holds outa and outb against the strobe's coupling | the StrongARM PMOS run from vdl |
 | The control gates kicked their outputs up to 80 mV past a rail | the 0.1 ns pin edges and minimum gates with almost no load | 10 kohm and 0.1 pF on TRIM and CMP_CLK, 0.2 to 0.6 pF on each control node, and every gate but the enp inverter on vdl. The strobe NAND has its own enable (enpl), and the base pull-down emitter resistors went from 3.3 to 1.6 kohm to keep their slow_cold current from the lower supply |
+| In the CI run on commit 4bbfb02, fast_hot trim sample 7 ended on code 0 (16.65%) | with the replica unable to sink IREF the summing node is clamped, which leaves a kept bit only about 18 mV at the comparator at fast_hot, and that draw of the 1u/0.13u latch pairs put the StrongARM's offset above it: it read +18.5 mV as low at every bit | latch pairs at 2u/0.26u: the same draw ends on code 14, and all 65 trim runs end within 3.07% (trim bench, 12 samples at every corner) |
 
 ## Bias loops and start-up
 
