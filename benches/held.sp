@@ -28,6 +28,9 @@ Xdut RFIN RFOUT VCC VCCO VDD 0 EN TRIM CODE4 CODE3 CODE2 CODE1 CODE0 IREF IBIAS 
 
 .control
 set num_threads=1
+* 10 pS across each junction (gmin 1e-11, 1e-12 by default): without it the operating points of
+* some ss draws fell back to a transient and stopped there. It moves the currents by 10 pA a volt.
+option gmin=1e-11
 set corner_temp = $temp
 
 * production test at 27 C, VCC 2.5 V and VDD 1.2 V

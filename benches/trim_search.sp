@@ -4,7 +4,7 @@
 .csparam plot_set={plot}
 .csparam wake_set={wake_reltol}
 .csparam wake_start_set={wake_start}
-.csparam noopiter_set={op_noopiter}
+.csparam op_mode_set={op_mode}
 
 .control
 set num_threads=1
@@ -21,8 +21,11 @@ set xtrtol=7
 save vvcco#branch done code4 code3 code2 code1 code0 vdd IREF VCC TRIM
 * set by scripts/trim.py after a stop in the power-down operating point, as tran_max (2 ns, 1 ns)
 * after a stop in the search
-if noopiter_set > 0
+if op_mode_set = 1
   option noopiter
+end
+if op_mode_set = 2
+  option gmin=1e-11
 end
 set wake_start_value = "$&wake_start_set"
 stop when time > $wake_start_value

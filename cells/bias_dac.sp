@@ -1,6 +1,6 @@
 * elmpa47 bias current DAC with VCC turn-around
 
-.subckt bias_dac ibias code4 code3 code2 code1 code0 en iref_out iref_pre iref_drv ihalf vcc vdd vholdc vcdac gnd
+.subckt bias_dac ibias code4 code3 code2 code1 code0 en iref_out iref_pre iref_drv ihalf iref_cas vcc vdd vholdc vcdac gnd
 
 * enable buffers
 XNE1 enb en gnd gnd sg13_lv_nmos w=0.74u l=0.13u ng=1 m=2 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
@@ -122,11 +122,13 @@ XMMD xdrv vhold adrv adrv sg13_lv_pmos w=2u l=0.13u ng=1 m=32 as=0.68p ad=0.68p 
 * stopped the search in some mismatch draws. It dissipates about 10 uW, so it runs without.
 XQHD vcc ytap vhold gnd npn13G2 Nx=1 selft=0
 XRHT vhold vholdc gnd rppd w=0.5u l=44u b=0
-XRHS vholdc hsw gnd rppd w=0.5u l=148u b=0
-* hv NMOS sink switch, as in cas_bias
-XQHS hsw qhb gnd gnd sg13_hv_nmos w=10u l=0.45u ng=1 m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XRHB enl qhb gnd rppd w=0.5u l=38.5u b=0
-XMZH qhb enb gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* hold sink, 13 uA, a fixed copy behind npn cascodes like the DAC lines
+* The cascodes stand VCC in power-down with their bases at ground, and keep 0.34 V or more
+* collector to emitter at slow_cold.
+XMFV dhold ibias shold gnd sg13_lv_nmos w=0.1961u l=2u ng=1 m=13 as=0.06667p ad=0.06667p ps=1.072u pd=1.072u
+XRFV shold gnd gnd rppd w=0.5u l=192u b=0 m=13
+XQHS vholdc vcdac dhold gnd npn13G2 Nx=1
+XQHSE vholdc enl dhold gnd npn13G2 Nx=1
 
 * hold line capacitors
 XCHV vhold gnd cap_cmim w=26u l=26u
@@ -213,5 +215,12 @@ Cwsb bs gnd 10f
 Cwsa sa gnd 10f
 Cwsx sx gnd 10f
 Cwsn sn gnd 10f
+
+* cas_bias's reference share, 40 uA, a fixed copy like ihalf's
+XMFC dcas ibias scas gnd sg13_lv_nmos w=0.1961u l=2u ng=1 m=40 as=0.06667p ad=0.06667p ps=1.072u pd=1.072u
+XRFC scas gnd gnd rppd w=0.5u l=192u b=0 m=40
+XQCC iref_cas vcdac dcas gnd npn13G2 Nx=1
+XQCCE iref_cas enl dcas gnd npn13G2 Nx=1
+Cwic iref_cas gnd 20f
 
 .ends bias_dac

@@ -1,6 +1,6 @@
 * elmpa47 cascode base bias, shunt regulator
 
-.subckt cas_bias vcas_pre vcas_drv vcas_out ktap vcc vdd en vholdc gnd
+.subckt cas_bias vcas_pre vcas_drv vcas_out ktap iref vcc vdd en vholdc gnd
 
 * enable buffers
 XNE1 enb en gnd gnd sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
@@ -8,14 +8,12 @@ XPE1 enb en vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1 as=0.3808p ad=0.3808p 
 XNE2 enl enb gnd gnd sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
 XPE2 enl enb vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
 
-* reference, 40 uA share from VCC through a switch
+* reference, 40 uA share sunk by bias_dac's iref line
+* The line is a copy of IBIAS behind npn cascodes, which stand VCC in power-down with their
+* bases at ground.
 XMPR pr pr vcc vcc sg13_lv_pmos w=5u l=0.5u ng=1 m=2 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XRREF pr nsw gnd rppd w=0.5u l=92.5u b=0
-* hv NMOS, 3.3 V oxide, so it holds VCC in power-down with its gate shorted. A saturated npn here
-* stopped transients with timestep too small as it switched on and while it sat 13 mV from ground.
-XQSW nsw qsb gnd gnd sg13_hv_nmos w=10u l=0.45u ng=1 m=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XRSB enl qsb gnd rppd w=0.5u l=38.5u b=0
-XMZB qsb enb gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 5 kohm, 0.2 V
+XRREF pr iref gnd rppd w=0.5u l=9.6u b=0
 
 * gate bleed, holds pr at VCC in power-down
 XRPR vcc pr gnd rppd w=0.5u l=192u b=0

@@ -17,8 +17,8 @@ Xfeed_out core_out c3 coil_q15 l={feed_scale*0.55p*60.3}
 Xmout c3 RFOUT VCCO GND match_out
 
 * bias
-Xcas vcas1 vcas2 vcas3 vcdac VCC VDD en_f vholdc GND cas_bias
-Xdac IBIAS CODE4 CODE3 CODE2 CODE1 CODE0 en_f iref3 iref1 iref2 ihalf VCC VDD vholdc vcdac GND bias_dac
+Xcas vcas1 vcas2 vcas3 vcdac icas VCC VDD en_f vholdc GND cas_bias
+Xdac IBIAS CODE4 CODE3 CODE2 CODE1 CODE0 en_f iref3 iref1 iref2 ihalf icas VCC VDD vholdc vcdac GND bias_dac
 
 * trim
 Xcmp rep IREF ihalf TRIM CMP_CLK CMP_OUT VCC VDD en_f GND trim_cmp

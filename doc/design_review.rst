@@ -5,7 +5,7 @@ The plan was reviewed before design work, by reading it against the specificatio
 model cards. Findings R1 to R8 came from that review, R9 and R10 from a second read of the plan,
 R11 to R15 from a review of the first cut's netlists and CI figures, R16 to R21 from a review of the
 built design (its netlists, the records of a CI run on commit cb72199, a 20 us wake-up run, an EM
-solve and ``make`` in a fresh clone), R22 to R26 from a review of the plan's next parts, R27 from a run that held a trimmed code over the corners, R28 from its mismatch samples, and R29 from held reads at every crossing of the ranges. Each row gives the failing
+solve and ``make`` in a fresh clone), R22 to R26 from a review of the plan's next parts, R27 from a run that held a trimmed code over the corners, R28 from its mismatch samples, R29 from held reads at every crossing of the ranges, and R30 from a count of the cells' MOS devices. Each row gives the failing
 case, its severity, the fix and the run that covers it, with the result of that run on the
 schematic unless it says otherwise. Runs named as ``signoff sim`` were single runs while designing;
 a run named as a make target is too long for CI and its recorded result is given here.
@@ -291,6 +291,11 @@ a run named as a make target is too long for CI and its recorded result is given
      - medium
      - Hold follower on the output bleed's tap; XQCOE on 0.85 VDD.
      - CI on 67b3deb: 4.94% at worst, every crossing.
+   * - R30
+     - Two enable switches were sg13_hv_nmos, outside the specification's sg13_lv set.
+     - low
+     - IBIAS copies behind npn cascodes sink both lines; row lv_mos_only.
+     - CI on CIHASH: no MOS outside sg13_lv.
 
 Crossed corners
 ---------------

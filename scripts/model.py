@@ -188,6 +188,9 @@ def macro_deck(root, header, netlist, vdd):
         " elmpa47",
         ".control",
         "set num_threads=1",
+        "* 10 pS across each junction, as in the held bench: the wake-up's power-down operating point",
+        "* stopped a fast_hot run at 1e-12",
+        "option gmin=1e-11",
     ]
     for code in CODES:
         lines += set_code(code, vdd) + [

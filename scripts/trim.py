@@ -20,6 +20,8 @@ TARGET = 25e-3
 # timestep too small
 WAKE_TRIES = ((1e-3, 25e-9), (5e-4, 25e-9), (3e-4, 25e-9), (2e-3, 25e-9), (1e-3, 20e-9), (1e-3, 30e-9))
 ABORTED = "simulation(s) aborted"
+# operating-point settings tried in turn after a stop in the power-down operating point
+OP_TRIES = ("", "noopiter", "gmin 1e-11")
 # the search's step limit, and the one tried after a stop past the wake-up phase
 STEP = 2e-9
 FINE_STEP = 1e-9
@@ -49,7 +51,7 @@ def figures(log):
 
 
 def deck(root, folder, header, netlist, title, read, code, control, before=(), after=(), wake=WAKE_TRIES[0],
-         noopiter=False, fine=False):
+         op=0, fine=False):
     lines = [
         title,
         f".include {header}",
@@ -58,7 +60,7 @@ def deck(root, folder, header, netlist, title, read, code, control, before=(), a
         f".include {root}/cells/elmpa47.sp",
         f".include {root}/benches/harness.sp",
         f".param read={read} code_read={code} wake_reltol={wake[0]:g} wake_start={wake[1]:g} "
-        f"op_noopiter={int(noopiter)} tran_max={FINE_STEP if fine else STEP:g}",
+        f"op_mode={op} tran_max={FINE_STEP if fine else STEP:g}",
         f".include {folder}/trim_sequence.sp",
         f".include {root}/benches/trim.sp",
         *before,
@@ -109,26 +111,28 @@ def stop_phase(log):
     return "wake" if time < WAKE_END else "search"
 
 
-def next_try(index, noopiter, fine, phase):
-    """Wake-up setting, noopiter and fine step of the search after a stop in phase, or None when
-    none is left. A stop in the power-down operating point is tried once more with noopiter, which
-    goes straight to gmin stepping, and one in the search with a 1 ns step limit; either then
-    stays. Any other stop moves to the next wake-up setting."""
-    if phase == "start" and not noopiter:
-        return index, True, fine
+def next_try(index, op, fine, phase):
+    """Wake-up setting, operating-point setting and fine step of the search after a stop in phase,
+    or None when none is left. A stop in the power-down operating point tries the next of OP_TRIES
+    (noopiter goes straight to gmin stepping; gmin 1e-11 puts 10 pS across each junction), and one
+    in the search a 1 ns step limit; either then stays. Any other stop moves to the next wake-up
+    setting."""
+    if phase == "start" and op + 1 < len(OP_TRIES):
+        return index, op + 1, fine
     if phase == "search" and not fine:
-        return index, noopiter, True
+        return index, op, True
     if index + 1 < len(WAKE_TRIES):
-        return index + 1, noopiter, fine
+        return index + 1, op, fine
     return None
 
 
 PHASES = {"start": "in the power-down operating point", "wake": "in the wake-up", "search": "in the search"}
 
 
-def settings(wake, noopiter, fine):
+def settings(wake, op, fine):
     words = f"with the wake-up from {wake[1] * 1e9:g} ns at reltol {wake[0]:g}"
-    return words + (" and noopiter" if noopiter else "") + (f" and a {FINE_STEP * 1e9:g} ns step limit" if fine else "")
+    return (words + (f" and {OP_TRIES[op]}" if op else "")
+            + (f" and a {FINE_STEP * 1e9:g} ns step limit" if fine else ""))
 
 
 def read_table(path):
@@ -151,7 +155,7 @@ def run(args):
     sequence = open(os.path.join(root, "benches", "trim_sequence.sp")).read()
     open(os.path.join(folder, "trim_sequence.sp"), "w").write(sequence.replace("$ROOT", root))
 
-    index, noopiter, fine, tries = 0, False, False, 0
+    index, op, fine, tries = 0, 0, False, 0
     while True:
         wake = WAKE_TRIES[index]
         tries += 1
@@ -161,19 +165,19 @@ def run(args):
             root, folder, header, netlist, "trim search from power-down", 0, 0, "trim_search.sp",
             before=plot + [f".include {root}/build/lvmos_save.sp"],
             after=[f".include {root}/build/lvmos_stress.sp", f".include {root}/benches/cputime.sp"], wake=wake,
-            noopiter=noopiter, fine=fine))
+            op=op, fine=fine))
         try:
             search = figures(ngspice(path, log))
             break
         except MeasureError:
             phase = stop_phase(log)
-            following = next_try(index, noopiter, fine, phase) if phase else None
+            following = next_try(index, op, fine, phase) if phase else None
             if following is None:
                 raise
             print(f"note: the search stopped with timestep too small {PHASES[phase]}, "
-                  f"{settings(wake, noopiter, fine)}, see {log}")
-            index, noopiter, fine = following
-    print(f"note: search ended, {settings(wake, noopiter, fine)}")
+                  f"{settings(wake, op, fine)}, see {log}")
+            index, op, fine = following
+    print(f"note: search ended, {settings(wake, op, fine)}")
     missing = [name for name in RELAYED if name not in search]
     if missing:
         raise MeasureError(f"{log} has no {', '.join(missing)}")

@@ -115,18 +115,19 @@ def test_ngspice_fails_on_an_exit_code_or_an_error_line(tmp_path, monkeypatch, b
         trim.ngspice(deck, log)
 
 
-@pytest.mark.parametrize("index, noopiter, fine, phase, following", [
-    (0, False, False, "start", (0, True, False)),   # operating point: the same wake-up with noopiter
-    (0, True, False, "start", (1, True, False)),    # noopiter stays, the wake-up moves on
-    (0, False, False, "search", (0, False, True)),  # in the search: the same wake-up, 1 ns steps
-    (0, False, True, "search", (1, False, True)),
-    (2, False, False, "wake", (3, False, False)),   # in the wake-up: the wake-up setting moves only
-    (5, False, False, "start", (5, True, False)),   # the last wake-up still gets each extra try
-    (5, False, False, "search", (5, False, True)),
-    (5, True, True, "start", None),
-    (5, True, True, "search", None),
-    (5, False, False, "wake", None),
+@pytest.mark.parametrize("index, op, fine, phase, following", [
+    (0, 0, False, "start", (0, 1, False)),      # operating point: the same wake-up with noopiter
+    (0, 1, False, "start", (0, 2, False)),      # then with gmin 1e-11
+    (0, 2, False, "start", (1, 2, False)),      # the last setting stays, the wake-up moves on
+    (0, 0, False, "search", (0, 0, True)),      # in the search: the same wake-up, 1 ns steps
+    (0, 0, True, "search", (1, 0, True)),
+    (2, 1, False, "wake", (3, 1, False)),       # in the wake-up: the wake-up setting moves only
+    (5, 0, False, "start", (5, 1, False)),      # the last wake-up still gets each extra try
+    (5, 0, False, "search", (5, 0, True)),
+    (5, 2, True, "start", None),
+    (5, 2, True, "search", None),
+    (5, 0, False, "wake", None),
 ])
-def test_next_try_moves_through_each_setting_once(index, noopiter, fine, phase, following):
-    assert len(trim.WAKE_TRIES) == 6
-    assert trim.next_try(index, noopiter, fine, phase) == following
+def test_next_try_moves_through_each_setting_once(index, op, fine, phase, following):
+    assert len(trim.WAKE_TRIES) == 6 and len(trim.OP_TRIES) == 3
+    assert trim.next_try(index, op, fine, phase) == following

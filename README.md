@@ -165,7 +165,7 @@ Longer runs are make targets whose results are recorded in doc/design_review.rst
 | model/ | the Verilog-A model of the macro and the SystemVerilog copy of its replica and comparator |
 | flow/ | the controller's OpenROAD flow configuration and constraints |
 | benches/ | ngspice decks, one a bench, the includes they share, and the controller's Icarus benches |
-| scripts/ | the HBT sizing tables, measurement post scripts, the stress and loop-break generators, the model, logic and flow benches, the datasheet's plots, CPU accounting |
+| scripts/ | the HBT sizing tables, measurement post scripts, the stress and loop-break generators, the model, logic, flow and device-set benches, the datasheet's plots, CPU accounting |
 | signoff/ | the two configurations, the locked limits and the pending list |
 | review/ | the crossed-corner configuration |
 | tests/ | tests of the scripts, their inputs in tests/cases/, planted faults in tests/faults/ |

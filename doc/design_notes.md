@@ -67,8 +67,9 @@ Each of the three mirror references is now a diode-connected unit: the pin curre
 | In the CI run on commit e20deca, 11 of the 60 mismatch runs stopped with timestep too small in the pre-driver CE: 7 at fast_hot 4.5 ns after EN, 3 at slow_hot 9 ns after EN, and slow_hot sample 3 as TRIM fell after done. One stopped run was resumed and ran on for over half an hour | not found. Which draws stop moves with the wake-up reltol: in runs to 220 ns of the 10 that stopped at wake-up, 2e-3 let 4 end, 5e-4 let 9 and 3e-4 all 10, and a wake-up from 15 ns at 2e-3 or 5e-4 stopped others in power-down | scripts/trim.py tries the wake-up at 1e-3, 5e-4, 3e-4 and 2e-3 in turn while a search stops with timestep too small, and says so in its notes; a stopped transient is not resumed |
 | slow_hot sample 3 stopped 17.5 ns after done at each of the four wake-up values (timestep too small in the pre-driver CE as TRIM fell); with the tail after done at reltol 1e-3 it ended, at 5e-4 and 2e-3 it did not | not found, like the stops above | the transient ends 9 ns after done; the settled current comes from the read deck and the settling from the codestep bench |
 | With the base-current compensation, tt sample 12 stopped at 25 ns, the switch to the wake-up reltol, at all four values (timestep too small in a replica CE) | not found, like the stops above | scripts/trim.py then tries the switch at 20 and 30 ns (reltol 1e-3), which both end that draw |
-| In the CI run on commit bac82b9, trim tt sample 9 stopped in the power-down operating point (timestep too small at the initial time point, pre-driver CE) at every wake-up setting, and its first try then sat idle for 25 minutes | the wake-up settings act after the operating point; after an aborted transient d_cosim's Icarus thread and ngspice wait on each other for ever | scripts/trim.py ends ngspice at its 'simulation(s) aborted' line, and after a stop in the operating point tries the same wake-up with noopiter (straight to gmin stepping), which ended that draw |
+| In the CI run on commit bac82b9, trim tt sample 9 stopped in the power-down operating point (timestep too small at the initial time point, pre-driver CE) at every wake-up setting, and its first try then sat idle for 25 minutes | the wake-up settings act after the operating point; after an aborted transient d_cosim's Icarus thread and ngspice wait on each other for ever | scripts/trim.py ends ngspice at its 'simulation(s) aborted' line, and after a stop in the operating point tries the same wake-up with noopiter (straight to gmin stepping), which ended that draw, and then with gmin 1e-11 (below) |
 | In the next CI run, on commit 4bbfb02, slow_cold sample 4 stopped 461 ns in, in the search, at every wake-up setting (timestep too small in the pre-driver CE and the replica units) | not found, like the stops above; the wake-up settings act before 200 ns | after a stop past the wake-up phase scripts/trim.py tries the same wake-up with a 1 ns step limit, which ended that draw on code 15; xtrtol 5, reltol 8e-5 after 200 ns and abstol 1e-13 each ended it as well in scratch runs |
+| With bias_dac's two new IBIAS copies, fast_hot trim sample 6 stopped in the power-down operating point with and without noopiter, and the held bench's operating points of ss samples 2 and 12 (then 7, with noopiter) fell back to a transient and stopped | not found; the draws moved with the added instances | the trim script's third operating-point setting is gmin 1e-11 (10 pS across each junction), which ended that draw; the held bench runs at gmin 1e-11 throughout, and all 65 of its runs end |
 | The model bench at fast_hot read no v_ihalf in the same run | ngspice's buffered stdout and its unbuffered stderr share the log, and a gmin-stepping note landed inside the printed line | ngspice runs line-buffered under stdbuf in the model and trim commands |
 | The reads' code overrides drove the OR cells' inputs to -2 to -12 V during the search | ngspice splices a braced expression into a B-source as text, so {a - b} lost its parentheses | each braced difference has parentheses of its own; the reads' pin check caught it (code 13 on the pins for 12) |
 | Each bench that set the code at DC spent about 35 s reloading the circuit | optrim set each bit by alterparam and reset, and a reset reloads the kit's models | optrim alters the code sources in place |
@@ -83,7 +84,7 @@ Each output line has a pair of npn cascodes, which stand the VCC-side swing. One
 
 The output line carries a base-current compensation. pa_out_core's reference is diode-connected, so the pin current is the reference's collector current plus the base currents of all 21 units, and with the code held the output stage followed 1/(1 + 21/beta). A sense npn (XQS, Nx=1) runs at the pre-driver reference's current, an eighth of a core unit's density, on a copy of that reference (XQSI on the pre-driver's bias line). At that density beta is 1.42 to 1.47 times a core unit's at every corner from -40 to 125 C (npn13G2 Nx=1 swept alone, 0.2 mA against 1.56 mA), so the sense device's base current follows the core's. It is drawn from VCC through one PMOS diode (XMSD) and nothing else. Three PMOS copies (XMSC) go down a three-device stack like the other lines, and an NMOS mirror of 1:5 sinks the result from dout, so it enters the line ahead of the 1:20 turn-around and returns from the pin as the 21 bases' current. The gain of 15 was set on the held bench: the compensation is about 95% of the base currents at slow_hot. It is split between the two mirrors because the PMOS diode's gate line falls from VCC at wake-up on the sense base current alone, 0.1 to 0.7 uA, so its capacitance sets how soon the compensation arrives. At slow_hot the output stage reaches 20 mA 45 ns after EN and creeps to 25 mA over the next 100 ns as the compensation comes in (wakeup bench in `make plots`, doc/wakeup.png); the 10% band is reached at 69 ns at the worst corner. The sense device's collector sits 2 kohm below VCC, which keeps it near 0.8 V collector-emitter like the core's units. At 1.5 V avalanche lowered its base current, and beta read 1.7 to 7.6 times a unit's. With the compensation the turn-around went back to 1:20, and 62 fixed units put the trimmed codes between 11 and 24 (CI run on commit 67b3deb).
 
-Each VCC stack has three PMOS. In power-down the top device is off with its gate at VCC, and in a two-device stack its drain fell to about VDD, 1.5 V below the gate at fast_hot. The middle devices sit on a hold line about 1 V below VCC while on, so the node under the top device stays near VCC. The line is the emitter of an npn follower whose base sits on a tap 0.43 of the way down the output line's gate bleed, so it stands 0.43 VSG(XMDO) and a VBE below VCC whatever VCC is, and XM1O's drain-source voltage does not follow VCC. In power-down the tap is at VCC. The hold line's sink is an hv NMOS switch with its gate shorted in power-down, so its diode carries no current then. A MIM to ground keeps the middle gates from coupling the line up towards VCC as the stack drains after EN falls, and a kick moves it most of the way on the rising edge. cas_bias's pull-up stacks take their middle gates from a tap 0.3 V further down the same chain (vholdc), which carries no current in power-down and so sits at the hold line's level there. The output cascode gates sit on a line at 0.65 VDD while the DAC is on. With the gates on VDD each cascode conducted with 1.7 V across it while its pin was still low after EN rose, and the lower line keeps xout near 1.2 V. In power-down the line's divider foot opens and the line rests at VDD, which holds xout near 1.25 V under the middle devices. A MIM from enb moves the line between the two levels on the EN edges, ahead of the mirror kicks.
+Each VCC stack has three PMOS. In power-down the top device is off with its gate at VCC, and in a two-device stack its drain fell to about VDD, 1.5 V below the gate at fast_hot. The middle devices sit on a hold line about 1 V below VCC while on, so the node under the top device stays near VCC. The line is the emitter of an npn follower whose base sits on a tap 0.43 of the way down the output line's gate bleed, so it stands 0.43 VSG(XMDO) and a VBE below VCC whatever VCC is, and XM1O's drain-source voltage does not follow VCC. In power-down the tap is at VCC. The hold line's sink is a fixed 13 uA copy of IBIAS behind a pair of npn cascodes, like the DAC's lines. Its collectors sit on the tap (vholdc), 0.34 V or more above their emitters at slow_cold, so they never saturate, and in power-down their bases are at ground, so they stand VCC and the follower carries no current. A MIM to ground keeps the middle gates from coupling the line up towards VCC as the stack drains after EN falls, and a kick moves it most of the way on the rising edge. cas_bias's pull-up stacks take their middle gates from a tap 0.3 V further down the same chain (vholdc), which carries no current in power-down and so sits at the hold line's level there. The output cascode gates sit on a line at 0.65 VDD while the DAC is on. With the gates on VDD each cascode conducted with 1.7 V across it while its pin was still low after EN rose, and the lower line keeps xout near 1.2 V. In power-down the line's divider foot opens and the line rests at VDD, which holds xout near 1.25 V under the middle devices. A MIM from enb moves the line between the two levels on the EN edges, ahead of the mirror kicks.
 
 IBIAS alone needs about 20 ns to lift the 0.5 pF gate bus, and the reference about 15 ns to pull the 2.5 pF mirror gate down, so MIM kicks driven from the EN edge move each line most of the way, sized to stop short of the settled value at every corner. The bus kick's driver falls slowly, so the falling EN edge cannot pull the gate bus below ground. On the falling edge the output-stage mirror drags each pin down within about 1 ns, so the pull-downs wait a few ns and never conduct with the pin still high. rppd bleeds hold each mirror gate line at VCC in power-down with no current left in them.
 
@@ -100,7 +101,7 @@ IBIAS alone needs about 20 ns to lift the 0.5 pF gate bus, and the reference abo
 | With all 15 compensation copies in the PMOS mirror, code 0 took 104.7 ns to wake at slow_hot | the PMOS diode's gate line, 16 devices, fell from VCC on 0.7 uA, so the compensation arrived about 130 ns after EN | gain 3 in the PMOS mirror and 5 in the NMOS one: 67.3 ns at code 0 and 72.4 ns at code 31 (slow_hot) |
 | Top PMOS of each VCC stack sees 1.34 V (tt) to 1.53 V (fast_hot) gate to drain in power-down | the middle node of a two-device stack floats to about VDD, and two oxides cannot hold 2.75 V | a third PMOS in each stack, its gate held one npn diode below VCC by a line whose sink is off in power-down |
 | The middle device squeezed the mirrors (iref_out 10% low at fast_hot) | hold line at exactly VCC - VBE | 15 kohm below the diode |
-| The hold line floated 0.14 V below VCC in power-down | its sink leaked too little with the emitter open | a saturated npn switch with its emitter on ground, a 1 pF MIM and a kick from the enable edge; the switch is an hv NMOS now (cas_bias) |
+| The hold line floated 0.14 V below VCC in power-down | its sink leaked too little with the emitter open | a saturated npn switch with its emitter on ground, a 1 pF MIM and a kick from the enable edge; the sink is a current copy behind npn cascodes now (above) |
 | The untrimmed output at code 16 sat at -18% at slow_cold, near the edge of the trim range | turn-around headroom at VCC 2.25 V | units scaled 5% above the diode |
 | A code found at 27 C and VDD 1.2 V gave 8.4% less output-stage current at VDD 1.08 V and -40 C (ss die, code 14), 10.4% from 1.08 to 1.32 V, and held bench reads up to 9.67% off under mismatch | the cascode bases sat on the enable line at VDD, which left the output units 0.13 V drain-source at VDD 1.08 V and -40 C, out of saturation | a second npn cascode on each line with its base on cas_bias's 0.7 tap; the drains sit at the higher base less VBE, and the current moves 0.4% over VDD at tt (held bench) |
 | With the cascodes on the tap alone, the output stage overshot by 20% after EN, and the wake-up took 56 ns at tt and 44 ns at fast_cold (29 and 19 ns before) | the tap comes up with cas_bias, 20 to 45 ns after EN. The gate bus rose over unit drains at 0 V and lifted itself by about 0.1 V when they rose | the enable-line cascodes stay in parallel and lift the drains at once |
@@ -116,7 +117,7 @@ IBIAS alone needs about 20 ns to lift the 0.5 pF gate bus, and the reference abo
 
 cas_bias is a shunt regulator. A PMOS mirror pulls vcas_out up with 11 times the reference current, and an npn shunt (QF driving QS through an NMOS cascode) sinks whatever the load does not take, so the output holds whether the CB bases draw current or push it back. The error pair is a 1:8 delta-VBE cell on the 0.51 tap of the sense divider. Its PTAT share makes vcas_out fall about 0.7 mV/K, like the VBE of a CB device at 1.5 mA per emitter, so the CE collectors stay near 0.9 V over temperature.
 
-The reference has two shares. 40 uA come from VCC through rref and an hv NMOS switch (3.3 V oxide) with its gate on the enable line, so that share is set by VCC and rref alone. In power-down the switch gate is shorted and the switch stands VCC. Another 15 uA come from an emitter follower on the 0.7 tap. This bootstrap share grows at slow_hot, where the CB base current is largest, and its own emitter switch breaks the loop when EN falls. Note that the bootstrap loop alone has a gain of about 40, so the regulator is only stable with its main loop closed. The loops bench therefore breaks the regulator at the top of the sense divider, which both loops pass through.
+The reference has two shares. 40 uA are sunk from the reference diode by bias_dac (port iref): a fixed copy of IBIAS behind a pair of npn cascodes, one on the 0.7 tap and one on the enable line, like the DAC's other lines, so that share is set by IBIAS and follows neither VCC nor the resistor corner. In power-down the cascodes' bases are at ground and they stand VCC. Another 15 uA come from an emitter follower on the 0.7 tap. This bootstrap share grows at slow_hot, where the CB base current is largest, and its own emitter switch breaks the loop when EN falls. Note that the bootstrap loop alone has a gain of about 40, so the regulator is only stable with its main loop closed. The loops bench therefore breaks the regulator at the top of the sense divider, which both loops pass through.
 
 Each pull-up stack (the regulator pull-up and the pair load mirror's output) has three PMOS, like bias_dac's. The middle device's gate is on a tap of bias_dac's hold line (vholdc), which sits near VCC in power-down, so the node under the top device stays within a few tenths of VCC (2.08 V at fast_cold) while the node above the cascode stays near VDD. While on, the tap is 0.3 V below the hold line, which leaves 0.35 V across the pull-up's top device and 0.51 V across the mirror's at slow_hot. On the hold line itself they had 0.25 V, the pair balanced 46 mV higher on the sense tap, and vcas_out rose by 95 mV. The pull-up cascode has its gate on its own node (gcas), which rppd holds at VDD. When EN rises, vcas_out is still at 0 V, and with the gate on VDD the cascode would carry the whole of VCC less one VSG. A 0.6 pF MIM from the pull-up gate (pr) pulls gcas down by about 0.37 V (fast_cold) while pr falls, and gcas comes back with a time constant near 40 ns, by which time vcas_out is well above 1 V. For example, at fast_cold the middle node (xup) peaks at 1.38 V while vcas_out is at 20 mV, so the cascode takes 1.37 V and the top and middle PMOS share the other 1.36 V. A 0.5 pF MIM on xup holds it at its power-down level until the top PMOS conducts. Note that gcas carries no DC current, so it sits exactly at VDD in power-down and on, and the operating points are unchanged.
 
@@ -137,6 +138,7 @@ In a macro run at fast_hot the regulator sank 0.5 mA pushed into vcas_out with a
 | A dip of the cascode gate driven from the enable edge put the top PMOS at 1.67 V | the dip came before the pull-up gate fell, so the cascode drained xup to 1.09 V | dip driven from the pull-up gate, and a MIM that holds xup until the top PMOS conducts (-4) |
 | The top PMOS of each pull-up stack saw 1.49 to 1.53 V gate to drain in power-down at fast_hot | two oxides cannot split 2.75 V at 1.32 V each with the stack's bottom at ground, and a hold line of cas_bias's own stopped the power-down operating point | a middle PMOS in each stack (XMUM, XMPL2M) on a tap of bias_dac's hold line (vholdc), a port of both cells: 1.3318 V at fast_hot in the power bench, set by trim_cmp (doc/attempts/lv_gate_wakeup-3.md) |
 | With bias_dac's base-current compensation in, the system bench stopped at fast_cold and the trim bench's fast_hot sample 7 as EN rose, with timestep too small in the reference switch XQSW (CI run on commit 4d69807) | a saturated npn: it fell 2.4 V in 0.5 ns as it turned on and then sat 13 mV from ground with a forced beta near 2. Without self-heating, or with a 200 kohm base feed, the stops moved to other times. With XQSW replaced, the system deck stopped in bias_dac's hold-line switch XQHS, the same kind of device | both switches are hv NMOS (3.3 V oxide), gate on the enable line through the same 20 kohm and shorted in power-down; every system corner ends |
+| cas_bias's reference switch XQSW and bias_dac's hold-line sink XQHS were hv NMOS (3.3 V oxide), outside the specification's sg13_lv set (row lv_mos_only, scripts/devices.py: 2) | each stood VCC in power-down; the saturated npn switches they replaced stopped transients | the reference share and the hold line are each sunk by an IBIAS copy in bias_dac behind npn cascodes, which never saturate: 0 non-lv MOS, with the wake-up 7 ns slower (75.9 ns at slow_cold). An npn sink on the pre-driver's bias line took the wake-up to 93 ns, since that line comes up late. The old npn switches put back stopped the system bench at fast_cold (and with a 200 kohm base feed took the wake-up to 79.5 ns and sent held operating points to the transient fallback) |
 
 ## trim_cmp and controller
 
