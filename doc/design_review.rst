@@ -295,7 +295,7 @@ a run named as a make target is too long for CI and its recorded result is given
      - Two enable switches were sg13_hv_nmos, outside the specification's sg13_lv set.
      - low
      - IBIAS copies behind npn cascodes sink both lines; row lv_mos_only.
-     - CI on CIHASH: no MOS outside sg13_lv.
+     - CI on b468e48: no MOS outside sg13_lv; wake-up 75.9 ns.
 
 Crossed corners
 ---------------

@@ -48,7 +48,7 @@ IREF is 6.25 mA, a quarter of the 25 mA output-stage target (four replica units 
 | Clock (50 MHz) | Time | Event |
 |---|---|---|
 | 0 | 0 | trim_start seen: en and trim high, code 10000, done low |
-| 1 to 16 | 20 to 320 ns | the PA wakes from power-down and the bias settles: within 10% of the operating-point current 69 ns after EN at the trimmed code and 72 ns at code 0 at worst (slow_cold) |
+| 1 to 16 | 20 to 320 ns | the PA wakes from power-down and the bias settles: within 10% of the operating-point current 76 ns after EN at the trimmed code and 78 ns at code 0 at worst (slow_cold) |
 | 24, 32, 40, 48 | 480 to 960 ns | bits 4 to 1 decided, each after cmp_clk has been high for the two clocks before; the trial bit is kept while cmp is high, and the next bit is set |
 | 56 | 1.12 us | bit 0 decided: trim low, done high, en follows pa_on |
 
@@ -56,53 +56,54 @@ Each trial code settles well inside its bit slot: 100 ns after a code step of 16
 
 Outside a search en follows pa_on within a clock, the code holds, and code_load loads code_in; code_load is ignored during a search. The logic bench checks each of these (benches/ctrl_tb.sv).
 
-Production test runs the search once, at 27 C with VCC at 2.5 V and VDD at 1.2 V. The code is then held: the controller keeps it, or the chip loads a stored copy through code_load, and the amplifier runs on it over the whole supply and temperature range. pa_out_core's mirror reference is diode-connected, so its pin current also carries the bases of the other 20 units, and bias_dac adds a current to its output line that follows those base currents. It comes from a sense npn at an eighth of a core unit's density, whose beta is 1.42 to 1.47 times a unit's at every corner and temperature. bias_dac's hold line stands a fixed part of the output mirror's gate-source voltage and a VBE below VCC, so the turn-around's drain-source voltage does not follow VCC, and the output line's enable cascode sits on 0.85 VDD, below the tap's cascode at every VDD, so the DAC's drains do not follow VDD. The trim bench runs the production-test sequence on the transistors at every corner and mismatch sample: the macro starts in power-down, the controller raises EN and TRIM, and the trimmed current is the operating point at the code that the search ends on. The held bench repeats production test on settled operating points (the controller's rule on the comparator's inputs at the test conditions) and then reads the current at each corner's temperature and VCC with VDD at either end, and at every crossing of -40, 27 and 125 C, VCC 2.25 and 2.75 V and VDD 1.08 and 1.32 V on the corner's process. In the CI run on commit 67b3deb (transistors, extracted core) the held current moves -1.34 to +2.93% from the test conditions over the crossings on the fast process, -0.98 to +1.01% on the slow one and -1.14 to +2.11% at tt, over all 12 samples of each. The nominal die stays within 2.46% and every sample within 4.94% (fast_hot sample 10, trimmed 2.45% high at 27 C, at 125 C, VCC 2.75 V and VDD 1.32 V).
+Production test runs the search once, at 27 C with VCC at 2.5 V and VDD at 1.2 V. The code is then held: the controller keeps it, or the chip loads a stored copy through code_load, and the amplifier runs on it over the whole supply and temperature range. pa_out_core's mirror reference is diode-connected, so its pin current also carries the bases of the other 20 units, and bias_dac adds a current to its output line that follows those base currents. It comes from a sense npn at an eighth of a core unit's density, whose beta is 1.42 to 1.47 times a unit's at every corner and temperature. bias_dac's hold line stands a fixed part of the output mirror's gate-source voltage and a VBE below VCC, so the turn-around's drain-source voltage does not follow VCC, and the output line's enable cascode sits on 0.85 VDD, below the tap's cascode at every VDD, so the DAC's drains do not follow VDD. The trim bench runs the production-test sequence on the transistors at every corner and mismatch sample: the macro starts in power-down, the controller raises EN and TRIM, and the trimmed current is the operating point at the code that the search ends on. The held bench repeats production test on settled operating points (the controller's rule on the comparator's inputs at the test conditions) and then reads the current at each corner's temperature and VCC with VDD at either end, and at every crossing of -40, 27 and 125 C, VCC 2.25 and 2.75 V and VDD 1.08 and 1.32 V on the corner's process. In the CI run on commit b468e48 (transistors, extracted core) the held current moves -1.37 to +2.74% from the test conditions over the crossings on the fast process, -1.07 to +0.76% on the slow one and -1.21 to +1.97% at tt, over all 12 samples of each. The nominal die stays within 2.32% and every sample within 3.88% (fast_hot sample 10, trimmed 2.48% high at 27 C, at 125 C, VCC 2.75 V and VDD 1.32 V).
 
-The search from power-down at tt (the trim bench on the cells of commit 67b3deb with its record written, `signoff sim signoff/elmpa47.toml trim --corner tt --at plot=1` in `make plots`; transistors, extracted core): 16, 8, 12, 14, 15, ending on code 15 at 24.88 mA on the operating point.
+The search from power-down at tt (the trim bench on the cells of commit b468e48 with its record written, `signoff sim signoff/elmpa47.toml trim --corner tt --at plot=1` in `make plots`; transistors, extracted core): 16, 8, 12, 14, 15, ending on code 15 at 24.88 mA on the operating point.
 
 ![trim search](trim.png)
 
 ## Performance
 
-Worst figure of each row over the five corners (tt: tt, typ, VCC 2.5 V, VDD 1.2 V, 27 C; slow_cold: ss, wcs, 2.25 V, 1.08 V, -40 C; slow_hot: ss, wcs, 2.25 V, 1.08 V, 125 C; fast_cold: ff, bcs, 2.75 V, 1.32 V, -40 C; fast_hot: ff, bcs, 2.75 V, 1.32 V, 125 C) and, where the row asks, 12 fixed-seed mismatch samples at each. Source: "extracted core" is the macro with pa_out_core's extracted netlist and the schematics of the other blocks; "model" is model/elmpa47.va with parameters from that corner's block runs; "RTL" is the controller in Icarus; "flow" is the routed controller. Every figure comes from `.ci/run` on a clean clone of commit 67b3deb unless the row says otherwise.
+Worst figure of each row over the five corners (tt: tt, typ, VCC 2.5 V, VDD 1.2 V, 27 C; slow_cold: ss, wcs, 2.25 V, 1.08 V, -40 C; slow_hot: ss, wcs, 2.25 V, 1.08 V, 125 C; fast_cold: ff, bcs, 2.75 V, 1.32 V, -40 C; fast_hot: ff, bcs, 2.75 V, 1.32 V, 125 C) and, where the row asks, 12 fixed-seed mismatch samples at each. Source: "extracted core" is the macro with pa_out_core's extracted netlist and the schematics of the other blocks; "model" is model/elmpa47.va with parameters from that corner's block runs; "RTL" is the controller in Icarus; "flow" is the routed controller. Every figure comes from `.ci/run` on a clean clone of commit b468e48 unless the row says otherwise.
 
 | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Gain at 46.8 GHz after the macro's own trim, transient | at least 12 dB | 17.54 dB (26.22 at tt) | slow_hot | extracted core |
-| S21, 46.7 to 46.9 GHz | at least 12 dB | 17.30 dB (25.76 at tt) | fast_hot | extracted core |
-| S11, 46.7 to 46.9 GHz | at most -8 dB | -11.85 dB | slow_hot | extracted core |
-| Output P1dB at 46.8 GHz | at least 5 dBm | 6.42 dBm (9.53 at tt) | slow_hot | extracted core |
-| Peak VCE, CE / CB HBTs at full swing | at most 1.6 / 3.8 V | 1.06 / 3.54 V | slow_hot / fast_cold | extracted core |
-| Rollett K, 1 to 100 GHz, codes 0 and 31 | above 1 | 1683 | fast_cold, code 31 | extracted core |
+| Gain at 46.8 GHz after the macro's own trim, transient | at least 12 dB | 17.68 dB (26.22 at tt) | slow_hot | extracted core |
+| S21, 46.7 to 46.9 GHz | at least 12 dB | 17.32 dB (25.77 at tt) | fast_hot | extracted core |
+| S11, 46.7 to 46.9 GHz | at most -8 dB | -11.89 dB | slow_hot | extracted core |
+| Output P1dB at 46.8 GHz | at least 5 dBm | 6.34 dBm (9.52 at tt) | slow_hot | extracted core |
+| Peak VCE, CE / CB HBTs at full swing | at most 1.6 / 3.8 V | 1.07 / 3.54 V | slow_hot / fast_cold | extracted core |
+| Rollett K, 1 to 100 GHz, codes 0 and 31 | above 1 | 1684 | fast_cold, code 31 | extracted core |
 | abs(delta), 1 to 100 GHz, codes 0 and 31 | below 1 | 0.896 | slow_cold, code 0 | extracted core |
 | Interstage resonance, real part of the driving-point impedance | at least 0 ohm | 6.96 ohm | slow_hot, code 31 | extracted core |
-| Wake-up: output-stage current within 10% after EN | at most 100 ns | 68.6 ns | slow_cold | extracted core |
-| Same, codes 0 and 31 | at most 100 ns | 72.4 ns | slow_cold, code 0 | extracted core |
-| Peak current per output emitter after EN, codes 0 and 31 | at most 3 mA | 1.97 mA | slow_cold, code 31 | extracted core |
-| Quiescent current error after trim, search from power-down, operating point at the searched code | at most 6% | 0.51% | slow_cold | extracted core |
-| Same, 12 mismatch samples a corner | at most 6% | 3.07% | slow_cold, sample 11 | extracted core |
+| Wake-up: output-stage current within 10% after EN | at most 100 ns | 75.9 ns | slow_cold | extracted core |
+| Same, codes 0 and 31 | at most 100 ns | 78.2 ns | slow_cold, code 0 | extracted core |
+| Peak current per output emitter after EN, codes 0 and 31 | at most 3 mA | 2.01 mA | slow_cold, code 31 | extracted core |
+| Quiescent current error after trim, search from power-down, operating point at the searched code | at most 6% | 0.61% | slow_cold | extracted core |
+| Same, 12 mismatch samples a corner | at most 6% | 3.02% | slow_cold, sample 2 | extracted core |
 | Current 100 ns after a code step of 16 to 24 and back, against its operating point | at most 0.25% | 0.12% | slow_hot | extracted core |
-| Quiescent current error before trim | reported | 3.67% (0.73% at tt) | | extracted core |
-| Quiescent current error with the code found at 27 C, VCC 2.5 V, VDD 1.2 V held, VDD at either end | at most 6% | 2.46% | fast_hot | extracted core |
-| Same, 12 mismatch samples a corner | at most 6% | 4.94% | fast_hot, sample 10 | extracted core |
-| Same code held at every crossing of -40, 27, 125 C, VCC 2.25, 2.75 V, VDD 1.08, 1.32 V | at most 6% | 2.46% | fast process | extracted core |
-| Same, 12 mismatch samples a corner | at most 6% | 4.94% | fast process, sample 10 | extracted core |
-| DC power when on | at most 120 mW at tt | 118.42 mW | tt | extracted core |
-| VCC current in power-down at 125 C | at most 2 uA | 1.72 uA | fast corner | extracted core |
-| Phase margin of every bias loop, codes 0 and 31 | at least 45 deg | 59.3 deg | slow_hot, code 31 | extracted core |
+| Quiescent current error before trim | reported | 3.53% (0.71% at tt) | | extracted core |
+| Quiescent current error with the code found at 27 C, VCC 2.5 V, VDD 1.2 V held, VDD at either end | at most 6% | 2.32% | fast_hot | extracted core |
+| Same, 12 mismatch samples a corner | at most 6% | 3.88% | fast_hot, sample 10 | extracted core |
+| Same code held at every crossing of -40, 27, 125 C, VCC 2.25, 2.75 V, VDD 1.08, 1.32 V | at most 6% | 2.32% | fast process | extracted core |
+| Same, 12 mismatch samples a corner | at most 6% | 3.88% | fast process, sample 10 | extracted core |
+| DC power when on | at most 120 mW at tt | 118.40 mW | tt | extracted core |
+| VCC current in power-down at 125 C | at most 2 uA | 1.74 uA | fast corner | extracted core |
+| Phase margin of every bias loop, codes 0 and 31 | at least 45 deg | 62.9 deg | slow_hot, code 31 | extracted core |
 | Start-up after a 1 us VCC ramp with EN high | at most 100 ns | 0 ns | every corner | extracted core |
 | Mirror reference headroom to VCC | at least 0.5 V | 0.85 V | slow_cold | extracted core |
 | Tone gain against ac gain | at most 0.2 dB | 0.01 dB | slow_hot | extracted core |
 | lv MOS gate to any terminal, on, EN falling and power-down | at most 1.32 V | 1.332 V, missed | fast_hot | extracted core |
-| lv MOS drain-source conducting, same | at most 1.32 V | 1.383 V, missed | slow_cold | extracted core |
-| lv MOS drain-source off, same | at most 1.8 V | 1.543 V | fast_cold | extracted core |
+| lv MOS drain-source conducting, same | at most 1.32 V | 1.385 V, missed | slow_cold | extracted core |
+| lv MOS drain-source off, same | at most 1.8 V | 1.536 V | fast_cold | extracted core |
 | lv MOS gate to any terminal, power-down and EN rising | at most 1.32 V | 1.550 V, missed | slow_cold | extracted core |
-| lv MOS drain-source conducting, same | at most 1.32 V | 1.532 V, missed | slow_cold | extracted core |
+| lv MOS drain-source conducting, same | at most 1.32 V | 1.533 V, missed | slow_cold | extracted core |
 | lv MOS drain-source off, same | at most 1.8 V | 1.531 V | slow_cold | extracted core |
 | lv MOS gate to any terminal, trim search from power-down | at most 1.32 V | 1.547 V, missed | slow_cold | extracted core |
 | lv MOS drain-source conducting, same | at most 1.32 V | 1.529 V, missed | slow_cold | extracted core |
 | lv MOS drain-source off, same | at most 1.8 V | 1.528 V | slow_cold | extracted core |
 | Replica against output units, core alone, 12 samples a corner | at most 4% | 2.32% | slow_hot, sample 6 | extracted layout of pa_out_core |
+| MOS instances outside sg13_lv in the macro's cells | 0 | 0 | | cell netlists |
 | abs(S21 of the model - S21 of the transistors) at 46.8 GHz | at most 0.5 dB | 0.003 dB | fast_hot | model against extracted core |
 | Controller bench failures (311 searches and sequencing) | 0 | 0 | | RTL around the model's SystemVerilog copy |
 | Unknown outputs after reset | 0 | 0 | | RTL |
@@ -114,11 +115,11 @@ The lv MOS rows are our design rule of 1.32 V, against the kit's absolute rating
 
 ![S-parameters](sparams.png)
 
-S21 and S11 from 40 to 55 GHz at tt and slow_hot, at the production-test code (the `make plots` runs on the cells of commit 67b3deb; transistors, extracted core).
+S21 and S11 from 40 to 55 GHz at tt and slow_hot, at the production-test code (the `make plots` runs on the cells of commit b468e48; transistors, extracted core).
 
 ![wake-up](wakeup.png)
 
-Wake-up at the production-test code, transistors (the wakeup bench in the `make plots` runs on the cells of commit 67b3deb) and the model (the model sweeps of the same runs).
+Wake-up at the production-test code, transistors (the wakeup bench in the `make plots` runs on the cells of commit b468e48) and the model (the model sweeps of the same runs).
 
 ## Model
 
@@ -132,17 +133,17 @@ model/elmpa47.va (OpenVAF, continuous functions only) is a two-port with the mac
 | Enable | bias bus charges with tau_delay, stages turn on half way, current rises with tau_rise | time to half current and time to settle after an EN edge |
 | Replica and comparator | replica current quadratic in code; CMP_OUT high while IREF plus the half-LSB current exceeds it | bias path and core at DC, rep and ihalf held at their trim-mode voltages |
 
-The model runs its own search with its comparator against 6.25 mA, and its S21 at that code is compared with the transistors' at theirs (row model_s21). Full sweeps come from `make model-sweeps` on the cells of commit 67b3deb, run by `make plots` (model, parameters from that run's block runs of the extracted core):
+The model runs its own search with its comparator against 6.25 mA, and its S21 at that code is compared with the transistors' at theirs (row model_s21). Full sweeps come from `make model-sweeps` on the cells of commit b468e48, run by `make plots` (model, parameters from that run's block runs of the extracted core):
 
 | Corner | Code, model / transistors | S21 at 46.8 GHz, codes 0 to 31 | P1dB, model sweep | P1dB, compression bench | Wake-up, model | Wake-up, wakeup bench |
 |---|---|---|---|---|---|---|
-| tt | 15 / 15 | 25.65 to 26.25 dB | 9.61 dBm | 9.53 dBm | 35.1 ns | 35.0 ns |
-| slow_cold | 17 / 17 | 22.21 to 22.35 dB | 8.18 dBm | 7.95 dBm | 68.7 ns | 68.6 ns |
-| slow_hot | 17 / 17 | 17.76 to 18.06 dB | 6.46 dBm | 6.42 dBm | 57.5 ns | 57.4 ns |
-| fast_cold | 15 / 15 | 20.84 to 21.74 dB | 11.54 dBm | 11.34 dBm | 20.7 ns | 20.6 ns |
-| fast_hot | 13 / 13 | 17.23 to 18.16 dB | 9.62 dBm | 9.30 dBm | 18.0 ns | 17.9 ns |
+| tt | 15 / 15 | 25.66 to 26.26 dB | 9.60 dBm | 9.52 dBm | 44.3 ns | 44.2 ns |
+| slow_cold | 17 / 17 | 22.21 to 22.36 dB | 8.16 dBm | 7.92 dBm | 75.8 ns | 75.9 ns |
+| slow_hot | 17 / 17 | 17.81 to 18.09 dB | 6.37 dBm | 6.34 dBm | 62.9 ns | 63.3 ns |
+| fast_cold | 15 / 15 | 20.84 to 21.74 dB | 11.55 dBm | 11.35 dBm | 30.2 ns | 30.0 ns |
+| fast_hot | 13 / 13 | 17.24 to 18.18 dB | 9.70 dBm | 9.35 dBm | 27.4 ns | 27.3 ns |
 
-The transistor columns come from the CI run above (compression and wakeup benches; the transistors' code from the model bench's own DC search on the output current). The model's P1dB reads 0.04 to 0.32 dB above the transistors': both step the input in 1 dB steps and interpolate, and the Rapp law is fitted at 7, 10 and 13 dBm of linear output power. At every corner the model's replica and comparator end on the code of the transistors' search on the output current.
+The transistor columns come from the CI run above (compression and wakeup benches; the transistors' code from the model bench's own DC search on the output current). The model's P1dB reads 0.03 to 0.35 dB above the transistors': both step the input in 1 dB steps and interpolate, and the Rapp law is fitted at 7, 10 and 13 dBm of linear output power. At every corner the model's replica and comparator end on the code of the transistors' search on the output current.
 
 The model's compression above the strongest fitted level (13 dBm of linear output power) is the Rapp law's extrapolation, not a transistor figure. The model has no phase (AM-PM) and no S11.
 

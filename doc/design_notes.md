@@ -82,7 +82,7 @@ The DAC is an lv NMOS mirror from IBIAS, 62 fixed units and five binary bits, wi
 
 Each output line has a pair of npn cascodes, which stand the VCC-side swing. One takes its base from cas_bias's 0.7 tap, a VBE-referenced line that does not depend on VDD, so the NMOS drains sit near 0.5 V whatever VDD is. The other takes its base from the enable buffer and lifts the drains as soon as EN rises, 20 to 45 ns before cas_bias is up. On the three fixed lines the two share the current at VDD 1.32 V, with the drains between 0.45 and 0.6 V. The output line's takes 0.85 VDD from a divider, so it stays below the tap's cascode at every corner and VDD, because the units follow their drains by about 1% per 100 mV. The bits switch at the foot of their degeneration, so every unit gate sits on the gate bus. With both bases at ground in power-down no VCC current reaches the DAC. The PMOS turn-around mirrors run at about 3 uA/um with Vdsat near 0.2 V, 1:20 on every line.
 
-The output line carries a base-current compensation. pa_out_core's reference is diode-connected, so the pin current is the reference's collector current plus the base currents of all 21 units, and with the code held the output stage followed 1/(1 + 21/beta). A sense npn (XQS, Nx=1) runs at the pre-driver reference's current, an eighth of a core unit's density, on a copy of that reference (XQSI on the pre-driver's bias line). At that density beta is 1.42 to 1.47 times a core unit's at every corner from -40 to 125 C (npn13G2 Nx=1 swept alone, 0.2 mA against 1.56 mA), so the sense device's base current follows the core's. It is drawn from VCC through one PMOS diode (XMSD) and nothing else. Three PMOS copies (XMSC) go down a three-device stack like the other lines, and an NMOS mirror of 1:5 sinks the result from dout, so it enters the line ahead of the 1:20 turn-around and returns from the pin as the 21 bases' current. The gain of 15 was set on the held bench: the compensation is about 95% of the base currents at slow_hot. It is split between the two mirrors because the PMOS diode's gate line falls from VCC at wake-up on the sense base current alone, 0.1 to 0.7 uA, so its capacitance sets how soon the compensation arrives. At slow_hot the output stage reaches 20 mA 45 ns after EN and creeps to 25 mA over the next 100 ns as the compensation comes in (wakeup bench in `make plots`, doc/wakeup.png); the 10% band is reached at 69 ns at the worst corner. The sense device's collector sits 2 kohm below VCC, which keeps it near 0.8 V collector-emitter like the core's units. At 1.5 V avalanche lowered its base current, and beta read 1.7 to 7.6 times a unit's. With the compensation the turn-around went back to 1:20, and 62 fixed units put the trimmed codes between 11 and 24 (CI run on commit 67b3deb).
+The output line carries a base-current compensation. pa_out_core's reference is diode-connected, so the pin current is the reference's collector current plus the base currents of all 21 units, and with the code held the output stage followed 1/(1 + 21/beta). A sense npn (XQS, Nx=1) runs at the pre-driver reference's current, an eighth of a core unit's density, on a copy of that reference (XQSI on the pre-driver's bias line). At that density beta is 1.42 to 1.47 times a core unit's at every corner from -40 to 125 C (npn13G2 Nx=1 swept alone, 0.2 mA against 1.56 mA), so the sense device's base current follows the core's. It is drawn from VCC through one PMOS diode (XMSD) and nothing else. Three PMOS copies (XMSC) go down a three-device stack like the other lines, and an NMOS mirror of 1:5 sinks the result from dout, so it enters the line ahead of the 1:20 turn-around and returns from the pin as the 21 bases' current. The gain of 15 was set on the held bench: the compensation is about 95% of the base currents at slow_hot. It is split between the two mirrors because the PMOS diode's gate line falls from VCC at wake-up on the sense base current alone, 0.1 to 0.7 uA, so its capacitance sets how soon the compensation arrives. At slow_hot the output stage reaches 20 mA 45 ns after EN and creeps to 25 mA over the next 100 ns as the compensation comes in (wakeup bench in `make plots`, doc/wakeup.png); the 10% band is reached at 76 ns at the worst corner (slow_cold, CI run on commit b468e48). The sense device's collector sits 2 kohm below VCC, which keeps it near 0.8 V collector-emitter like the core's units. At 1.5 V avalanche lowered its base current, and beta read 1.7 to 7.6 times a unit's. With the compensation the turn-around went back to 1:20, and 62 fixed units put the trimmed codes between 12 and 21 (CI run on commit b468e48).
 
 Each VCC stack has three PMOS. In power-down the top device is off with its gate at VCC, and in a two-device stack its drain fell to about VDD, 1.5 V below the gate at fast_hot. The middle devices sit on a hold line about 1 V below VCC while on, so the node under the top device stays near VCC. The line is the emitter of an npn follower whose base sits on a tap 0.43 of the way down the output line's gate bleed, so it stands 0.43 VSG(XMDO) and a VBE below VCC whatever VCC is, and XM1O's drain-source voltage does not follow VCC. In power-down the tap is at VCC. The hold line's sink is a fixed 13 uA copy of IBIAS behind a pair of npn cascodes, like the DAC's lines. Its collectors sit on the tap (vholdc), 0.34 V or more above their emitters at slow_cold, so they never saturate, and in power-down their bases are at ground, so they stand VCC and the follower carries no current. A MIM to ground keeps the middle gates from coupling the line up towards VCC as the stack drains after EN falls, and a kick moves it most of the way on the rising edge. cas_bias's pull-up stacks take their middle gates from a tap 0.3 V further down the same chain (vholdc), which carries no current in power-down and so sits at the hold line's level there. The output cascode gates sit on a line at 0.65 VDD while the DAC is on. With the gates on VDD each cascode conducted with 1.7 V across it while its pin was still low after EN rose, and the lower line keeps xout near 1.2 V. In power-down the line's divider foot opens and the line rests at VDD, which holds xout near 1.25 V under the middle devices. A MIM from enb moves the line between the two levels on the EN edges, ahead of the mirror kicks.
 

@@ -52,3 +52,5 @@ The added instances moved the mismatch draws: sample 10 now trims 2.45% high at 
 ## Result
 
 Met: 4.94% at worst, on the held row and on every crossing.
+
+Later, with cas_bias's reference share and the hold line sunk by IBIAS copies (commit b468e48), the draws moved again: `.ci/run` on a clean clone of b468e48 read 3.883% on both held mismatch rows (fast_hot sample 10, trimmed 2.48% high at 27 C).
