@@ -19,8 +19,7 @@ set xtrtol=7
 * pre-driver CE stops some hot draws with timestep too small at one value or another, and then a
 * switch at 20 or 30 ns, because some draws stop at the switch itself whatever the value.
 save vvcco#branch done code4 code3 code2 code1 code0 vdd IREF VCC TRIM
-* set by scripts/trim.py after a stop in the power-down operating point, as tran_max (2 ns, 1 ns)
-* after a stop in the search
+* op_mode and tran_max (2 ns, or 1 ns) are scripts/trim.py's retry settings
 if op_mode_set = 1
   option noopiter
 end

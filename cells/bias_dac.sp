@@ -143,9 +143,9 @@ Cwyt ytap gnd 5f
 Cwco enlo gnd 5f
 
 * mirror gate bleeds, gate lines to VCC in power-down
-* 200 kohm on the output line, tapped for the hold follower. At 100 kohm its 5 uA followed VSG and lifted the held output
-* current by 0.8% from 27 to 125 C at fast_hot. At 500 kohm the line rose so slowly that the
-* macro still drew 2.4 uA from VCC 1 us after EN fell (fast_cold at 125 C).
+* 200 kohm on the output line, tapped for the hold follower. At 100 kohm its 5 uA followed VSG
+* and lifted the held output current by 0.8% from 27 to 125 C at fast_hot. At 500 kohm the line
+* rose so slowly that the macro still drew 2.4 uA from VCC 1 us after EN fell (fast_cold, 125 C).
 XRYOT vcc ytap gnd rppd w=0.5u l=165u b=0
 XRYOB ytap yout gnd rppd w=0.5u l=219u b=0
 XRYP vcc ypre gnd rppd w=0.5u l=962u b=0

@@ -117,15 +117,29 @@ def need(values, *names):
     return [values[name] for name in names]
 
 
+ABORTED = "simulation(s) aborted"
+
+
 def ngspice(deck_path, log_path):
+    """ngspice, line-buffered (or a stderr note can land inside a printed figure), and ended as soon
+    as it aborts an analysis: after an aborted transient d_cosim's Icarus thread can wait for ever,
+    with the process idle."""
     with open(log_path, "w") as log:
-        # line-buffered, or a stderr note can land inside a printed figure
-        result = subprocess.run(["stdbuf", "-oL", "-eL", "ngspice", "-b", deck_path], stdout=log,
-                                stderr=subprocess.STDOUT, cwd=os.path.dirname(deck_path))
-    return check_log(result.returncode, log_path)
-
-
-def check_log(returncode, log_path):
+        process = subprocess.Popen(["stdbuf", "-oL", "-eL", "ngspice", "-b", deck_path], stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, cwd=os.path.dirname(deck_path), text=True,
+                                   errors="replace")
+        aborted = False
+        for line in process.stdout:
+            log.write(line)
+            if ABORTED in line:
+                aborted = True
+                process.kill()
+                log.write("note: ngspice ended here\n")
+                break
+        process.stdout.close()
+        returncode = process.wait()
+    if aborted:
+        raise MeasureError(f"ngspice aborted an analysis and was ended, see {log_path}")
     text = open(log_path, errors="replace").read()
     if returncode != 0:
         raise MeasureError(f"ngspice exited {returncode}, see {log_path}")

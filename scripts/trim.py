@@ -7,19 +7,17 @@ circuit is the first one's, line for line, and draws the same mismatch from the 
 
 import os
 import re
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import rfmeas  # noqa: E402
-from model import check_log, command_environment, stdcells  # noqa: E402
+from model import command_environment, ngspice, stdcells  # noqa: E402
 from rfmeas import MeasureError  # noqa: E402
 
 TARGET = 25e-3
 # reltol and start of the wake-up phase (to 200 ns), tried in turn while a search stops with
 # timestep too small
 WAKE_TRIES = ((1e-3, 25e-9), (5e-4, 25e-9), (3e-4, 25e-9), (2e-3, 25e-9), (1e-3, 20e-9), (1e-3, 30e-9))
-ABORTED = "simulation(s) aborted"
 # operating-point settings tried in turn after a stop in the power-down operating point
 OP_TRIES = ("", "noopiter", "gmin 1e-11")
 # the search's step limit, and the one tried after a stop past the wake-up phase
@@ -69,29 +67,6 @@ def deck(root, folder, header, netlist, title, read, code, control, before=(), a
         ".end",
     ]
     return "\n".join(lines) + "\n"
-
-
-def ngspice(deck_path, log_path):
-    """ngspice, ended as soon as it aborts an analysis: after an aborted transient d_cosim's Icarus
-    thread can wait for ever, with the process idle."""
-    with open(log_path, "w") as log:
-        process = subprocess.Popen(["stdbuf", "-oL", "-eL", "ngspice", "-b", deck_path], stdout=subprocess.PIPE,
-                                   stderr=subprocess.STDOUT, cwd=os.path.dirname(deck_path), text=True,
-                                   errors="replace")
-        aborted = False
-        for line in process.stdout:
-            log.write(line)
-            if ABORTED in line:
-                aborted = True
-                process.kill()
-                break
-        process.stdout.close()
-        returncode = process.wait()
-        if aborted:
-            log.write("note: trim.py ended ngspice here\n")
-    if aborted:
-        raise MeasureError(f"ngspice aborted an analysis and was ended, see {log_path}")
-    return check_log(returncode, log_path)
 
 
 def stop_phase(log):

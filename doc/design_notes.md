@@ -67,7 +67,7 @@ Each of the three mirror references is now a diode-connected unit: the pin curre
 | In the CI run on commit e20deca, 11 of the 60 mismatch runs stopped with timestep too small in the pre-driver CE: 7 at fast_hot 4.5 ns after EN, 3 at slow_hot 9 ns after EN, and slow_hot sample 3 as TRIM fell after done. One stopped run was resumed and ran on for over half an hour | not found. Which draws stop moves with the wake-up reltol: in runs to 220 ns of the 10 that stopped at wake-up, 2e-3 let 4 end, 5e-4 let 9 and 3e-4 all 10, and a wake-up from 15 ns at 2e-3 or 5e-4 stopped others in power-down | scripts/trim.py tries the wake-up at 1e-3, 5e-4, 3e-4 and 2e-3 in turn while a search stops with timestep too small, and says so in its notes; a stopped transient is not resumed |
 | slow_hot sample 3 stopped 17.5 ns after done at each of the four wake-up values (timestep too small in the pre-driver CE as TRIM fell); with the tail after done at reltol 1e-3 it ended, at 5e-4 and 2e-3 it did not | not found, like the stops above | the transient ends 9 ns after done; the settled current comes from the read deck and the settling from the codestep bench |
 | With the base-current compensation, tt sample 12 stopped at 25 ns, the switch to the wake-up reltol, at all four values (timestep too small in a replica CE) | not found, like the stops above | scripts/trim.py then tries the switch at 20 and 30 ns (reltol 1e-3), which both end that draw |
-| In the CI run on commit bac82b9, trim tt sample 9 stopped in the power-down operating point (timestep too small at the initial time point, pre-driver CE) at every wake-up setting, and its first try then sat idle for 25 minutes | the wake-up settings act after the operating point; after an aborted transient d_cosim's Icarus thread and ngspice wait on each other for ever | scripts/trim.py ends ngspice at its 'simulation(s) aborted' line, and after a stop in the operating point tries the same wake-up with noopiter (straight to gmin stepping), which ended that draw, and then with gmin 1e-11 (below) |
+| In the CI run on commit bac82b9, trim tt sample 9 stopped in the power-down operating point (timestep too small at the initial time point, pre-driver CE) at every wake-up setting, and its first try then sat idle for 25 minutes | the wake-up settings act after the operating point; after an aborted transient d_cosim's Icarus thread and ngspice wait on each other for ever | the model and trim commands' ngspice runner (scripts/model.py) ends ngspice at its 'simulation(s) aborted' line, and after a stop in the operating point scripts/trim.py tries the same wake-up with noopiter (straight to gmin stepping), which ended that draw, and then with gmin 1e-11 (below) |
 | In the next CI run, on commit 4bbfb02, slow_cold sample 4 stopped 461 ns in, in the search, at every wake-up setting (timestep too small in the pre-driver CE and the replica units) | not found, like the stops above; the wake-up settings act before 200 ns | after a stop past the wake-up phase scripts/trim.py tries the same wake-up with a 1 ns step limit, which ended that draw on code 15; xtrtol 5, reltol 8e-5 after 200 ns and abstol 1e-13 each ended it as well in scratch runs |
 | With bias_dac's two new IBIAS copies, fast_hot trim sample 6 stopped in the power-down operating point with and without noopiter, and the held bench's operating points of ss samples 2 and 12 (then 7, with noopiter) fell back to a transient and stopped | not found; the draws moved with the added instances | the trim script's third operating-point setting is gmin 1e-11 (10 pS across each junction), which ended that draw; the held bench runs at gmin 1e-11 throughout, and all 65 of its runs end |
 | The model bench at fast_hot read no v_ihalf in the same run | ngspice's buffered stdout and its unbuffered stderr share the log, and a gmin-stepping note landed inside the printed line | ngspice runs line-buffered under stdbuf in the model and trim commands |
