@@ -136,8 +136,9 @@ A deck's row is ngspice's own run time, which is wall-clock time; the command be
 | 2ac356d | 8 cores, idle, about twice as fast as the 3452e5b run's | 146.2 (trim 63.0, compression 17.1, wakeup 15.7, held 15.7, model 11.6, system 6.8) | 1,229 s |
 | 67b3deb | 8 cores, idle, about 1.5 times as fast as the 2ac356d run's | 113.6 (trim 41.8, held 22.9, wakeup 12.2, compression 11.6, model 8.1, system 4.3) | 942 s |
 | b468e48 | 8 cores, idle, about 1.3 times as fast as the 2ac356d run's | 131.3 (trim 51.9, held 24.7, wakeup 15.2, compression 13.1, model 8.6, system 3.8) | 1,090 s |
+| 3fb824e | 8 cores, idle, CI=true; about 1.1 times as fast as the 2ac356d run's | 159.9 (trim 62.3, held 31.9, wakeup 17.1, compression 15.3, model 11.9, system 5.6) | 1,310 s |
 
-The runs from 4a60132 to 3452e5b ran on a machine that the review of the built design found 1.4 to 1.7 times slower than those before, and they are above the 150 CPU minute budget. The runs on 2ac356d, 67b3deb and b468e48 are under it only because their machines are faster, so the budget stays open.
+The runs from 4a60132 to 3452e5b ran on a machine that the review of the built design found 1.4 to 1.7 times slower than those before, and they are above the 150 CPU minute budget. The runs on 2ac356d, 67b3deb and b468e48 are under it only because their machines are faster, and the run on 3fb824e, whose benches read the same figures as b468e48's, is over it at 159.9 CPU minutes, so the budget stays open.
 
 ## Running it
 
